@@ -1,0 +1,134 @@
+hagladder blocks: splitter poles and lossless Q in the filter
+* ==============================================================================
+* blocks.sp   splitter node poles and lossless integrator Q, in place
+* ==============================================================================
+* Each node's admittance comes from its own KCL in the trimmed filter. The
+* current into a node is rebuilt from the gate voltages of the copies that
+* sink from it and their operating-point gm, so the loops around the node
+* drop out and every real load on it stays. A divided input is read at its
+* common-gate device, from the fan's common source.
+.include ../spice/core.sp
+.include ../spice/wires.sp
+.include ../spice/hagladder.sp
+.include fixture.sp
+
+iin 0 iin dc 0 ac 1
+
+.control
+.include trim.ctl
+
+* transconductance of each sink: one unit of a copy with its range switch,
+* or a whole fan device
+echo "fe_hz = $fe_hz" > meta.txt
+let units = 1 + 9*v(range)/$vdd_v
+echo "units = $&units" >> meta.txt
+let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_int1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_int1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_int1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint1.xso1a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_int1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint2.xmo2a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_int2_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint2.xmo2a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_int2_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint2.xmo2a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_int2_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint2.xso2a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_int2_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint3.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_int3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint3.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_int3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint3.xmo1a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_int3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint3.xso1a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_int3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint4.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_int4_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint4.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_int4_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint4.xmo1a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_int4_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint4.xso1a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_int4_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint5.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_int5_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint5.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_int5_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint5.xmo1a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_int5_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xint5.xso1a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_int5_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_s1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs1.xso1a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_s1_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmo1a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_s3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xso1a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_s3_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmo2a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s3_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmo2a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s3_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmo2a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_s3_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xso2a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_s3_o2 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs5.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s5_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs5.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s5_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs5.xmo1a.msky130_fd_pr__nfet_01v8_lvt[cdg]
+echo "cdg_s5_o1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs5.xso1a.msky130_fd_pr__nfet_01v8[gds]
+echo "gsw_s5_o1 = $&value" >> meta.txt
+
+let value = @m.xdut.xcore.xs1.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s1_f1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs1.xmf1.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s1_f1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s3_f1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmf1.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s3_f1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmf3.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s3_f3 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs3.xmf3.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s3_f3 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs5.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "gm_s5_f1 = $&value" >> meta.txt
+let value = @m.xdut.xcore.xs5.xmf1.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+echo "gmb_s5_f1 = $&value" >> meta.txt
+
+* node voltages over the passband, where every node swings
+let f_low = $fe_hz/5
+let f_high = $fe_hz
+ac lin 9 $&f_low $&f_high
+let vin = v(iin)
+let vn2 = v(xdut.xcore.n2)
+let vn3 = v(xdut.xcore.n3)
+let vn4 = v(xdut.xcore.n4)
+let vn5 = v(xdut.xcore.n5)
+let vs1 = v(xdut.xcore.s1)
+let vs3 = v(xdut.xcore.s3)
+let vs5 = v(xdut.xcore.s5)
+let vkd1 = v(xdut.xcore.xs1.kd)
+let vkd3 = v(xdut.xcore.xs3.kd)
+let vkd5 = v(xdut.xcore.xs5.kd)
+set wr_singlescale
+set wr_vecnames
+wrdata blocks.txt vin vn2 vn3 vn4 vn5 vs1 vs3 vs5 vkd1 vkd3 vkd5
+.endc
+.end

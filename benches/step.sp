@@ -1,0 +1,47 @@
+hagladder step: quarter-scale step from power-up
+* ==============================================================================
+* step.sp   settling of a quarter-scale input step, from power-up
+* ==============================================================================
+* The step comes 100 edge periods after power-up, with a rise of a fiftieth
+* of an edge period, and is judged from 10 edge periods after it.
+.include ../spice/core.sp
+.include ../spice/wires.sp
+.include ../spice/hagladder.sp
+.include fixture.sp
+
+.param step=1u t_step=5u t_rise=1n
+iin 0 iin dc 0 ac 1 pwl(0 0 {t_step} 0 {t_step+t_rise} {step})
+
+.control
+.include trim.ctl
+
+* power-up with the trimmed code, step of a quarter of full scale
+let step = $ib_a/16
+let t_ramp = 20/$fe_hz
+let t_step = 100/$fe_hz
+let t_rise = 1/(50*$fe_hz)
+alterparam step = $&step
+alterparam t_step = $&t_step
+alterparam t_rise = $&t_rise
+alterparam vstart = 0
+alterparam tramp = $&t_ramp
+reset
+
+let t_step = 100/$fe_hz
+let t_stop = t_step + 40/$fe_hz
+let t_settle = t_step + 10/$fe_hz
+let t_max = 1/(50*$fe_hz)
+let step = $ib_a/16
+set t_step = "$&t_step"
+set t_settle = "$&t_settle"
+set step = "$&step"
+tran $&t_max $&t_stop 0 $&t_max
+let iout = i(vload)
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt iout
+echo "t_step_s = $t_step" > meta.txt
+echo "t_settle_s = $t_settle" >> meta.txt
+echo "step_a = $step" >> meta.txt
+.endc
+.end

@@ -1,0 +1,38 @@
+hagladder thd: full-scale tone at a third of the edge
+* ==============================================================================
+* thd.sp   distortion of a full-scale tone at fe/3
+* ==============================================================================
+.include ../spice/core.sp
+.include ../spice/wires.sp
+.include ../spice/hagladder.sp
+.include fixture.sp
+
+.param amplitude=1u
+iin 0 iin dc 0 ac 1 sin(0 {amplitude} {fe_mhz*1e6/3})
+
+.control
+.include trim.ctl
+
+* full scale is a quarter of the trimmed bias
+let amplitude = $ib_a/4
+alterparam amplitude = $&amplitude
+reset
+
+* 10 periods to settle, 10 to measure
+let f0 = $fe_hz/3
+let t_start = 10/f0
+let t_stop = 20/f0
+let t_step = 1/(400*f0)
+set f0 = "$&f0"
+set t_start = "$&t_start"
+tran $&t_step $&t_stop 0 $&t_step
+let iout = i(vload)
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt iout
+echo "fe_hz = $fe_hz" > meta.txt
+echo "f0_hz = $f0" >> meta.txt
+echo "t_start_s = $t_start" >> meta.txt
+echo "periods = 10" >> meta.txt
+.endc
+.end

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# draw_cells.py   xschem views of the core's arrayed leaf cells
+# ==============================================================================
+"""Writes cells/{lossy_int,lossless_int,splitter}.sch and .sym, or into the
+folder given as the only argument.
+
+The three cells are arrays of one unit slice, so they are drawn from the
+tables below rather than by hand. Every device pin carries a net label, and
+the reason for each size sits beside the device. Run it again after a change
+to a table; the .sch files say that they are generated.
+"""
+
+import pathlib
+import sys
+
+CELLS = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent.parent / "cells")
+
+# ------------------------------------------------------------------------------
+# Unit devices
+# ------------------------------------------------------------------------------
+
+NMOS = "sky130_fd_pr/nfet_01v8_lvt.sym"
+NMOS_SWITCH = "sky130_fd_pr/nfet_01v8.sym"
+PMOS = "sky130_fd_pr/pfet_01v8_lvt.sym"
+PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
+
+INTEGRATOR_UNIT = ("2.25", "1.5", "0.2 V overdrive at 8 uA; long for flicker, 18 fF a unit on C")
+SPLITTER_UNIT = ("0.75", "0.5", "0.2 V overdrive at 8 uA; short, so the node pole is 30x the edge")
+SWITCH_UNIT = ("2", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
+DIVIDER_FAN_W = 26.5   # common-gate fan of a current divider, all units together
+DIVIDER_FAN_L = "1"
+
+
+def junction(width):
+    """Drain and source areas of a single-finger device."""
+    width = width.strip("{}")
+    return {"ad": f"{{{width}*0.29}}", "as": f"{{{width}*0.29}}",
+            "pd": f"{{2*({width}+0.29)}}", "ps": f"{{2*({width}+0.29)}}"}
+
+
+def escape(value):
+    """xschem reads braces in a property as quotes, so SPICE's own are escaped."""
+    return value.replace("{", "\\{").replace("}", "\\}")
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+class Sheet:
+    """Devices on a grid, joined by net labels."""
+
+    def __init__(self):
+        self.lines = []
+        self.labels = 0
+        self.column = 0
+        self.row = 0
+
+    def label(self, x, y, net, flip=False):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def device(self, symbol, name, model, width, length, drain, gate, source, bulk, note, bus=1):
+        x, y = 400 * self.column, 200 * self.row
+        self.row += 1
+        if self.row == 8:
+            self.row, self.column = 0, self.column + 1
+        pmos = "pfet" in symbol
+        values = {"L": length, "W": width, "nf": "1", "mult": "1", "model": model, "spiceprefix": "X"}
+        values |= junction(width)
+        values |= {"nrd": "0", "nrs": "0", "sa": "0", "sb": "0", "sd": "0"}
+        instance = f"{name}[{bus - 1}:0]" if bus > 1 else name
+        body = " ".join(f"{key}={escape(value)}" for key, value in values.items())
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={instance} {body}}}")
+        top, bottom = (source, drain) if pmos else (drain, source)
+        self.label(x + 20, y - 30, top, flip=True)
+        self.label(x - 20, y, gate)
+        self.label(x + 20, y + 30, bottom, flip=True)
+        self.label(x + 20, y, bulk, flip=True)
+        self.lines.append(f"T {{{note}}} {x + 60} {y - 10} 0 0 0.2 0.2 {{}}")
+
+    def pins(self, names):
+        for number, name in enumerate(names):
+            self.lines.append(f"C {{devices/iopin.sym}} -300 {40 * number} 0 0 {{name=p{number + 1} lab={name}}}")
+
+    def text(self, note):
+        x = -300
+        y = -80
+        self.lines.append(f"T {{{note}}} {x} {y} 0 0 0.3 0.3 {{}}")
+
+
+def unit_array(sheet, prefix, unit, drain, gate, note):
+    """1 + 9 NMOS units on one gate: one always on, nine switched by range."""
+    width, length, _ = unit
+    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", width, length, drain, gate, f"{prefix.lower()}_sa", "vss", note)
+    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", width, length, drain, gate, f"{prefix.lower()}_s[8:0]", "vss", note, bus=9)
+    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{prefix.lower()}_sa", "vdd", "vss", "vss",
+                 "dummy switch, always on, matches the nine")
+    sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{prefix.lower()}_s[8:0]", "range", "vss", "vss",
+                 SWITCH_UNIT[2], bus=9)
+
+
+def source_array(sheet):
+    """1 + 9 cascoded PMOS slices sized by nsrc, the node's DC in units of I_B."""
+    switch, main, cascode = "{2*nsrc}", "{8*nsrc}", "{4*nsrc}"
+    sheet.device(PMOS_SWITCH, "MPSA", "pfet_01v8", switch, "0.15", "ps_a", "vss", "vdd", "vdd", "dummy switch, always on")
+    sheet.device(PMOS_SWITCH, "MPS", "pfet_01v8", switch, "0.15", "ps[8:0]", "rangeb", "vdd", "vdd", "range switch, 2 mV drop", bus=9)
+    sheet.device(PMOS, "MPMA", "pfet_01v8_lvt", main, "2", "pm_a", "vbp", "ps_a", "vdd",
+                 "0.25 V overdrive at nsrc x 8 uA; long for flicker and gds")
+    sheet.device(PMOS, "MPM", "pfet_01v8_lvt", main, "2", "pm[8:0]", "vbp", "ps[8:0]", "vdd", "as the always-on unit", bus=9)
+    sheet.device(PMOS, "MPCA", "pfet_01v8_lvt", cascode, "0.5", "x", "vbpc", "pm_a", "vdd",
+                 "cascode, 0.18 V overdrive; narrow to keep the node's drain load small")
+    sheet.device(PMOS, "MPC", "pfet_01v8_lvt", cascode, "0.5", "x", "vbpc", "pm[8:0]", "vdd", "as the always-on unit", bus=9)
+
+
+def inverter(sheet):
+    sheet.device(PMOS_SWITCH, "MIP", "pfet_01v8", "1", "0.15", "rangeb", "range", "vdd", "vdd", "rangeb for the PMOS switches")
+    sheet.device(NMOS_SWITCH, "MIN", "nfet_01v8", "0.5", "0.15", "rangeb", "range", "vss", "vss", "rangeb for the PMOS switches")
+
+
+def divider_fan(sheet, common, outputs, total):
+    """Common-gate fan that divides one copy: m units to each output, the rest to vdd."""
+    rest = total + "-" + "-".join(units for _, units in outputs)
+    for number, (output, units) in enumerate(outputs, 1):
+        width = f"{{{units}*{DIVIDER_FAN_W}/{total}}}"
+        sheet.device(NMOS, f"MF{number}", "nfet_01v8_lvt", width, DIVIDER_FAN_L, output, "vbnc", common, "vss",
+                     f"{units} of {total} fan units; fan is {DIVIDER_FAN_W} um in all, so every divider has one density")
+    width = f"{{({rest})*{DIVIDER_FAN_W}/{total}}}"
+    sheet.device(NMOS, "MFR", "nfet_01v8_lvt", width, DIVIDER_FAN_L, "vdd", "vbnc", common, "vss", "rest of the copy, drawn from vdd")
+
+
+def symbol(name, ports, parameters):
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {type=subcircuit",
+             'format="@name @pinlist @symname' + "".join(f" {key}=@{key}" for key in parameters) + '"',
+             'template="name=x1' + "".join(f" {key}={value}" for key, value in parameters.items()) + '"', "}",
+             "V {}", "S {}", "E {}"]
+    height = 20 * len(ports) + 20
+    lines.append(f"P 4 5 -60 -20 60 -20 60 {height - 20} -60 {height - 20} -60 -20 {{}}")
+    for number, port in enumerate(ports):
+        y = 20 * number
+        lines.append(f"B 5 -62.5 {y - 2.5} -57.5 {y + 2.5} {{name={port} dir=inout}}")
+        lines.append(f"L 4 -80 {y} -60 {y} {{}}")
+        lines.append(f"T {{{port}}} -55 {y - 6} 0 0 0.2 0.2 {{}}")
+    lines.append(f"T {{@symname}} -55 {height - 15} 0 0 0.25 0.25 {{}}")
+    lines.append("T {@name} -55 -35 0 0 0.25 0.25 {}")
+    (CELLS / f"{name}.sym").write_text("\n".join(lines) + "\n")
+
+
+def schematic(name, ports, sheet, note):
+    head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    sheet.pins(ports)
+    sheet.text(note + " Generated by scripts/draw_cells.py.")
+    (CELLS / f"{name}.sch").write_text("\n".join(head + sheet.lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def lossy_int():
+    ports = ["x", "o1", "vbp", "vbpc", "range", "vdd", "vss"]
+    sheet = Sheet()
+    unit_array(sheet, "D", INTEGRATOR_UNIT, "x", "x", "diode: the termination, gm of the state")
+    unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
+    source_array(sheet)
+    inverter(sheet)
+    symbol("lossy_int", ports, {"nsrc": "2"})
+    schematic("lossy_int", ports, sheet, "Lossy integrator: diode and copy on the capacitor node x.")
+
+
+def lossless_int():
+    ports = ["x", "o1", "o2", "vbp", "vbpc", "vbnc", "range", "vdd", "vss"]
+    sheet = Sheet()
+    unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
+    unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
+    unit_array(sheet, "L", INTEGRATOR_UNIT, "ld", "x", "loss copy, divided by nloss back into x")
+    divider_fan(sheet, "ld", [("x", "1")], "nloss")
+    source_array(sheet)
+    inverter(sheet)
+    symbol("lossless_int", ports, {"nsrc": "2", "nloss": "20"})
+    schematic("lossless_int", ports, sheet, "Lossless integrator: no diode, Q = g nloss from its own divided copy.")
+
+
+def splitter():
+    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbpc", "vbnc", "range", "vdd", "vss"]
+    sheet = Sheet()
+    unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2])
+    unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out")
+    unit_array(sheet, "O2", SPLITTER_UNIT, "o2", "x", "plain copy out")
+    unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs")
+    divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot")
+    source_array(sheet)
+    inverter(sheet)
+    symbol("splitter", ports, {"nsrc": "2", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10"})
+    schematic("splitter", ports, sheet, "Splitter: diode node with plain and divided k copies.")
+
+
+if __name__ == "__main__":
+    lossy_int()
+    lossless_int()
+    splitter()
