@@ -11,9 +11,15 @@ transient fallback, after gmin and source stepping had failed. At the 2 MHz
 setting nine of the ten units of every device have their range switch open,
 so each of their source nodes is held by nothing but the leakage of an open
 switch and a device in cut-off. Starting guesses on the signal nodes did not
-help, because those nodes were never the problem.
+help.
 
 The sign-off configuration now puts a 1 TOhm shunt on every node
-(``rshunt=1e12``), which gives those nodes a DC path at picoamperes. The same
-benches then converged by gmin stepping alone at all three corners, with the
-same figures as before (noise bench, schematic).
+(``rshunt=1e12``), which gives those nodes a DC path at picoamperes. The noise
+bench then converged by gmin stepping alone at tt and ss_cold, with the same
+figures as before. At ff_cold, 2 MHz setting, the operating point inside the
+noise analysis still falls back to a transient one, although every operating
+point of the trim search before it converges. More gmin and source steps
+(100 each) and a second operating point just before the noise analysis did
+not change that (schematic, run by hand in the sign-off run's folder). The
+sign-off run notes the fallback, and the case stays open until the range
+units get a defined off state.
