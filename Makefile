@@ -39,7 +39,7 @@ sim: netlists
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 blocks: netlists
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -15,10 +15,9 @@ hand. A second reading of the plan and the specification added one case on
 the corner budgets. The plan was then fixed, and no limit of the
 specification was eased. Each finding below names the run that covers it.
 Figures come from the schematic with estimated wire loads, run with
-``signoff sim signoff/hagladder.toml BENCH --corner tt``, unless a row says
-otherwise. Corners other than tt, the mismatch of every row but rejection,
-the model and the layout are not built or run yet, and a finding whose
-cover lies there says so.
+``signoff run signoff/hagladder.toml`` at all four corners, or with
+``make blocks`` at tt. The model, the layout and the planted faults are not
+built yet, and a finding whose cover lies there says so.
 
 2. Findings
 ===========
@@ -43,9 +42,13 @@ taken and the run that covers it.
      - Loss ratio N chosen last against the measured splitter lag. Range
        units are switched at their sources, so every gate stays on its
        node.
-     - ac bench, ripple_db at both settings (0.70 dB at 2 MHz, 0.50 dB at
-       20 MHz, tt). Other corners come with the corner work. The blocks
-       bench for the splitter poles is not built yet.
+     - ac bench, ripple_db at both settings and every corner (0.65 dB at
+       2 MHz and 0.56 dB at 20 MHz at tt, 0.81 dB worst at ff_cold). The
+       blocks bench (``make blocks``) puts the splitter poles at 29 to 38
+       times the edge at 20 MHz and 37 to 60 times at 2 MHz, because an off
+       range unit loses its channel charge. The 2 MHz setting therefore
+       carries less lag for the same loss, and one nloss does not serve both
+       settings exactly.
    * - R2
      - Signs without current directions. Built as plain sinks into diode
        nodes every k term flips, and rejection falls to 26.4 dB.
@@ -54,15 +57,16 @@ taken and the run that covers it.
        plain NMOS sink, dividers sink with the rest drawn from vdd, and one
        PMOS mirror sources the output.
      - tests/test_synth.py rebuilds the response from the signed table and
-       shows the flipped-k case at 26.4 dB. ac bench rej_db at tt: 47.5 dB
-       (2 MHz) and 52.3 dB (20 MHz).
+       shows the flipped-k case at 26.4 dB. ac bench rej_db at tt: 47.8 dB
+       (2 MHz) and 52.6 dB (20 MHz), 45.8 dB worst (ff_cold, 2 MHz).
    * - R3
      - Second harmonics of five square-law nodes in phase reach 3.8% at a
        third of the edge.
      - blocking
      - The sign assignment of R2 alternates their polarity.
-     - thd bench, thd_pct at both settings. The model sweep comes with the
-       model.
+     - thd bench, thd_pct at both settings and every corner: 0.69% and
+       0.61% at tt, 0.82% worst (ff_cold, 2 MHz). The model sweep comes with
+       the model.
    * - R4
      - At ss_hot the trim doubles I_B, so a 2.1 V stack meets a 1.62 V
        supply and sources fall into triode.
@@ -70,25 +74,28 @@ taken and the run that covers it.
      - lvt NMOS at about 0.2 V overdrive, lvt PMOS sources at 0.25 V with a
        narrow cascode, and every bench prints headroom_v, the smallest
        saturation margin of the core's sources.
-     - headroom_v of every bench. At tt it is 0.04 V at both settings, and
-       some mismatch samples fall to 0.007 V, so the margin is not yet
-       shown at ss_hot and ss_cold.
+     - headroom_v of every bench: 0.13 V at tt and 0.09 V at ss_cold, with
+       every row but supply rejection and dynamic range met at ss_hot and
+       ss_cold. The first bias set vbpc for a wider cascode than the cells
+       use and left 0.04 V at tt, which the vbpc replica now matches.
    * - R5
      - Flicker noise left out. With 1 um NMOS the 2 MHz dynamic range was
        estimated at 32 dB.
      - blocking
      - Noise taken from the kit's models in .noise, output read as the
        current into the load. Integrator devices are 1.5 um long.
-     - noise bench, dr_db at both settings. At tt the channel noise of the
-       short splitter devices and the output stage dominates, and both
-       settings stand near 37 dB (listed in signoff/pending).
+     - noise bench, dr_db at both settings and every corner: 38.7 dB and
+       38.5 dB at tt, 35.9 dB worst (ff_cold, 20 MHz). Channel noise of the
+       short splitter devices and of the output stage dominates, more than
+       flicker (listed in signoff/pending).
    * - R6
      - A 1:N loss diode for Q of 100 needs W/L of 0.013 and 0.77 pF of gate
        on a 5 pF node.
      - major
      - The loss is the integrator's own copy, divided by a common-gate fan
        (one unit of nloss back into the node).
-     - ripple rows. The blocks bench printing each Q is not built yet.
+     - ripple rows, and the blocks bench, which gives Q of 28, 57 and 25
+       for INT2, INT3 and INT4 at both settings (tt).
    * - R7
      - Two plain drains on a lossless node with gm ro of 50 to 120 pull Q to
        22 to 57, varying with corner.
@@ -96,16 +103,18 @@ taken and the run that covers it.
      - Drain conductance is counted in the choice of nloss. Output
        cascodes onto lossless nodes are not used in this cut, because they
        part the copy's drain voltage from its diode's.
-     - ripple rows over corners, to come. The blocks bench is not built
-       yet.
+     - ripple rows at every corner, all met. The blocks bench Q at tt
+       counts the drains on each node. The other corners of the blocks bench
+       are not run yet.
    * - R8
      - The trim step at code 0 was 3.1%, and a plain successive
        approximation ends a step off.
      - major
      - I_B goes as 12 + code, and the search ends on the nearer of two
        neighbouring codes.
-     - every bench prints code. edge_err_pct at tt is 0.73% (2 MHz) and
-       -0.15% (20 MHz). ff_cold and ss_hot come with the corner work.
+     - every bench prints code. edge_err_pct is 0.71% (2 MHz) and -0.12%
+       (20 MHz) at tt and 1.29% worst (ff_cold, 2 MHz), met at every
+       corner.
    * - R9
      - The model row could not fail if the model trimmed itself, and the
        loss fault moved the edge by 0.23%.
@@ -118,7 +127,7 @@ taken and the run that covers it.
      - minor
      - m:(n-m) from one shared copy, 3, 3, 8 and 8 of 53 units in S3.
      - tests/test_synth.py checks every ratio within 2%. ac bench rej_db
-       over 30 mismatch samples at tt: 43.9 dB (2 MHz) and 49.0 dB
+       over 30 mismatch samples at tt: 45.0 dB (2 MHz) and 49.3 dB
        (20 MHz) worst.
    * - R11
      - A model with gm, output conductance and capacitance alone misses the
@@ -134,8 +143,9 @@ taken and the run that covers it.
      - Every bench takes full scale as a quarter of the trimmed I_B, read
        from the simulated output bias at the trimmed code (ib_ua). The
        budgets are not yet re-derived at the lowest trimmed I_B.
-     - noise and psr benches at ff_cold, to come with the corner work
-       (listed in signoff/pending).
+     - noise and psr benches at every corner. Dynamic range is lowest at
+       ff_cold (35.9 dB at 20 MHz, I_B trimmed to 43 uA), as the case
+       predicts. Listed in signoff/pending.
    * - C2
      - The plan gives 0.45 dB of ripple at most for splitter poles from 17
        to 23 times the edge with Q 25. The signed graph gives 0.461 dB at
