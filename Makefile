@@ -2,7 +2,9 @@
 # Makefile   build, simulate and sign off hagladder
 # ==============================================================================
 
-PYTHON  ?= python3
+SYSTEM_PYTHON ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/hagladder.toml
 CELLS   := lossy_int lossless_int splitter bias tune_dac
@@ -12,7 +14,19 @@ CORNER  ?= tt
 
 .PHONY: all netlists typical sim blocks test pytest signoff drawings clean
 
+# measurement scripts run from the sign-off tool, so the environment leads PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 all: typical
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(PYTHON): pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir numpy pytest
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Leaf cell netlists
@@ -23,7 +37,7 @@ netlists: $(NETLIST)
 build/xschem/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $*
 
-drawings:
+drawings: $(PYTHON)
 	$(PYTHON) scripts/draw_cells.py
 	$(PYTHON) scripts/draw_bias_dac.py
 
@@ -32,13 +46,13 @@ drawings:
 # ------------------------------------------------------------------------------
 
 # the whole filter at the typical corner, both settings
-typical: netlists
+typical: netlists $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 
-sim: netlists
+sim: netlists $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-blocks: netlists
+blocks: netlists $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20
 
 # ------------------------------------------------------------------------------
@@ -47,10 +61,10 @@ blocks: netlists
 
 test: pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(PYTHON)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

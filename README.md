@@ -88,7 +88,8 @@ The top level `hagladder` (spice/hagladder.sp) has these pins.
 The project needs these tools on the machine, with the SKY130A PDK under
 `$PDK_ROOT`: `signoff`, the sign-off command, whose last line is the verdict
 and where only SIGNOFF PASS is signed off; ngspice 45; xschem; GNU make; and
-Python 3.11 with numpy and pytest.
+Python 3.11 with venv. make installs numpy and pytest from PyPI into
+build/venv, which leads PATH for everything that make runs.
 
 Two commands do the whole set-up and run on a fresh machine:
 
