@@ -65,6 +65,8 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists $(PYTHON)
+	@echo "Open items, signoff/pending:"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
