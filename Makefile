@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/hagladder.toml
-CELLS   := lossy_int lossless_int splitter bias tune_dac
+CELLS   := lossy_int lossless_int splitter output_source bias tune_dac
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 BENCH   ?= ac
 CORNER  ?= tt

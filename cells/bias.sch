@@ -9,29 +9,16 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -600 -700 0 0 {name=p1 lab=itune}
-C {devices/iopin.sym} -600 -670 0 0 {name=p2 lab=vbp}
-C {devices/iopin.sym} -600 -640 0 0 {name=p3 lab=vbpc}
-C {devices/iopin.sym} -600 -610 0 0 {name=p4 lab=vbnc}
-C {devices/iopin.sym} -600 -580 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} -600 -550 0 0 {name=p6 lab=vss}
-T {Master: four unit slices, range switches} -60 -480 0 0 0.2 0.2 {}
-T {held on, diode-connected at itune.} -60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MSW[3:0]
-L=0.15
-W=2
-nf=1
-mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=ma[3:0]}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {dummy range switch} -60 -255 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -600 -670 0 0 {name=p2 lab=range}
+C {devices/iopin.sym} -600 -640 0 0 {name=p3 lab=vbp}
+C {devices/iopin.sym} -600 -610 0 0 {name=p4 lab=vbps}
+C {devices/iopin.sym} -600 -580 0 0 {name=p5 lab=vbpc}
+C {devices/iopin.sym} -600 -550 0 0 {name=p6 lab=vbpcs}
+C {devices/iopin.sym} -600 -520 0 0 {name=p7 lab=vbnc}
+C {devices/iopin.sym} -600 -490 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -600 -460 0 0 {name=p9 lab=vss}
+T {Master: four unit slices,} -60 -480 0 0 0.2 0.2 {}
+T {diode-connected at itune.} -60 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MM[3:0]
 L=2
 W=8
@@ -43,10 +30,10 @@ nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l5 sig_type=std_logic lab=mb[3:0]}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=l6 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=ma[3:0]}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l1 sig_type=std_logic lab=mb[3:0]}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {main, 0.25 V overdrive at 8 uA} -60 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MC[3:0]
 L=0.5
@@ -59,30 +46,114 @@ nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l9 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=mb[3:0]}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=mb[3:0]}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {cascode, 0.18 V overdrive, as in a slice} -60 45 0 0 0.2 0.2 {}
-T {No DC current flows from itune to vbp. The pass gate joins the diode node to the gate} -60 120 0 0 0.2 0.2 {}
-T {line at every corner, and with the decap it keeps DAC edges off vbp.} -60 140 0 0 0.2 0.2 {}
+T {No DC current flows from itune to vbp. Supply ripple reaches the sources through} -60 120 0 0 0.2 0.2 {}
+T {whatever part of vbp does not follow vdd, so vbp carries 100 pF to vdd against about} -60 140 0 0 0.2 0.2 {}
+T {0.1 pF of wire to ground, and the pass gate puts a 240 kHz corner between vbp and the} -60 160 0 0 0.2 0.2 {}
+T {DAC, whose capacitance to ground holds itune back from vdd. Power-up settles in 1 us.} -60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MJN
-L=0.15
-W=2
+L=1
+W=0.42
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l13 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {conducts at low vbp} -60 285 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 210 0 1 {name=l9 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -20 240 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l11 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} 20 240 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {conducts at low vbp, 25 kOhm} -60 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=MJP
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 280 240 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 210 0 1 {name=l15 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} 320 240 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {conducts at high vbp, 40 kOhm} 240 285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 240 0 0 {name=CP[2:0]
+L=4
+W=1000
+nf=100
+mult=1
+ad=290 as=290
+pd=2000.58 ps=2000.58
+nrd=0.0003 nrs=0.0003
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 240 0 0 {name=l18 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 210 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 240 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {100 pF gate decap to vdd, 10 um fingers (nf 100)} 540 285 0 0 0.2 0.2 {}
+T {vbps: gate line of the nine switched slices of every source,} -60 420 0 0 0.2 0.2 {}
+T {vbp when range is high and vdd when it is low.} -60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MIP
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l21 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} -20 540 0 0 {name=l22 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 540 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {minimum inverter} -60 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 540 0 0 {name=MIN
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145 as=0.145
+pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 510 0 1 {name=l25 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 280 540 0 0 {name=l26 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 540 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {minimum inverter} 240 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MTN
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l29 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l30 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l31 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {pass gate, 30 ns into the slices' gates} -60 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MTP
 L=0.15
 W=4
 nf=1
@@ -93,19 +164,12 @@ nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l17 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 280 240 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 210 0 1 {name=l19 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 320 240 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {conducts at high vbp} 240 285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 240 0 0 {name=CP model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 210 0 1 {name=l21 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {3.2 pF from vbp to vdd} 540 285 0 0 0.2 0.2 {}
-T {Reference: a main device without} 390 -480 0 0 0.2 0.2 {}
-T {cascode, so vbpc and vbnc never} 390 -460 0 0 0.2 0.2 {}
-T {set their own current.} 390 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -300 0 0 {name=MRSW
+C {devices/lab_pin.sym} 320 730 0 1 {name=l33 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l34 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l35 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 700 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {pass gate, as MTN} 240 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MTU
 L=0.15
 W=2
 nf=1
@@ -116,11 +180,95 @@ nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 470 -270 0 1 {name=l23 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 430 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 470 -330 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 470 -300 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {dummy range switch} 390 -255 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 730 0 1 {name=l37 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l38 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 620 670 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 700 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {pulls vbps to vdd at 2 MHz} 540 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 700 0 0 {name=CPS[2:0]
+L=4
+W=1000
+nf=100
+mult=1
+ad=290 as=290
+pd=2000.58 ps=2000.58
+nrd=0.0003 nrs=0.0003
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 730 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l42 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {100 pF gate decap to vdd, as CP} 840 745 0 0 0.2 0.2 {}
+T {vbpcs: cascode line of the switched slices, vbpc or vdd.} -60 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MKN
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l45 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} -20 940 0 0 {name=l46 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l47 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 940 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {pass gate} -60 985 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 940 0 0 {name=MKP
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l49 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} 280 940 0 0 {name=l50 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 320 910 0 1 {name=l51 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 320 940 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {pass gate, as MKN} 240 985 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 940 0 0 {name=MKU
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l53 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} 580 940 0 0 {name=l54 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 620 910 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 940 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {pulls vbpcs to vdd at 2 MHz} 540 985 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 940 0 0 {name=CPCS
+L=4
+W=1000
+nf=100
+mult=1
+ad=290 as=290
+pd=2000.58 ps=2000.58
+nrd=0.0003 nrs=0.0003
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 940 0 0 {name=l58 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} 920 910 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 940 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {45 pF gate decap to vdd} 840 985 0 0 0.2 0.2 {}
+T {Reference: a main device without} 390 -480 0 0 0.2 0.2 {}
+T {cascode, so vbpc and vbnc never} 390 -460 0 0 0.2 0.2 {}
+T {set their own current.} 390 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -150 0 0 {name=MRM
 L=2
 W=8
@@ -132,10 +280,10 @@ nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 470 -120 0 1 {name=l27 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 430 -150 0 0 {name=l28 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 470 -180 0 1 {name=l29 sig_type=std_logic lab=ra}
-C {devices/lab_pin.sym} 470 -150 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 470 -120 0 1 {name=l61 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 430 -150 0 0 {name=l62 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 470 -180 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 470 -150 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {main unit, uncascoded, I_unit} 390 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 0 0 0 {name=MRN
 L=1
@@ -148,29 +296,13 @@ nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 470 -30 0 1 {name=l31 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 430 0 0 0 {name=l32 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 470 30 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 470 0 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 -30 0 1 {name=l65 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l66 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 470 30 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 0 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {node device unit, 0.2 V overdrive at 8 uA} 390 45 0 0 0.2 0.2 {}
 T {vbpc: a main device in triode} 840 -480 0 0 0.2 0.2 {}
 T {over a cascode-unit diode.} 840 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPSW
-L=0.15
-W=2
-nf=1
-mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l35 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l38 sig_type=std_logic lab=vdd}
-T {dummy range switch} 840 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -150 0 0 {name=MPA
 L=8
 W=8
@@ -182,10 +314,10 @@ nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -120 0 1 {name=l39 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 880 -150 0 0 {name=l40 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 920 -180 0 1 {name=l41 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 920 -150 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 -120 0 1 {name=l69 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=l70 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 920 -180 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 -150 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {L = 8 puts main Vsd near 1.5 Vdsat} 840 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPB
 L=0.5
@@ -198,10 +330,10 @@ nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l43 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l44 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l45 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l73 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l74 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l75 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {cascode unit at I_unit, same Vsg as in a slice} 840 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 150 0 0 {name=MPN
 L=1
@@ -214,35 +346,31 @@ nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 120 0 1 {name=l47 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l48 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 920 180 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 150 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 120 0 1 {name=l77 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 880 150 0 0 {name=l78 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 920 180 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {mirrors I_unit out of vbpc} 840 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 150 0 0 {name=CPC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 120 0 1 {name=l51 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1150 180 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {3.2 pF from vbpc to vdd} 1090 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 150 0 0 {name=CPC
+L=4
+W=1000
+nf=100
+mult=1
+ad=290 as=290
+pd=2000.58 ps=2000.58
+nrd=0.0003 nrs=0.0003
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1170 180 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1130 150 0 0 {name=l82 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1170 120 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1170 150 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {45 pF gate decap to vdd} 1090 195 0 0 0.2 0.2 {}
 T {vbnc: divider replica. The thick-oxide diode} 1290 -520 0 0 0.2 0.2 {}
 T {sits a fixed threshold step above the lvt fan,} 1290 -500 0 0 0.2 0.2 {}
 T {which code-scaled overdrives alone cannot} 1290 -480 0 0 0.2 0.2 {}
 T {give over the 6:1 current range.} 1290 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 -300 0 0 {name=MNSW
-L=0.15
-W=2
-nf=1
-mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1370 -270 0 1 {name=l53 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1330 -300 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1370 -330 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1370 -300 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {dummy range switch} 1290 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 -150 0 0 {name=MNM
 L=2
 W=8
@@ -254,10 +382,10 @@ nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1370 -120 0 1 {name=l57 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1330 -150 0 0 {name=l58 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1370 -180 0 1 {name=l59 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1370 -150 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1370 -120 0 1 {name=l85 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1330 -150 0 0 {name=l86 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1370 -180 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1370 -150 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {main unit} 1290 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1350 0 0 0 {name=MNC
 L=0.5
@@ -270,10 +398,10 @@ nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1370 30 0 1 {name=l61 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1330 0 0 0 {name=l62 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1370 -30 0 1 {name=l63 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1370 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1370 30 0 1 {name=l89 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1330 0 0 0 {name=l90 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 1370 -30 0 1 {name=l91 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1370 0 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {cascode unit} 1290 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1350 150 0 0 {name=MNG
 L=1
@@ -286,10 +414,10 @@ nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1370 120 0 1 {name=l65 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1330 150 0 0 {name=l66 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1370 180 0 1 {name=l67 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 1370 150 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1370 120 0 1 {name=l93 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1330 150 0 0 {name=l94 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1370 180 0 1 {name=l95 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1370 150 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {fan replica, divider source near 0.37 V} 1290 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 300 0 0 {name=MNX[1:0]
 L=1
@@ -302,13 +430,13 @@ nrd=0.1933 nrs=0.1933
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1370 270 0 1 {name=l69 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 1330 300 0 0 {name=l70 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 1370 330 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1370 300 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1370 270 0 1 {name=l97 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 1330 300 0 0 {name=l98 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1370 330 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1370 300 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {copy replica, two units in triode} 1290 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 150 0 0 {name=CNC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1650 120 0 1 {name=l73 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1650 180 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1650 120 0 1 {name=l101 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1650 180 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {3.2 pF, vbnc kept quiet against vss} 1590 195 0 0 0.2 0.2 {}
 T {Generated by scripts/draw_bias_dac.py.} -700 -1040 0 0 0.3 0.3 {}

@@ -41,12 +41,12 @@ class Sheet:
     def text(self, x, y, words):
         self.items.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (words, x, y))
 
-    def fet(self, x, y, model, name, w, l, d, g, s, b, why):
+    def fet(self, x, y, model, name, w, l, d, g, s, b, why, nf=1):
         symbol, kind = SYM[model]
         area = w * 0.29
         perim = 2 * (w + 0.29)
-        attrs = ('name=%s\nL=%s\nW=%s\nnf=1\nmult=1\nad=%s as=%s\npd=%s ps=%s\nnrd=%s nrs=%s\nsa=0 sb=0 sd=0\nmodel=%s\nspiceprefix=X'
-                 % (name, num(l), num(w), num(area), num(area), num(perim), num(perim),
+        attrs = ('name=%s\nL=%s\nW=%s\nnf=%d\nmult=1\nad=%s as=%s\npd=%s ps=%s\nnrd=%s nrs=%s\nsa=0 sb=0 sd=0\nmodel=%s\nspiceprefix=X'
+                 % (name, num(l), num(w), nf, num(area), num(area), num(perim), num(perim),
                     num(0.29 / w), num(0.29 / w), model))
         self.items.append('C {%s} %d %d 0 0 {%s}' % (symbol, x, y, attrs))
         for pin, net in (('D', d), ('G', g), ('S', s), ('B', b)):
@@ -133,32 +133,43 @@ def tune_dac(path):
 # bias
 # ----------------------------------------------------------------------------
 def bias(path):
-    ports = ['itune', 'vbp', 'vbpc', 'vbnc', 'vdd', 'vss']
+    ports = ['itune', 'range', 'vbp', 'vbps', 'vbpc', 'vbpcs', 'vbnc', 'vdd', 'vss']
     s = Sheet(ruled('*', 'bias.sch', 'PMOS master and bias lines, generated'))
     s.pins(-600, -700, ports)
-    s.notes(-60, -480, ['Master: four unit slices, range switches', 'held on, diode-connected at itune.'])
-    s.fet(0, -300, 'pfet_01v8', 'MSW[3:0]', 2, 0.15, 'ma[3:0]', 'vss', 'vdd', 'vdd', 'dummy range switch')
-    s.fet(0, -150, 'pfet_01v8_lvt', 'MM[3:0]', 8, 2, 'mb[3:0]', 'itune', 'ma[3:0]', 'vdd', 'main, 0.25 V overdrive at 8 uA')
+    s.notes(-60, -480, ['Master: four unit slices,', 'diode-connected at itune.'])
+    s.fet(0, -150, 'pfet_01v8_lvt', 'MM[3:0]', 8, 2, 'mb[3:0]', 'itune', 'vdd', 'vdd', 'main, 0.25 V overdrive at 8 uA')
     s.fet(0, 0, 'pfet_01v8_lvt', 'MC[3:0]', 4, 0.5, 'itune', 'vbpc', 'mb[3:0]', 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
-    s.notes(-60, 120, ['No DC current flows from itune to vbp. The pass gate joins the diode node to the gate',
-                       'line at every corner, and with the decap it keeps DAC edges off vbp.'])
-    s.fet(0, 240, 'nfet_01v8', 'MJN', 2, 0.15, 'vbp', 'vdd', 'itune', 'vss', 'conducts at low vbp')
-    s.fet(300, 240, 'pfet_01v8', 'MJP', 4, 0.15, 'vbp', 'vss', 'itune', 'vdd', 'conducts at high vbp')
-    s.cap(600, 240, 'CP', 40, 40, 'vbp', 'vdd', '3.2 pF from vbp to vdd')
+    s.notes(-60, 120, ['No DC current flows from itune to vbp. Supply ripple reaches the sources through',
+                       'whatever part of vbp does not follow vdd, so vbp carries 100 pF to vdd against about',
+                       '0.1 pF of wire to ground, and the pass gate puts a 240 kHz corner between vbp and the',
+                       'DAC, whose capacitance to ground holds itune back from vdd. Power-up settles in 1 us.'])
+    s.fet(0, 240, 'nfet_01v8', 'MJN', 0.42, 1, 'vbp', 'vdd', 'itune', 'vss', 'conducts at low vbp, 25 kOhm')
+    s.fet(300, 240, 'pfet_01v8', 'MJP', 0.42, 0.5, 'vbp', 'vss', 'itune', 'vdd', 'conducts at high vbp, 40 kOhm')
+    s.fet(600, 240, 'pfet_01v8_lvt', 'CP[2:0]', 1000, 4, 'vdd', 'vbp', 'vdd', 'vdd', '100 pF gate decap to vdd, 10 um fingers (nf 100)', nf=100)
+    s.notes(-60, 420, ['vbps: gate line of the nine switched slices of every source,',
+                       'vbp when range is high and vdd when it is low.'])
+    s.fet(0, 540, 'pfet_01v8', 'MIP', 1, 0.15, 'rangeb', 'range', 'vdd', 'vdd', 'minimum inverter')
+    s.fet(300, 540, 'nfet_01v8', 'MIN', 0.5, 0.15, 'rangeb', 'range', 'vss', 'vss', 'minimum inverter')
+    s.fet(0, 700, 'nfet_01v8', 'MTN', 4, 0.15, 'vbps', 'range', 'vbp', 'vss', 'pass gate, 30 ns into the slices\' gates')
+    s.fet(300, 700, 'pfet_01v8', 'MTP', 4, 0.15, 'vbps', 'rangeb', 'vbp', 'vdd', 'pass gate, as MTN')
+    s.fet(600, 700, 'pfet_01v8', 'MTU', 2, 0.15, 'vbps', 'range', 'vdd', 'vdd', 'pulls vbps to vdd at 2 MHz')
+    s.fet(900, 700, 'pfet_01v8_lvt', 'CPS[2:0]', 1000, 4, 'vdd', 'vbps', 'vdd', 'vdd', '100 pF gate decap to vdd, as CP', nf=100)
+    s.notes(-60, 820, ['vbpcs: cascode line of the switched slices, vbpc or vdd.'])
+    s.fet(0, 940, 'nfet_01v8', 'MKN', 4, 0.15, 'vbpcs', 'range', 'vbpc', 'vss', 'pass gate')
+    s.fet(300, 940, 'pfet_01v8', 'MKP', 4, 0.15, 'vbpcs', 'rangeb', 'vbpc', 'vdd', 'pass gate, as MKN')
+    s.fet(600, 940, 'pfet_01v8', 'MKU', 2, 0.15, 'vbpcs', 'range', 'vdd', 'vdd', 'pulls vbpcs to vdd at 2 MHz')
+    s.fet(900, 940, 'pfet_01v8_lvt', 'CPCS', 1000, 4, 'vdd', 'vbpcs', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
     s.notes(390, -480, ['Reference: a main device without', 'cascode, so vbpc and vbnc never', 'set their own current.'])
-    s.fet(450, -300, 'pfet_01v8', 'MRSW', 2, 0.15, 'ra', 'vss', 'vdd', 'vdd', 'dummy range switch')
-    s.fet(450, -150, 'pfet_01v8_lvt', 'MRM', 8, 2, 'vn', 'vbp', 'ra', 'vdd', 'main unit, uncascoded, I_unit')
+    s.fet(450, -150, 'pfet_01v8_lvt', 'MRM', 8, 2, 'vn', 'vbp', 'vdd', 'vdd', 'main unit, uncascoded, I_unit')
     s.fet(450, 0, 'nfet_01v8_lvt', 'MRN', 1.5, 1, 'vn', 'vn', 'vss', 'vss', 'node device unit, 0.2 V overdrive at 8 uA')
     s.notes(840, -480, ['vbpc: a main device in triode', 'over a cascode-unit diode.'])
-    s.fet(900, -300, 'pfet_01v8', 'MPSW', 2, 0.15, 'pa', 'vss', 'vdd', 'vdd', 'dummy range switch')
-    s.fet(900, -150, 'pfet_01v8_lvt', 'MPA', 8, 8, 'pb', 'vbpc', 'pa', 'vdd', 'L = 8 puts main Vsd near 1.5 Vdsat')
+    s.fet(900, -150, 'pfet_01v8_lvt', 'MPA', 8, 8, 'pb', 'vbpc', 'vdd', 'vdd', 'L = 8 puts main Vsd near 1.5 Vdsat')
     s.fet(900, 0, 'pfet_01v8_lvt', 'MPB', 4, 0.5, 'vbpc', 'vbpc', 'pb', 'vdd', 'cascode unit at I_unit, same Vsg as in a slice')
     s.fet(900, 150, 'nfet_01v8_lvt', 'MPN', 1.5, 1, 'vbpc', 'vn', 'vss', 'vss', 'mirrors I_unit out of vbpc')
-    s.cap(1150, 150, 'CPC', 40, 40, 'vbpc', 'vdd', '3.2 pF from vbpc to vdd')
+    s.fet(1150, 150, 'pfet_01v8_lvt', 'CPC', 1000, 4, 'vdd', 'vbpc', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
     s.notes(1290, -520, ['vbnc: divider replica. The thick-oxide diode', 'sits a fixed threshold step above the lvt fan,',
                          'which code-scaled overdrives alone cannot', 'give over the 6:1 current range.'])
-    s.fet(1350, -300, 'pfet_01v8', 'MNSW', 2, 0.15, 'na', 'vss', 'vdd', 'vdd', 'dummy range switch')
-    s.fet(1350, -150, 'pfet_01v8_lvt', 'MNM', 8, 2, 'nb', 'vbp', 'na', 'vdd', 'main unit')
+    s.fet(1350, -150, 'pfet_01v8_lvt', 'MNM', 8, 2, 'nb', 'vbp', 'vdd', 'vdd', 'main unit')
     s.fet(1350, 0, 'pfet_01v8_lvt', 'MNC', 4, 0.5, 'vbnc', 'vbpc', 'nb', 'vdd', 'cascode unit')
     s.fet(1350, 150, 'nfet_g5v0d10v5', 'MNG', 4, 1, 'vbnc', 'vbnc', 'nx', 'vss', 'fan replica, divider source near 0.37 V')
     s.fet(1350, 300, 'nfet_01v8_lvt', 'MNX[1:0]', 1.5, 1, 'nx', 'vn', 'vss', 'vss', 'copy replica, two units in triode')

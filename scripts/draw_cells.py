@@ -2,7 +2,7 @@
 # ==============================================================================
 # draw_cells.py   xschem views of the core's arrayed leaf cells
 # ==============================================================================
-"""Writes cells/{lossy_int,lossless_int,splitter}.sch and .sym, or into the
+"""Writes cells/{lossy_int,lossless_int,splitter,output_source}.sch and .sym, or into the
 folder given as the only argument.
 
 The three cells are arrays of one unit slice, so they are drawn from the
@@ -28,6 +28,7 @@ PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
 INTEGRATOR_UNIT = ("2.25", "1.5", "0.2 V overdrive at 8 uA; long for flicker, 18 fF a unit on C")
 SPLITTER_UNIT = ("0.75", "0.5", "0.2 V overdrive at 8 uA; short, so the node pole is 30x the edge")
 SWITCH_UNIT = ("2", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
+HOLD_UNIT = ("0.42", "0.15")
 DIVIDER_FAN_W = 26.5   # common-gate fan of a current divider, all units together
 DIVIDER_FAN_L = "1"
 
@@ -93,30 +94,35 @@ class Sheet:
 def unit_array(sheet, prefix, unit, drain, gate, note):
     """1 + 9 NMOS units on one gate: one always on, nine switched by range."""
     width, length, _ = unit
-    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", width, length, drain, gate, f"{prefix.lower()}_sa", "vss", note)
-    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", width, length, drain, gate, f"{prefix.lower()}_s[8:0]", "vss", note, bus=9)
-    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{prefix.lower()}_sa", "vdd", "vss", "vss",
+    low = prefix.lower()
+    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sa", "vss", note)
+    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sb", "vss", note, bus=9)
+    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{low}_sa", "vdd", "vss", "vss",
                  "dummy switch, always on, matches the nine")
-    sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{prefix.lower()}_s[8:0]", "range", "vss", "vss",
+    sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{low}_sb", "range", "vss", "vss",
                  SWITCH_UNIT[2], bus=9)
+    sheet.device(NMOS_SWITCH, f"T{prefix}", "nfet_01v8", *HOLD_UNIT, drain, "rangeb", f"{low}_sb", "vss",
+                 "off units' sources held at their own drain, so no unit conducts backwards")
 
 
 def source_array(sheet):
     """1 + 9 cascoded PMOS slices sized by nsrc, the node's DC in units of I_B."""
-    switch, main, cascode = "{2*nsrc}", "{8*nsrc}", "{4*nsrc}"
-    sheet.device(PMOS_SWITCH, "MPSA", "pfet_01v8", switch, "0.15", "ps_a", "vss", "vdd", "vdd", "dummy switch, always on")
-    sheet.device(PMOS_SWITCH, "MPS", "pfet_01v8", switch, "0.15", "ps[8:0]", "rangeb", "vdd", "vdd", "range switch, 2 mV drop", bus=9)
-    sheet.device(PMOS, "MPMA", "pfet_01v8_lvt", main, "2", "pm_a", "vbp", "ps_a", "vdd",
+    main, cascode = "{8*nsrc}", "{4*nsrc}"
+    sheet.device(PMOS, "MPMA", "pfet_01v8_lvt", main, "2", "pm_a", "vbp", "vdd", "vdd",
                  "0.25 V overdrive at nsrc x 8 uA; long for flicker and gds")
-    sheet.device(PMOS, "MPM", "pfet_01v8_lvt", main, "2", "pm[8:0]", "vbp", "ps[8:0]", "vdd", "as the always-on unit", bus=9)
+    sheet.device(PMOS, "MPM", "pfet_01v8_lvt", main, "2", "pm_b", "vbps", "vdd", "vdd",
+                 "switched at the gate by vbps, no switch in the source", bus=9)
     sheet.device(PMOS, "MPCA", "pfet_01v8_lvt", cascode, "0.5", "x", "vbpc", "pm_a", "vdd",
                  "cascode, 0.18 V overdrive; narrow to keep the node's drain load small")
-    sheet.device(PMOS, "MPC", "pfet_01v8_lvt", cascode, "0.5", "x", "vbpc", "pm[8:0]", "vdd", "as the always-on unit", bus=9)
+    sheet.device(PMOS, "MPC", "pfet_01v8_lvt", cascode, "0.5", "x", "vbpcs", "pm_b", "vdd",
+                 "switched with its main by vbpcs", bus=9)
+    sheet.device(PMOS_SWITCH, "TPC", "pfet_01v8", *HOLD_UNIT, "pm_b", "range", "vdd", "vdd",
+                 "holds the off slices' middle at vdd, so no supply capacitance lands on x")
 
 
 def inverter(sheet):
-    sheet.device(PMOS_SWITCH, "MIP", "pfet_01v8", "1", "0.15", "rangeb", "range", "vdd", "vdd", "rangeb for the PMOS switches")
-    sheet.device(NMOS_SWITCH, "MIN", "nfet_01v8", "0.5", "0.15", "rangeb", "range", "vss", "vss", "rangeb for the PMOS switches")
+    sheet.device(PMOS_SWITCH, "MIP", "pfet_01v8", "1", "0.15", "rangeb", "range", "vdd", "vdd", "rangeb for the hold switches")
+    sheet.device(NMOS_SWITCH, "MIN", "nfet_01v8", "0.5", "0.15", "rangeb", "range", "vss", "vss", "rangeb for the hold switches")
 
 
 def divider_fan(sheet, common, outputs, total):
@@ -159,7 +165,7 @@ def schematic(name, ports, sheet, note):
 # ------------------------------------------------------------------------------
 
 def lossy_int():
-    ports = ["x", "o1", "vbp", "vbpc", "range", "vdd", "vss"]
+    ports = ["x", "o1", "vbp", "vbps", "vbpc", "vbpcs", "range", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", INTEGRATOR_UNIT, "x", "x", "diode: the termination, gm of the state")
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
@@ -170,7 +176,7 @@ def lossy_int():
 
 
 def lossless_int():
-    ports = ["x", "o1", "o2", "vbp", "vbpc", "vbnc", "range", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
@@ -183,7 +189,7 @@ def lossless_int():
 
 
 def splitter():
-    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbpc", "vbnc", "range", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2])
     unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out")
@@ -196,7 +202,17 @@ def splitter():
     schematic("splitter", ports, sheet, "Splitter: diode node with plain and divided k copies.")
 
 
+def output_source():
+    ports = ["x", "vbp", "vbps", "vbpc", "vbpcs", "range", "vdd", "vss"]
+    sheet = Sheet()
+    source_array(sheet)
+    inverter(sheet)
+    symbol("output_source", ports, {"nsrc": "2"})
+    schematic("output_source", ports, sheet, "Output source: 2 I_B into the load node, built as a node's source.")
+
+
 if __name__ == "__main__":
+    output_source()
     lossy_int()
     lossless_int()
     splitter()

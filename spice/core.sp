@@ -6,40 +6,37 @@
 * are parked on vdd, because the cells are shared and a copy cannot be left
 * floating on a live gate.
 
-.subckt core iin iout vbp vbpc vbnc range vdd vss
+.subckt core iin iout vbp vbps vbpc vbpcs vbnc range vdd vss
 + n2loss=40 n3loss=40 n4loss=40
 
 * ------------------------------------------------------------------------------
 * Integrators
 * ------------------------------------------------------------------------------
 * nsrc: DC that the node's sources supply, in units of I_B
-xint1 iin s1        vbp vbpc      range vdd vss lossy_int    nsrc={2+3/53}
-xint2 n2 iin n3     vbp vbpc vbnc range vdd vss lossless_int nsrc={2+1/n2loss} nloss={n2loss}
-xint3 n3 s3 vdd    vbp vbpc vbnc range vdd vss lossless_int nsrc={2+1/n3loss} nloss={n3loss}
-xint4 n4 n3 n5     vbp vbpc vbnc range vdd vss lossless_int nsrc={2+1/n4loss} nloss={n4loss}
-xint5 n5 s5        vbp vbpc      range vdd vss lossy_int    nsrc={2+8/53}
+xint1 iin s1        vbp vbps vbpc vbpcs      range vdd vss lossy_int    nsrc={2+3/53}
+xint2 n2 iin n3     vbp vbps vbpc vbpcs vbnc range vdd vss lossless_int nsrc={2+1/n2loss} nloss={n2loss}
+xint3 n3 s3 vdd    vbp vbps vbpc vbpcs vbnc range vdd vss lossless_int nsrc={2+1/n3loss} nloss={n3loss}
+xint4 n4 n3 n5     vbp vbps vbpc vbpcs vbnc range vdd vss lossless_int nsrc={2+1/n4loss} nloss={n4loss}
+xint5 n5 s5        vbp vbps vbpc vbpcs      range vdd vss lossy_int    nsrc={2+8/53}
 
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
 *         x  o1 o2  k1 k2  k3  k4
-xs1       s1 n2 vdd s3 vdd vdd vdd vbp vbpc vbnc range vdd vss splitter
+xs1       s1 n2 vdd s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range vdd vss splitter
 + nsrc={2+3/53}      m1=1 m2=1 m3=1 m4=1 ntot=30
-xs3       s3 n2 n4  s1 iin  s5  n5  vbp vbpc vbnc range vdd vss splitter
+xs3       s3 n2 n4  s1 iin  s5  n5  vbp vbps vbpc vbpcs vbnc range vdd vss splitter
 + nsrc={2+1/30+1/11} m1=3 m2=3 m3=8 m4=8 ntot=53
-xs5       s5 n4 pd  s3 vdd vdd vdd vbp vbpc vbnc range vdd vss splitter
+xs5       s5 n4 iout s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range vdd vss splitter
 + nsrc={2+8/53}      m1=1 m2=1 m3=1 m4=1 ntot=11
 
 * ------------------------------------------------------------------------------
-* Input and output
+* Output
 * ------------------------------------------------------------------------------
-* The input current lands on INT1's node, iin. The output mirror is short for
-* its pole and cascoded from vbpc, so its drain sits where the diode's does and
-* supply ripple sees a cascode. It runs at a tenth of the current at 2 MHz,
-* which keeps its pole far above that edge, so it has no range switches.
-xmod  pd   pd   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmou  pc   pd   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmoc  iout vbpc pc   vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The load node is built like a core node: a cascoded source of 2 I_B, from
+* which S5's copy of its inverted state sinks I_B - V5, so the load takes
+* I_B + V5 through the same stack as every node and no uncascoded drain sees vdd.
+xout  iout vbp vbps vbpc vbpcs range vdd vss output_source nsrc=2
 
 * ------------------------------------------------------------------------------
 * Capacitor array
@@ -51,5 +48,5 @@ xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=58
 xc4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=28
 xc5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=34
 
-xwires iin n2 n3 n4 n5 s1 s3 s5 pd vss core_wires
+xwires iin n2 n3 n4 n5 s1 s3 s5 iout vss core_wires
 .ends core

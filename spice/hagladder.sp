@@ -3,7 +3,8 @@
 * ==============================================================================
 
 .subckt hagladder iin iout iref code5 code4 code3 code2 code1 code0 range vdd vss
-xdac  iref code5 code4 code3 code2 code1 code0 itune vdd vss tune_dac
-xbias itune vbp vbpc vbnc vdd vss bias
-xcore iin iout vbp vbpc vbnc range vdd vss core
+xdac   iref code5 code4 code3 code2 code1 code0 itune vdd vss tune_dac
+xbias  itune range vbp vbps vbpc vbpcs vbnc vdd vss bias
+xcore  iin iout vbp vbps vbpc vbpcs vbnc range vdd vss core
+xwires iref itune range vbp vbps vbpc vbpcs vbnc vss top_wires
 .ends hagladder
