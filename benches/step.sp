@@ -3,7 +3,9 @@ hagladder step: quarter-scale step from power-up
 * step.sp   settling of a quarter-scale input step, from power-up
 * ==============================================================================
 * The step comes 100 edge periods after power-up, with a rise of a fiftieth
-* of an edge period, and is judged from 10 edge periods after it.
+* of an edge period, and is judged from 10 edge periods after it. The record
+* starts at 0 with the supply ramp, so the power-up overshoot is read from it
+* too.
 .include ../spice/core.sp
 .include ../spice/wires.sp
 .include ../spice/hagladder.sp
@@ -27,11 +29,13 @@ alterparam vstart = 0
 alterparam tramp = $&t_ramp
 reset
 
+let t_ramp = 20/$fe_hz
 let t_step = 100/$fe_hz
 let t_stop = t_step + 40/$fe_hz
 let t_settle = t_step + 10/$fe_hz
 let t_max = 1/(50*$fe_hz)
 let step = $ib_a/16
+set t_ramp = "$&t_ramp"
 set t_step = "$&t_step"
 set t_settle = "$&t_settle"
 set step = "$&step"
@@ -43,5 +47,6 @@ wrdata step.txt iout
 echo "t_step_s = $t_step" > meta.txt
 echo "t_settle_s = $t_settle" >> meta.txt
 echo "step_a = $step" >> meta.txt
+echo "t_ramp_s = $t_ramp" >> meta.txt
 .endc
 .end

@@ -24,6 +24,7 @@ NOISE_START_HZ    = 1e4
 PSR_RIPPLE_V      = 0.01
 HARMONICS         = range(2, 10)
 SETTLE_SHARE      = 0.1        # averaging windows of the step bench
+POWERUP_BAND      = 0.1        # settling band after power-up, share of the bias
 MIN_STEP_SHARE    = 1e-3       # least output step, share of step_a
 MIN_ROWS          = 2
 MIN_BAND_POINTS   = 3
@@ -330,6 +331,40 @@ def settle_pct(time, iout, t_step_s, t_settle_s, step_a):
     return 100 * float(np.max(np.abs(settling - final))) / abs(output_step)
 
 
+def powerup_figures(time, iout, t_ramp_s, t_step_s):
+    """Peak over the settled bias, and when the output last leaves the band."""
+    start, end = time[0], time[-1]
+    if start > 0:
+        raise MeasureError(f"the record starts at {start:.6g} s, after the ramp starts at 0")
+    if not start < t_step_s < end:
+        raise MeasureError(
+            f"t_step_s {t_step_s:.6g} s is not inside the record, {start:.6g} to {end:.6g} s")
+    if not 0 < t_ramp_s < t_step_s:
+        raise MeasureError(f"t_ramp_s {t_ramp_s:.6g} s is not between 0 and the step at {t_step_s:.6g} s")
+
+    bias = window_mean(time, iout, t_step_s - SETTLE_SHARE * (t_step_s - start), t_step_s)
+    if bias == 0:
+        raise MeasureError("the output bias before the step is zero")
+
+    # peak in the direction of the bias
+    _, power_up = window(time, iout, start, t_step_s)
+    peak_ratio = float(np.max(power_up / bias))
+
+    # last exit from the band, interpolated
+    times, samples = window(time, iout, t_ramp_s, t_step_s)
+    excess = np.abs(samples - bias) - POWERUP_BAND * abs(bias)
+    outside = np.flatnonzero(excess > 0)
+    if not outside.size:
+        return peak_ratio, 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise MeasureError(
+            f"the output is still outside {100 * POWERUP_BAND:g}% of its bias {bias:.6g} A at the step")
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    leaves = times[last] + fraction * (times[last + 1] - times[last])
+    return peak_ratio, 1e6 * (leaves - t_ramp_s)
+
+
 def power_mw(time, ivdd, vdd_v, t_start_s):
     if not time[0] <= t_start_s < time[-1]:
         raise MeasureError(
@@ -378,7 +413,13 @@ def function_bench(table, meta):
 
 
 def step_bench(table, meta):
-    return {"settle_pct": settle_pct(table["time"], table["iout"], **meta)}
+    time, iout = table["time"], table["iout"]
+    peak_ratio, settle_us = powerup_figures(time, iout, meta["t_ramp_s"], meta["t_step_s"])
+    return {
+        "settle_pct":         settle_pct(time, iout, meta["t_step_s"], meta["t_settle_s"], meta["step_a"]),
+        "powerup_peak_ratio": peak_ratio,
+        "powerup_settle_us":  settle_us,
+    }
 
 
 def power_bench(table, meta):
@@ -467,7 +508,7 @@ BENCHES = {
     "thd":      (thd_bench,      ("time", "iout"),                 ("f0_hz", "t_start_s", "periods")),
     "function": (function_bench, ("time", "iout"),
                  ("f_pass_hz", "f_stop_hz", "a_pass_a", "a_stop_a", "t_start_s", "t_stop_s")),
-    "step":     (step_bench,     ("time", "iout"),                 ("t_step_s", "t_settle_s", "step_a")),
+    "step":     (step_bench,     ("time", "iout"),                 ("t_step_s", "t_settle_s", "step_a", "t_ramp_s")),
     "power":    (power_bench,    ("time", "ivdd"),                 ("vdd_v", "t_start_s")),
     "blocks":   (blocks_bench,   ("frequency", "vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5",
                                   "vkd1", "vkd3", "vkd5"), BLOCK_META),

@@ -468,7 +468,7 @@ def step_output(time, glitch=0.0):
 
 
 def step_meta(t_settle=T_STEP + 5 * TAU):
-    return {"t_step_s": T_STEP, "t_settle_s": t_settle, "step_a": 20e-6}
+    return {"t_step_s": T_STEP, "t_settle_s": t_settle, "step_a": 20e-6, "t_ramp_s": 0.5e-6}
 
 
 def step_time():
@@ -497,6 +497,97 @@ def test_settling_fails(t_settle, flat, message):
     iout = np.full_like(time, -30e-6) if flat else step_output(time)
     with pytest.raises(MeasureError, match=message):
         measure.step_bench({"time": time, "iout": iout}, step_meta(t_settle))
+
+
+# ==============================================================================
+# Power-up overshoot
+# ==============================================================================
+
+RAMP       = 1e-6
+POWERUP_AT = 5e-6
+PEAK_AT    = 1.1e-6
+
+
+def triangle(time, centre, half_width):
+    return np.clip(1 - np.abs(time - centre) / half_width, 0, None)
+
+
+def powerup_output(time, bias, peak_ratio, tau=0.1e-6):
+    """Ramp to bias, a linear rise to the peak, an exponential return, then the step."""
+    ramp = np.clip(time / RAMP, 0, 1)
+    overshoot = np.where(time < PEAK_AT, np.clip((time - RAMP) / (PEAK_AT - RAMP), 0, 1),
+                         np.exp(-np.clip(time - PEAK_AT, 0, None) / tau))
+    after_step = 0.25 * np.clip((time - POWERUP_AT) / 0.1e-6, 0, 1) + 5 * triangle(time, 6e-6, 0.05e-6)
+    return bias * (ramp + (peak_ratio - 1) * overshoot + after_step)
+
+
+def powerup_time(start=0.0):
+    time = np.unique(np.concatenate([jittered_time(8e-6, 2e-9), [start, PEAK_AT, POWERUP_AT, 0.5e-6, 2e-6, 6e-6]]))
+    return time[time >= start]
+
+
+def powerup_figures(time, iout, t_ramp=RAMP):
+    meta = {"t_step_s": POWERUP_AT, "t_settle_s": 7e-6, "step_a": 15e-6, "t_ramp_s": t_ramp}
+    return measure.step_bench({"time": time, "iout": iout}, meta)
+
+
+@pytest.mark.parametrize("bias", [60e-6, -60e-6])
+def test_powerup_overshoot_known_answer(bias):
+    time = powerup_time()
+    figures = powerup_figures(time, powerup_output(time, bias, 3.8))
+
+    assert figures["powerup_peak_ratio"] == pytest.approx(3.8, abs=1e-3)
+    settle = PEAK_AT + 0.1e-6 * math.log(2.8 / 0.1) - RAMP
+    assert figures["powerup_settle_us"] == pytest.approx(1e6 * settle, rel=1e-3)
+    assert figures["powerup_settle_us"] == pytest.approx(0.4332, abs=1e-3)
+
+
+def test_powerup_peak_during_ramp_and_no_exit():
+    time = powerup_time()
+    bias = 60e-6
+    iout = powerup_output(time, bias, 1.0) + 2.0 * bias * triangle(time, 0.5e-6, 0.05e-6)
+    figures = powerup_figures(time, iout)
+
+    assert figures["powerup_peak_ratio"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["powerup_settle_us"] == 0.0
+
+
+@pytest.mark.parametrize("bias", [60e-6, -60e-6])
+def test_powerup_takes_last_exit_and_ignores_opposite_swing(bias):
+    # A swing against the bias is no overshoot, but it does leave the band.
+    time = powerup_time()
+    iout = powerup_output(time, bias, 3.8) - 4.0 * bias * triangle(time, 2e-6, 0.05e-6)
+    figures = powerup_figures(time, iout)
+
+    assert figures["powerup_peak_ratio"] == pytest.approx(3.8, abs=1e-3)
+    leaves = 2e-6 + 0.05e-6 * (1 - 0.1 / 4.0)
+    assert figures["powerup_settle_us"] == pytest.approx(1e6 * (leaves - RAMP), rel=1e-3)
+
+
+@pytest.mark.parametrize("t_ramp, start, message", [
+    (6e-6, 0.0, "t_ramp_s 6e-06 s is not between 0 and the step"),
+    (20e-6, 0.0, "t_ramp_s 2e-05 s is not between 0 and the step"),
+    (0.0, 0.0, "t_ramp_s 0 s is not between 0 and the step"),
+    (RAMP, 0.2e-6, "the record starts at 2e-07 s"),
+])
+def test_powerup_fails_on_window_outside_record(t_ramp, start, message):
+    time = powerup_time(start)
+    with pytest.raises(MeasureError, match=message):
+        powerup_figures(time, powerup_output(time, 60e-6, 3.8), t_ramp)
+
+
+def test_powerup_fails_when_unsettled_at_step():
+    time = powerup_time()
+    bias = 60e-6
+    ringing = 0.5 * bias * np.cos(2 * np.pi * time / 0.2e-6) * (time > 4e-6) * (time <= POWERUP_AT)
+    with pytest.raises(MeasureError, match="still outside 10% of its bias"):
+        powerup_figures(time, powerup_output(time, bias, 3.8) + ringing)
+
+
+def test_powerup_fails_on_zero_bias():
+    time = powerup_time()
+    with pytest.raises(MeasureError, match="bias before the step is zero"):
+        powerup_figures(time, np.zeros_like(time))
 
 
 # ==============================================================================
@@ -553,9 +644,18 @@ def test_command_prints_step_figure(tmp_path):
                         step_meta())
     result = run_command("step", "--dir", folder)
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "settle_pct"
-    assert float(value) == pytest.approx(100 * math.exp(-5), rel=2e-3)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["settle_pct", "powerup_peak_ratio", "powerup_settle_us"]
+    assert float(figures["settle_pct"]) == pytest.approx(100 * math.exp(-5), rel=2e-3)
+    assert float(figures["powerup_peak_ratio"]) == pytest.approx(38 / 30, abs=2e-3)
+
+
+def test_command_step_needs_ramp_time(tmp_path):
+    time = step_time()
+    meta = step_meta()
+    del meta["t_ramp_s"]
+    folder = run_folder(tmp_path / "run", "step", [("time", time), ("iout", step_output(time))], meta)
+    check_failure(run_command("step", "--dir", folder), str(folder / "meta.txt"), "missing t_ramp_s")
 
 
 def check_failure(result, *fragments):
@@ -613,6 +713,8 @@ CASE_ERRORS = {
     "psr_missing_hv":    "missing hv",
     "thd_no_header":     "no header line",
     "power_wrong_scale": "scale is frequency, expected time",
+    "step_no_ramp":      "meta.txt: missing t_ramp_s",
+    "step_late_ramp":    "t_ramp_s 6e-06 s is not between 0 and the step",
 }
 
 
