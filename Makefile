@@ -12,7 +12,7 @@ NETLIST := $(CELLS:%=build/xschem/%.spice)
 BENCH   ?= ac
 CORNER  ?= tt
 
-.PHONY: all netlists typical sim blocks test pytest signoff drawings clean
+.PHONY: all netlists typical sim blocks test pytest signoff readme drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -68,6 +68,10 @@ signoff: netlists $(PYTHON)
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+
+# README results table from the last whole run
+readme: $(PYTHON)
+	$(PYTHON) scripts/results_table.py build/signoff/hagladder/spec/values.csv
 
 clean:
 	rm -rf build
