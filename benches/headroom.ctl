@@ -1,14 +1,13 @@
 * ==============================================================================
 * headroom.ctl   smallest saturation margin of the core's PMOS sources
 * ==============================================================================
-* Every slice of a source is alike at DC, so the always-on slice of each
-* node stands for all ten. Margin is |vds| - |vdsat| of the main device and
-* of its cascode; the output source is counted too.
+* Margin is |vds| - |vdsat| of the main device and of its cascode in each
+* node's replica slice (fixture.sp), the output source's included.
 
 let headroom = 10
-foreach block xint1 xint2 xint3 xint4 xint5 xs1 xs3 xs5 xout
-  foreach device xmpma xmpca
-    let margin = abs(@m.xdut.xcore.{$block}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.{$block}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+foreach node xhiin xhn2 xhn3 xhn4 xhn5 xhs1 xhs3 xhs5 xhout
+  foreach device xmain xcasc
+    let margin = abs(@m.{$node}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$node}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if margin < headroom
       let headroom = margin
     end

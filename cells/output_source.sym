@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname nsrc=@nsrc"
-template="name=x1 nsrc=2"
+template="name=x1 nsrc=3"
 }
 V {}
 S {}

@@ -1,13 +1,13 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname nsrc=@nsrc m1=@m1 m2=@m2 m3=@m3 m4=@m4 ntot=@ntot"
-template="name=x1 nsrc=2 m1=1 m2=1 m3=1 m4=1 ntot=10"
+format="@name @pinlist @symname nsrc=@nsrc w2=@w2 m1=@m1 m2=@m2 m3=@m3 m4=@m4 ntot=@ntot"
+template="name=x1 nsrc=2 w2=1 m1=1 m2=1 m3=1 m4=1 ntot=10"
 }
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 300 -60 300 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 320 -60 320 -60 -20 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=x dir=inout}
 L 4 -80 0 -60 0 {}
 T {x} -55 -6 0 0 0.2 0.2 {}
@@ -47,11 +47,14 @@ T {vbnc} -55 214 0 0 0.2 0.2 {}
 B 5 -62.5 237.5 -57.5 242.5 {name=range dir=inout}
 L 4 -80 240 -60 240 {}
 T {range} -55 234 0 0 0.2 0.2 {}
-B 5 -62.5 257.5 -57.5 262.5 {name=vdd dir=inout}
+B 5 -62.5 257.5 -57.5 262.5 {name=wide dir=inout}
 L 4 -80 260 -60 260 {}
-T {vdd} -55 254 0 0 0.2 0.2 {}
-B 5 -62.5 277.5 -57.5 282.5 {name=vss dir=inout}
+T {wide} -55 254 0 0 0.2 0.2 {}
+B 5 -62.5 277.5 -57.5 282.5 {name=vdd dir=inout}
 L 4 -80 280 -60 280 {}
-T {vss} -55 274 0 0 0.2 0.2 {}
-T {@symname} -55 305 0 0 0.25 0.25 {}
+T {vdd} -55 274 0 0 0.2 0.2 {}
+B 5 -62.5 297.5 -57.5 302.5 {name=vss dir=inout}
+L 4 -80 300 -60 300 {}
+T {vss} -55 294 0 0 0.2 0.2 {}
+T {@symname} -55 325 0 0 0.25 0.25 {}
 T {@name} -55 -35 0 0 0.25 0.25 {}

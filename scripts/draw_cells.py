@@ -25,11 +25,12 @@ NMOS_SWITCH = "sky130_fd_pr/nfet_01v8.sym"
 PMOS = "sky130_fd_pr/pfet_01v8_lvt.sym"
 PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
 
-INTEGRATOR_UNIT = ("2.25", "1.5", "0.2 V overdrive at 8 uA; long for flicker, 18 fF a unit on C")
-SPLITTER_UNIT = ("0.75", "0.5", "0.2 V overdrive at 8 uA; short, so the node pole is 30x the edge")
-SWITCH_UNIT = ("2", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
+INTEGRATOR_UNIT = ("2.8", "1.5", "0.2 V overdrive at 10 uA; long for flicker, 22 fF a unit on C")
+SPLITTER_UNIT = ("1.41", "0.75", "0.2 V overdrive at 10 uA; short for a node pole at 25x the edge, long enough for flicker")
+LOSS_UNIT = ("1.12", "1.5", "0.4 of a unit, so the divided loss wastes little current")
+SWITCH_UNIT = ("2.5", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
 HOLD_UNIT = ("0.42", "0.15")
-DIVIDER_FAN_W = 26.5   # common-gate fan of a current divider, all units together
+DIVIDER_FAN_W = 33.1   # common-gate fan of a full copy, all units together
 DIVIDER_FAN_L = "1"
 
 
@@ -91,25 +92,41 @@ class Sheet:
         self.lines.append(f"T {{{note}}} {x} {y} 0 0 0.3 0.3 {{}}")
 
 
+def half(width):
+    return "{" + width.strip("{}") + "/2}"
+
+
 def unit_array(sheet, prefix, unit, drain, gate, note):
-    """1 + 9 NMOS units on one gate: one always on, nine switched by range."""
+    """Ten NMOS units on one gate, switched in four groups.
+
+    The always-on unit is two halves, one of them off when wide is low; five
+    units follow range, four follow range and wide. Wide low leaves 0.5 of
+    a unit at 2 MHz and 5.5 at 20 MHz, so a fast corner trims to twice the
+    current for the same gm.
+    """
     width, length, _ = unit
     low = prefix.lower()
-    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sa", "vss", note)
-    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sb", "vss", note, bus=9)
-    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{low}_sa", "vdd", "vss", "vss",
-                 "dummy switch, always on, matches the nine")
-    sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", SWITCH_UNIT[0], SWITCH_UNIT[1], f"{low}_sb", "range", "vss", "vss",
-                 SWITCH_UNIT[2], bus=9)
-    sheet.device(NMOS_SWITCH, f"T{prefix}", "nfet_01v8", *HOLD_UNIT, drain, "rangeb", f"{low}_sb", "vss",
-                 "off units' sources held at their own drain, so no unit conducts backwards")
+    switch, switch_length, _ = SWITCH_UNIT
+    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sa", "vss", note)
+    sheet.device(NMOS, f"M{prefix}H", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sh", "vss", "half unit, on with wide")
+    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sb", "vss", "on with range", bus=5)
+    sheet.device(NMOS, f"M{prefix}W", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sw", "vss", "on with range and wide", bus=4)
+    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", half(switch), switch_length, f"{low}_sa", "vdd", "vss", "vss",
+                 "dummy switch, always on, matches the rest")
+    sheet.device(NMOS_SWITCH, f"S{prefix}H", "nfet_01v8", half(switch), switch_length, f"{low}_sh", "wide", "vss", "vss", "half switch")
+    sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", switch, switch_length, f"{low}_sb", "range", "vss", "vss",
+                 SWITCH_UNIT[2], bus=5)
+    sheet.device(NMOS_SWITCH, f"S{prefix}W", "nfet_01v8", switch, switch_length, f"{low}_sw", "rw", "vss", "vss", "as the five", bus=4)
+    for group, control in (("H", "wideb"), ("", "rangeb"), ("W", "rwb")):
+        sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, drain, control, f"{low}_s{(group or 'b').lower()}", "vss",
+                     "off units' sources held at their own drain, so no unit conducts backwards")
 
 
 def source_array(sheet):
     """1 + 9 cascoded PMOS slices sized by nsrc, the node's DC in units of I_B."""
-    main, cascode = "{8*nsrc}", "{4*nsrc}"
+    main, cascode = "{10*nsrc}", "{5*nsrc}"
     sheet.device(PMOS, "MPMA", "pfet_01v8_lvt", main, "2", "pm_a", "vbp", "vdd", "vdd",
-                 "0.25 V overdrive at nsrc x 8 uA; long for flicker and gds")
+                 "0.25 V overdrive at nsrc x 10 uA; long for flicker and gds")
     sheet.device(PMOS, "MPM", "pfet_01v8_lvt", main, "2", "pm_b", "vbps", "vdd", "vdd",
                  "switched at the gate by vbps, no switch in the source", bus=9)
     sheet.device(PMOS, "MPCA", "pfet_01v8_lvt", cascode, "0.5", "x", "vbpc", "pm_a", "vdd",
@@ -125,14 +142,31 @@ def inverter(sheet):
     sheet.device(NMOS_SWITCH, "MIN", "nfet_01v8", "0.5", "0.15", "rangeb", "range", "vss", "vss", "rangeb for the hold switches")
 
 
-def divider_fan(sheet, common, outputs, total):
-    """Common-gate fan that divides one copy: m units to each output, the rest to vdd."""
+def width_gate(sheet):
+    """rw = range and wide, with its complement, for the four wide units."""
+    sheet.device(PMOS_SWITCH, "MGPA", "pfet_01v8", "1", "0.15", "rwb", "range", "vdd", "vdd", "nand")
+    sheet.device(PMOS_SWITCH, "MGPB", "pfet_01v8", "1", "0.15", "rwb", "wide", "vdd", "vdd", "nand")
+    sheet.device(NMOS_SWITCH, "MGNA", "nfet_01v8", "1", "0.15", "rwb", "range", "gn", "vss", "nand")
+    sheet.device(NMOS_SWITCH, "MGNB", "nfet_01v8", "1", "0.15", "gn", "wide", "vss", "vss", "nand")
+    sheet.device(PMOS_SWITCH, "MWP", "pfet_01v8", "1", "0.15", "rw", "rwb", "vdd", "vdd", "rw for the wide units' switches")
+    sheet.device(NMOS_SWITCH, "MWN", "nfet_01v8", "0.5", "0.15", "rw", "rwb", "vss", "vss", "rw for the wide units' switches")
+    sheet.device(PMOS_SWITCH, "MVP", "pfet_01v8", "1", "0.15", "wideb", "wide", "vdd", "vdd", "wideb for the half unit's hold")
+    sheet.device(NMOS_SWITCH, "MVN", "nfet_01v8", "0.5", "0.15", "wideb", "wide", "vss", "vss", "wideb for the half unit's hold")
+
+
+def divider_fan(sheet, common, outputs, total, share=1):
+    """Common-gate fan that divides one copy: m units to each output, the rest to vdd.
+
+    share is the copy's current in units of a full copy; the fan narrows with
+    it, so every fan runs at one density and vbnc suits them all.
+    """
+    fan = DIVIDER_FAN_W * share
     rest = total + "-" + "-".join(units for _, units in outputs)
     for number, (output, units) in enumerate(outputs, 1):
-        width = f"{{{units}*{DIVIDER_FAN_W}/{total}}}"
+        width = f"{{{units}*{fan:g}/{total}}}"
         sheet.device(NMOS, f"MF{number}", "nfet_01v8_lvt", width, DIVIDER_FAN_L, output, "vbnc", common, "vss",
-                     f"{units} of {total} fan units; fan is {DIVIDER_FAN_W} um in all, so every divider has one density")
-    width = f"{{({rest})*{DIVIDER_FAN_W}/{total}}}"
+                     f"{units} of {total} fan units, {fan:g} um in all")
+    width = f"{{({rest})*{fan:g}/{total}}}"
     sheet.device(NMOS, "MFR", "nfet_01v8_lvt", width, DIVIDER_FAN_L, "vdd", "vbnc", common, "vss", "rest of the copy, drawn from vdd")
 
 
@@ -165,40 +199,43 @@ def schematic(name, ports, sheet, note):
 # ------------------------------------------------------------------------------
 
 def lossy_int():
-    ports = ["x", "o1", "vbp", "vbps", "vbpc", "vbpcs", "range", "vdd", "vss"]
+    ports = ["x", "o1", "vbp", "vbps", "vbpc", "vbpcs", "range", "wide", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", INTEGRATOR_UNIT, "x", "x", "diode: the termination, gm of the state")
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     source_array(sheet)
     inverter(sheet)
+    width_gate(sheet)
     symbol("lossy_int", ports, {"nsrc": "2"})
     schematic("lossy_int", ports, sheet, "Lossy integrator: diode and copy on the capacitor node x.")
 
 
 def lossless_int():
-    ports = ["x", "o1", "o2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
-    unit_array(sheet, "L", INTEGRATOR_UNIT, "ld", "x", "loss copy, divided by nloss back into x")
-    divider_fan(sheet, "ld", [("x", "1")], "nloss")
+    unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x")
+    divider_fan(sheet, "ld", [("x", "1")], "nfan", share=0.4)
     source_array(sheet)
     inverter(sheet)
-    symbol("lossless_int", ports, {"nsrc": "2", "nloss": "20"})
-    schematic("lossless_int", ports, sheet, "Lossless integrator: no diode, Q = g nloss from its own divided copy.")
+    width_gate(sheet)
+    symbol("lossless_int", ports, {"nsrc": "2", "nfan": "16"})
+    schematic("lossless_int", ports, sheet, "Lossless integrator: no diode, Q = 2.5 g nfan from its own divided copy.")
 
 
 def splitter():
-    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2])
     unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out")
-    unit_array(sheet, "O2", SPLITTER_UNIT, "o2", "x", "plain copy out")
+    unit_array(sheet, "O2", (f"{{{SPLITTER_UNIT[0]}*w2}}",) + SPLITTER_UNIT[1:], "o2", "x", "plain copy out, w2 times wide")
     unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs")
     divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot")
     source_array(sheet)
     inverter(sheet)
-    symbol("splitter", ports, {"nsrc": "2", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10"})
+    width_gate(sheet)
+    symbol("splitter", ports, {"nsrc": "2", "w2": "1", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10"})
     schematic("splitter", ports, sheet, "Splitter: diode node with plain and divided k copies.")
 
 
@@ -207,8 +244,8 @@ def output_source():
     sheet = Sheet()
     source_array(sheet)
     inverter(sheet)
-    symbol("output_source", ports, {"nsrc": "2"})
-    schematic("output_source", ports, sheet, "Output source: 2 I_B into the load node, built as a node's source.")
+    symbol("output_source", ports, {"nsrc": "3"})
+    schematic("output_source", ports, sheet, "Output source: nsrc I_B into the load node, built as a node's source.")
 
 
 if __name__ == "__main__":
