@@ -59,15 +59,20 @@ xload out out 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1.5 ad=8.12 as=8.12 pd=56.58 ps
 * Bias sense replicas
 * ------------------------------------------------------------------------------
 * Device probes do not reach into an extracted core, so the bench copies node
-* voltages onto replicas of its own. One unit of INT1's diode, with its dummy
-* switch, reads I_B per unit from INT1's node, and one always-on source slice
-* (nsrc = 2) at each node's voltage reads that node's headroom. The copies
-* are buffered, so nothing loads the filter.
+* voltages onto replicas of its own. The two half units and one full unit of
+* INT1's diode, each with its switch, read I_B from INT1's node, and one
+* always-on source slice (nsrc = 2) at each node's voltage reads that node's
+* headroom. The copies are buffered, so nothing loads the filter.
 eibg  ib_g   0 iin 0 1
 eibd  ib_dd  0 iin 0 1
 vibs  ib_dd  ib_d 0
-xibm  ib_d ib_g ib_s 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=1.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xibw  ib_s vdd  0    0 sky130_fd_pr__nfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+vibf  ib_dd  ib_f 0
+xibh1 ib_d ib_g ib_s1 0 sky130_fd_pr__nfet_01v8_lvt w=1.4  l=1.5  ad=0.406 as=0.406 pd=3.38 ps=3.38
+xibh2 ib_d ib_g ib_s2 0 sky130_fd_pr__nfet_01v8_lvt w=1.4  l=1.5  ad=0.406 as=0.406 pd=3.38 ps=3.38
+xibw1 ib_s1 vdd 0     0 sky130_fd_pr__nfet_01v8     w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xibw2 ib_s2 vdd 0     0 sky130_fd_pr__nfet_01v8     w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xibm  ib_f ib_g ib_s3 0 sky130_fd_pr__nfet_01v8_lvt w=2.8  l=1.5  ad=0.812 as=0.812 pd=6.18 ps=6.18
+xibw3 ib_s3 vdd 0     0 sky130_fd_pr__nfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .subckt head_slice node vbp vbpc vdd
 xmain mid  vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58

@@ -113,8 +113,7 @@ reset
 op
 let range_on = floor(v(range)/$vdd_v + 0.5)
 let wide_on = floor(v(wide)/$vdd_v + 0.5)
-let units = 0.5 + 0.5*wide_on + 5*range_on + 4*range_on*wide_on
-let ib = i(vibs)*units
+let ib = i(vibs)*(1 + wide_on)/2 + i(vibf)*(5*range_on + 4*range_on*wide_on)
 let out_ratio = i(vload)/ib
 set ib_a = "$&ib"
 echo "code = $code"

@@ -240,9 +240,11 @@ def splitter():
 
 
 def output_source():
-    ports = ["x", "vbp", "vbps", "vbpc", "vbpcs", "range", "vdd", "vss"]
+    ports = ["x", "c", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "vdd", "vss"]
     sheet = Sheet()
     source_array(sheet)
+    sheet.device(NMOS, "MOC", "nfet_01v8_lvt", f"{DIVIDER_FAN_W:g}", DIVIDER_FAN_L, "x", "vbnc", "c", "vss",
+                 "cascode of S5's output copy at fan density, so the load's voltage never sets its current", bus=2)
     inverter(sheet)
     symbol("output_source", ports, {"nsrc": "3"})
     schematic("output_source", ports, sheet, "Output source: nsrc I_B into the load node, built as a node's source.")

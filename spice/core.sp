@@ -27,7 +27,7 @@ xs1       s1 n2 vdd s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss s
 + nsrc={2+3/53}      m1=1 m2=1 m3=1 m4=1 ntot=30
 xs3       s3 n2 n4  s1 iin  s5  n5  vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
 + nsrc={2+1/30+1/11} m1=3 m2=3 m3=8 m4=8 ntot=53
-xs5       s5 n4 iout s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
+xs5       s5 n4 outc s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
 + nsrc={2+8/53} w2=2 m1=1 m2=1 m3=1 m4=1 ntot=11
 
 * ------------------------------------------------------------------------------
@@ -36,9 +36,10 @@ xs5       s5 n4 iout s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss 
 * The load node is built like a core node: a cascoded source of 3 I_B, from
 * which S5's double copy of its inverted state sinks 2 (I_B - V5), so the load
 * takes I_B + 2 V5 through the same stack as every node and no uncascoded
-* drain sees vdd. The passband gain of one halves what the output stage adds
-* referred to the input, for one I_B more.
-xout  iout vbp vbps vbpc vbpcs range vdd vss output_source nsrc=3
+* drain sees vdd. The copy drains through a common-gate device on vbnc, so
+* the load's diode voltage never sets its current. The passband gain of one
+* halves what the output stage adds referred to the input, for one I_B more.
+xout  iout outc vbp vbps vbpc vbpcs vbnc range vdd vss output_source nsrc=3
 
 * ------------------------------------------------------------------------------
 * Capacitor array
