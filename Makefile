@@ -52,8 +52,9 @@ typical: netlists $(PYTHON)
 sim: netlists $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
+# the noise shares group devices by instance path, which extraction renumbers
 blocks: netlists $(PYTHON)
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20 --schematic
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,18 +1,23 @@
 hagladder blocks: splitter poles and lossless Q in the filter
 * ==============================================================================
-* blocks.sp   splitter node poles and lossless integrator Q, in place
+* blocks.sp   splitter poles, lossless Q and noise shares, in place
 * ==============================================================================
 * Each node's admittance comes from its own KCL in the trimmed filter. The
 * current into a node is rebuilt from the gate voltages of the copies that
 * sink from it and their operating-point gm, so the loops around the node
 * drop out and every real load on it stays. A divided input is read at its
 * common-gate device, from the fan's common source.
+*
+* The noise summary names every device by its instance path, so this bench
+* must run on schematics (signoff sim --schematic), where no device is
+* renumbered.
 .include ../spice/core.sp
 .include ../spice/wires.sp
 .include ../spice/hagladder.sp
 .include fixture.sp
 
 iin 0 iin dc 0 ac 1
+hsense isense 0 vload 1
 
 .control
 .include trim.ctl
@@ -130,5 +135,9 @@ let vkd5 = v(xdut.xcore.xs5.kd)
 set wr_singlescale
 set wr_vecnames
 wrdata blocks.txt vin vn2 vn3 vn4 vn5 vs1 vs3 vs5 vkd1 vkd3 vkd5
+
+* input-referred noise of every device, 10 kHz to the edge, as in the noise bench
+noise v(isense) iin dec 50 10k $fe_hz 1
+print all > noise_summary.txt
 .endc
 .end

@@ -36,6 +36,7 @@ DB_FLOOR          = -300.0
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NUMBER_PATTERN = re.compile(NUMBER)
 META_LINE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})(meg|mil|[tgkmunpf])?\s*", re.IGNORECASE)
+SUMMARY_LINE = re.compile(r"\s*(\S+)\s*=\s*(\S+)\s*")
 
 # SPICE reads M as milli, so 20M is 0.02 here exactly as in the deck.
 SPICE_SCALE = {
@@ -454,6 +455,120 @@ def blocks_bench(table, meta):
     return figures
 
 
+# ==============================================================================
+# Noise shares
+# ==============================================================================
+
+# ngspice names a device's integrated input noise inoise_total.NAME or
+# inoise_total_NAME, and each of its sources NAME.SOURCE or NAME_SOURCE, all
+# in A rms. NAME is m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt for
+# a device inside subcircuits, or the bare instance at the top level.
+NOISE_TOTAL    = "inoise_total"
+FLICKER_SOURCE = "1overf"
+SUM_SLACK      = 1e-3          # relative, device sum against ngspice's total
+CORE_BLOCKS    = ("int1", "int2", "int3", "int4", "int5", "s1", "s3", "s5")
+FILTER_GROUPS  = CORE_BLOCKS + ("output", "dac", "bias")
+DEVICE_PATH    = re.compile(r"[a-z]\.(.+)")
+BENCH_PARTS = {
+    "rgm":    "source",
+    "xload":  "load",
+    "rref":   "reference",
+    "rrange": "controls",
+    **{f"rcode{bit}": "controls" for bit in range(6)},
+}
+
+
+def read_noise_summary(path):
+    """Total and per-device integrated noise, A rms, from 'print all' of the noise summary plot."""
+    total, entries = None, {}
+    for number, line in read_lines(path):
+        match = SUMMARY_LINE.fullmatch(line)
+        if not match or not NUMBER_PATTERN.fullmatch(match.group(2)):
+            raise MeasureError(f"{path}: line {number} is not 'name = number': {line.strip()!r}")
+        name, value = match.group(1).lower(), float(match.group(2))
+        if not name.startswith(NOISE_TOTAL):
+            continue
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}: line {number} gives {name} a noise of {value:g}")
+
+        rest = name[len(NOISE_TOTAL):]
+        if not rest:
+            total = value
+        elif rest[0] in "._" and len(rest) > 1:
+            entries[rest[1:]] = value
+        else:
+            raise MeasureError(f"{path}: line {number} names no device: {name}")
+
+    if total is None:
+        raise MeasureError(f"{path}: no {NOISE_TOTAL}")
+    if not entries:
+        raise MeasureError(f"{path}: no device contributions; run noise with pts_per_summary")
+
+    # a device is an entry that no shorter entry owns as one of its sources
+    def owner(name):
+        for end in range(len(name) - 1, 0, -1):
+            if name[end] in "._" and name[:end] in entries:
+                return name[:end]
+        return None
+
+    devices, flicker = {}, {}
+    for name, value in entries.items():
+        parent = owner(name)
+        if parent is None:
+            devices[name] = value
+        elif name[len(parent) + 1:] == FLICKER_SOURCE:
+            flicker[parent] = value
+
+    power = sum(value ** 2 for value in devices.values())
+    if abs(power - total ** 2) > SUM_SLACK * total ** 2:
+        raise MeasureError(
+            f"{path}: device contributions add to {math.sqrt(power):.6g} A rms, "
+            f"{NOISE_TOTAL} is {total:.6g} A rms")
+    return devices, flicker
+
+
+def noise_group(device):
+    """Filter block or bench part that a device belongs to, from its instance path."""
+    match = DEVICE_PATH.fullmatch(device)
+    path = match.group(1).split(".") if match else [device]
+
+    if path[0] in BENCH_PARTS:
+        return "bench_" + BENCH_PARTS[path[0]]
+    if path[0] == "xdut" and len(path) > 2:
+        if path[1] == "xcore":
+            block = path[2][1:] if path[2].startswith("x") and len(path) > 3 else None
+            return block if block in CORE_BLOCKS else "output"
+        if path[1] in ("xdac", "xbias"):
+            return path[1][1:]
+    raise MeasureError(f"device {device} belongs to no block of the filter and no bench part")
+
+
+def noise_shares(devices, flicker):
+    """Each block's share of the filter's integrated input noise power, in percent."""
+    power = {}
+    flicker_power = 0.0
+    for device, value in devices.items():
+        group = noise_group(device)
+        power[group] = power.get(group, 0.0) + value ** 2
+        if not group.startswith("bench_"):
+            flicker_power += flicker.get(device, 0.0) ** 2
+
+    missing = [group for group in FILTER_GROUPS if group not in power]
+    if missing:
+        raise MeasureError(f"no device found in {', '.join(missing)}")
+    filter_power = sum(power[group] for group in FILTER_GROUPS)
+    if filter_power <= 0:
+        raise MeasureError("the filter's devices give no noise")
+
+    figures = {f"noise_share_{group}_pct": 100 * power[group] / filter_power for group in FILTER_GROUPS}
+    figures["noise_share_sum_pct"] = sum(figures.values())
+    figures["noise_flicker_pct"] = 100 * flicker_power / filter_power
+    for part in sorted(set(BENCH_PARTS.values())):
+        figures[f"noise_bench_{part}_pct"] = 100 * power.get("bench_" + part, 0.0) / filter_power
+    figures["noise_filter_rms_a"] = math.sqrt(filter_power)
+    return figures
+
+
 BLOCK_META = ("fe_hz", "units") + tuple(sorted(
     {f"gm_{block}_{device}" for inputs in NODE_INPUTS.values() for block, device, _, _ in inputs}
     | {f"gmb_{block}_{device}" for inputs in NODE_INPUTS.values() for block, device, _, _ in inputs}
@@ -474,6 +589,10 @@ BENCHES = {
 }
 
 
+# benches that also leave ngspice's per-device noise summary
+SUMMARIES = {"blocks": "noise_summary.txt"}
+
+
 def measure(bench, folder):
     figures_of, names, keys = BENCHES[bench]
     folder = Path(folder)
@@ -486,6 +605,14 @@ def measure(bench, folder):
             figures = figures_of(table, meta)
     except (MeasureError, ArithmeticError, ValueError) as error:
         raise MeasureError(f"{data_path}: {error}") from None
+
+    if bench in SUMMARIES:
+        summary_path = folder / SUMMARIES[bench]
+        devices, flicker = read_noise_summary(summary_path)
+        try:
+            figures |= noise_shares(devices, flicker)
+        except MeasureError as error:
+            raise MeasureError(f"{summary_path}: {error}") from None
 
     unfinished = [name for name, value in figures.items() if not math.isfinite(value)]
     if unfinished:

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -715,3 +716,147 @@ def test_blocks_fails_on_a_missing_key(tmp_path):
     assert result.returncode != 0
     assert "gm_int1_o1" in result.stderr
     assert result.stdout == ""
+
+
+# ==============================================================================
+# Noise shares from the per-device summary
+# ==============================================================================
+
+NMOS = "msky130_fd_pr__nfet_01v8_lvt"
+PMOS = "msky130_fd_pr__pfet_01v8_lvt"
+
+# device: (channel, flicker) noise power in units of 1e-16 A^2; the filter's
+# blocks add to 100, so each block's power is its share in percent
+SUMMARY_DEVICES = {
+    f"m.xdut.xcore.xint1.xmo1a.{NMOS}":   (3.0, 1.0),
+    f"m.xdut.xcore.xint2.xmpm[3].{PMOS}": (5.0, 0.0),
+    f"m.xdut.xcore.xint3.xmd.{NMOS}":     (6.0, 0.0),
+    f"m.xdut.xcore.xint4.xmd.{NMOS}":     (7.0, 0.0),
+    f"m.xdut.xcore.xint5.xmd.{NMOS}":     (8.0, 0.0),
+    f"m.xdut.xcore.xs1.xmd.{NMOS}":       (9.0, 0.0),
+    f"m.xdut.xcore.xs3.xmf1.{NMOS}":      (10.0, 0.0),
+    f"m.xdut.xcore.xs3.xmf2.{NMOS}":      (4.0, 0.0),
+    f"m.xdut.xcore.xs5.xmo1a.{NMOS}":     (18.0, 0.0),
+    f"m.xdut.xcore.xmod.{PMOS}":          (5.0, 2.0),
+    f"m.xdut.xcore.xmou.{PMOS}":          (5.0, 0.0),
+    f"m.xdut.xdac.xmr[0].{NMOS}":         (4.0, 4.0),
+    "r.xdut.xdac.rtrim":                  (4.0, 0.0),
+    f"m.xdut.xbias.xmm[0].{PMOS}":        (4.0, 1.0),
+    "rgm":                                (1.5, 0.0),
+    f"m.xload.{NMOS}":                    (0.5, 0.0),
+    "rcode3":                             (0.25, 0.0),
+}
+SUMMARY_SHARES = {"int1": 4, "int2": 5, "int3": 6, "int4": 7, "int5": 8, "s1": 9, "s3": 14, "s5": 18,
+                  "output": 12, "dac": 12, "bias": 5}
+SUMMARY_BENCH = {"source": 1.5, "load": 0.5, "reference": 0.0, "controls": 0.25}
+SUMMARY_FLICKER = 8.0
+
+
+def summary_lines(devices, scale=1e-16):
+    """'print all' of ngspice's noise summary plot, output noise first."""
+    def entry(prefix, name, source, power):
+        separator = "_" if name.startswith("r") else "."
+        tail = f"{separator}{source}" if source else ""
+        return f"{prefix}{separator}{name}{tail} = {math.sqrt(power * scale):.10e}"
+
+    lines = []
+    for prefix, gain in (("onoise_total", 0.5), ("inoise_total", 1.0)):
+        total = sum(channel + flicker for channel, flicker in devices.values())
+        lines.append(f"{prefix} = {math.sqrt(total * scale) * gain:.10e}")
+        for name, (channel, flicker) in devices.items():
+            for source, power in (("", channel + flicker), ("id" if name.startswith("m") else "thermal", channel),
+                                  ("1overf", flicker)):
+                lines.append(entry(prefix, name, source, power * gain ** 2))
+    return lines
+
+
+def write_summary(path, devices=SUMMARY_DEVICES):
+    path.write_text("\n".join(summary_lines(devices)) + "\n")
+    return path
+
+
+def summary_figures(path):
+    return measure.noise_shares(*measure.read_noise_summary(path))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_shares_known_summary(tmp_path, order):
+    devices = dict(list(SUMMARY_DEVICES.items())[::order])
+    figures = summary_figures(write_summary(tmp_path / "noise_summary.txt", devices))
+
+    for block, share in SUMMARY_SHARES.items():
+        assert figures[f"noise_share_{block}_pct"] == pytest.approx(share, rel=1e-9), block
+    for part, share in SUMMARY_BENCH.items():
+        assert figures[f"noise_bench_{part}_pct"] == pytest.approx(share, rel=1e-9, abs=1e-12), part
+    assert figures["noise_share_sum_pct"] == pytest.approx(100, rel=1e-12)
+    assert figures["noise_flicker_pct"] == pytest.approx(SUMMARY_FLICKER, rel=1e-9)
+    assert figures["noise_filter_rms_a"] == pytest.approx(1e-7, rel=1e-9)
+
+
+@pytest.mark.parametrize("device", [
+    f"m.xdut.xspare.xm1.{NMOS}",
+    f"m.xdut.{NMOS}",
+    "rsense",
+    f"m.xsense.{NMOS}",
+])
+def test_noise_shares_fail_on_an_unknown_path(tmp_path, device):
+    path = write_summary(tmp_path / "noise_summary.txt", SUMMARY_DEVICES | {device: (1.0, 0.0)})
+    with pytest.raises(MeasureError, match=re.escape(device) + " belongs to no block"):
+        summary_figures(path)
+
+
+def test_noise_shares_fail_on_a_block_with_no_device(tmp_path):
+    devices = {name: powers for name, powers in SUMMARY_DEVICES.items() if ".xint3." not in name}
+    with pytest.raises(MeasureError, match="no device found in int3"):
+        summary_figures(write_summary(tmp_path / "noise_summary.txt", devices))
+
+
+def test_noise_summary_missing(tmp_path):
+    with pytest.raises(MeasureError, match="noise_summary.txt: cannot be read"):
+        measure.read_noise_summary(tmp_path / "noise_summary.txt")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [], "empty file"),
+    (lambda lines: [line for line in lines if not line.startswith("inoise_total =")], "no inoise_total"),
+    (lambda lines: [line for line in lines if line.startswith(("onoise", "inoise_total ="))],
+     "no device contributions"),
+    (lambda lines: [line for line in lines if "xdac.xmr[0]" not in line or "onoise" in line], "add to"),
+    (lambda lines: lines + ["inoise_total.m.xdut.xdac.xmb0 = nan"], "not 'name = number'"),
+    (lambda lines: lines + ["inoise_total.m.xdut.xdac.xmb0 = -1e-9"], "a noise of -1e-09"),
+    (lambda lines: lines + ["inoise_total.m.xdut.xdac.xmb0 1e-9"], "not 'name = number'"),
+    (lambda lines: lines + ["inoise_totalm = 1e-9"], "names no device"),
+])
+def test_noise_summary_rejects_garbled_input(tmp_path, edit, message):
+    path = tmp_path / "noise_summary.txt"
+    path.write_text("\n".join(edit(summary_lines(SUMMARY_DEVICES))) + "\n")
+    with pytest.raises(MeasureError, match=message) as error:
+        measure.read_noise_summary(path)
+    assert str(path) in str(error.value)
+
+
+def stub_blocks(monkeypatch, folder):
+    monkeypatch.setitem(measure.BENCHES, "blocks",
+                        (lambda table, meta: {"q_n2": 25.0}, ("frequency", "vin"), ("fe_hz",)))
+    return run_folder(folder, "blocks", [("frequency", [1e6, 2e6]), ("vin", [1.0, 1.0])], {"fe_hz": FE})
+
+
+def test_blocks_adds_noise_shares(tmp_path, monkeypatch):
+    folder = stub_blocks(monkeypatch, tmp_path / "run")
+    write_summary(folder / "noise_summary.txt")
+    figures = measure.measure("blocks", folder)
+    assert figures["q_n2"] == 25.0
+    assert figures["noise_share_s5_pct"] == pytest.approx(18, rel=1e-9)
+
+
+def test_blocks_fails_without_noise_summary(tmp_path, monkeypatch):
+    folder = stub_blocks(monkeypatch, tmp_path / "run")
+    with pytest.raises(MeasureError, match="noise_summary.txt: cannot be read"):
+        measure.measure("blocks", folder)
+
+
+def test_blocks_names_the_summary_of_an_unknown_device(tmp_path, monkeypatch):
+    folder = stub_blocks(monkeypatch, tmp_path / "run")
+    write_summary(folder / "noise_summary.txt", SUMMARY_DEVICES | {"rsense": (1.0, 0.0)})
+    with pytest.raises(MeasureError, match="noise_summary.txt: device rsense"):
+        measure.measure("blocks", folder)

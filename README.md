@@ -103,6 +103,12 @@ make test   # pytest, then signoff run on signoff/hagladder.toml
 `make blocks` prints each splitter node's pole and each lossless
 integrator's Q in the trimmed filter, and `make drawings` redraws the
 generated schematics from scripts/draw_cells.py and scripts/draw_bias_dac.py.
+`make blocks` also prints each block's share of the filter's input-referred
+noise from 10 kHz to the edge (`noise_share_s5_pct` and so on), grouped by
+instance path from ngspice's per-device noise summary. It always runs on the
+schematics, because extraction renumbers the devices. The bench's own source
+resistor, reference shunt, control resistors and load are printed apart
+(`noise_bench_source_pct` and so on) and are not part of the filter's total.
 `python3 -m hagladder.synth` prints the signal-flow graph with its signs, the
 capacitors, the unit counts and the loss ratios.
 
