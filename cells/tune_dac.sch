@@ -18,11 +18,15 @@ C {devices/iopin.sym} -700 -760 0 0 {name=p7 lab=code0}
 C {devices/iopin.sym} -700 -730 0 0 {name=p8 lab=itune}
 C {devices/iopin.sym} -700 -700 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -700 -670 0 0 {name=p10 lab=vss}
-T {Units are long regular-Vt devices. Cascodes are wide lvt devices with their gates on iref too,} -360 -940 0 0 0.2 0.2 {}
-T {so the threshold difference holds every unit at the same Vds (about 0.23 V) with no bias} -360 -920 0 0 0.2 0.2 {}
-T {branch. Unselected bits steer to vdd, so iref and the units never see a code change.} -360 -900 0 0 0.2 0.2 {}
+T {Every bias current follows itune, so the units are long, narrow regular-Vt devices at high} -360 -980 0 0 0.2 0.2 {}
+T {overdrive: channel noise falls with overdrive and flicker with L squared. L stops at 20 um} -360 -960 0 0 0.2 0.2 {}
+T {because the 85 unit gates (about 10 pF) hang on the reference, and the line must settle} -360 -940 0 0 0.2 0.2 {}
+T {within about 3 us of power-up at ss_hot, well inside 100 edge periods (5 us) at 20 MHz.} -360 -920 0 0 0.2 0.2 {}
+T {Cascodes are wide lvt devices with their gates on iref too, so the threshold difference} -360 -900 0 0 0.2 0.2 {}
+T {holds every unit at the same Vds (0.06 to 0.09 V above Vdsat) with no bias branch.} -360 -880 0 0 0.2 0.2 {}
+T {Unselected bits steer to vdd, so iref and the units never see a code change.} -360 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -260 0 0 {name=MCR
-L=1
+L=0.5
 W=40
 nf=1
 mult=1
@@ -36,15 +40,15 @@ C {devices/lab_pin.sym} -280 -290 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -320 -260 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -280 -230 0 1 {name=l3 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} -280 -260 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {cascode, 4 um per uA} -360 -215 0 0 0.2 0.2 {}
+T {cascode, 4 um per uA, short for little gate load} -360 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR[9:0]
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -52,7 +56,7 @@ C {devices/lab_pin.sym} -280 -130 0 1 {name=l5 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -280 -70 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {ten 1 x 4 um units, 0.19 V overdrive at 1 uA} -360 -55 0 0 0.2 0.2 {}
+T {ten units, 0.6 x 20 um, 0.56 V overdrive (tt)} -360 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -420 0 0 {name=MSO
 L=0.15
 W=12
@@ -70,7 +74,7 @@ C {devices/lab_pin.sym} 120 -390 0 1 {name=l11 sig_type=std_logic lab=oc}
 C {devices/lab_pin.sym} 120 -420 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {held on, sized as the bit switches} 40 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -260 0 0 {name=MCO
-L=1
+L=0.5
 W=48
 nf=1
 mult=1
@@ -86,13 +90,13 @@ C {devices/lab_pin.sym} 120 -230 0 1 {name=l15 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 40 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MO[11:0]
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -166,7 +170,7 @@ C {devices/lab_pin.sym} 770 -390 0 1 {name=l35 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 770 -420 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 690 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 -260 0 0 {name=MC0
-L=1
+L=0.5
 W=4
 nf=1
 mult=1
@@ -182,13 +186,13 @@ C {devices/lab_pin.sym} 670 -230 0 1 {name=l39 sig_type=std_logic lab=u0}
 C {devices/lab_pin.sym} 670 -260 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 590 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 650 -100 0 0 {name=MB0
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -262,7 +266,7 @@ C {devices/lab_pin.sym} 1220 -390 0 1 {name=l59 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 1220 -420 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 1140 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -260 0 0 {name=MC1
-L=1
+L=0.5
 W=8
 nf=1
 mult=1
@@ -278,13 +282,13 @@ C {devices/lab_pin.sym} 1120 -230 0 1 {name=l63 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 1120 -260 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 1040 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MB1[1:0]
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -358,7 +362,7 @@ C {devices/lab_pin.sym} 1670 -390 0 1 {name=l83 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1670 -420 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 1590 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1550 -260 0 0 {name=MC2
-L=1
+L=0.5
 W=16
 nf=1
 mult=1
@@ -374,13 +378,13 @@ C {devices/lab_pin.sym} 1570 -230 0 1 {name=l87 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 1570 -260 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 1490 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -100 0 0 {name=MB2[3:0]
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -454,7 +458,7 @@ C {devices/lab_pin.sym} 2120 -390 0 1 {name=l107 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 2120 -420 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 2040 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -260 0 0 {name=MC3
-L=1
+L=0.5
 W=32
 nf=1
 mult=1
@@ -470,13 +474,13 @@ C {devices/lab_pin.sym} 2020 -230 0 1 {name=l111 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 2020 -260 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 1940 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MB3[7:0]
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -550,7 +554,7 @@ C {devices/lab_pin.sym} 2570 -390 0 1 {name=l131 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 2570 -420 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 2490 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2450 -260 0 0 {name=MC4
-L=1
+L=0.5
 W=64
 nf=1
 mult=1
@@ -566,13 +570,13 @@ C {devices/lab_pin.sym} 2470 -230 0 1 {name=l135 sig_type=std_logic lab=u4}
 C {devices/lab_pin.sym} 2470 -260 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 2390 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2450 -100 0 0 {name=MB4[15:0]
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -646,7 +650,7 @@ C {devices/lab_pin.sym} 3020 -390 0 1 {name=l155 sig_type=std_logic lab=c5}
 C {devices/lab_pin.sym} 3020 -420 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 2940 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -260 0 0 {name=MC5
-L=1
+L=0.5
 W=128
 nf=1
 mult=1
@@ -662,13 +666,13 @@ C {devices/lab_pin.sym} 2920 -230 0 1 {name=l159 sig_type=std_logic lab=u5}
 C {devices/lab_pin.sym} 2920 -260 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 2840 -215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=MB5[31:0]
-L=4
-W=1
+L=20
+W=0.6
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.174 as=0.174
+pd=1.78 ps=1.78
+nrd=0.4833 nrs=0.4833
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}

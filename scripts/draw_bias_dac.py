@@ -104,15 +104,22 @@ def tune_dac(path):
     ports = ['iref', 'code5', 'code4', 'code3', 'code2', 'code1', 'code0', 'itune', 'vdd', 'vss']
     s = Sheet(ruled('*', 'tune_dac.sch', 'binary-weighted current steering, generated'))
     s.pins(-700, -940, ports)
-    cas_w = 4
-    s.notes(-360, -940, ['Units are long regular-Vt devices. Cascodes are wide lvt devices with their gates on iref too,',
-                         'so the threshold difference holds every unit at the same Vds (about 0.23 V) with no bias',
-                         'branch. Unselected bits steer to vdd, so iref and the units never see a code change.'])
-    s.fet(-300, -260, 'nfet_01v8_lvt', 'MCR', 10 * cas_w, 1, 'iref', 'iref', 'r', 'vss', 'cascode, 4 um per uA')
-    s.fet(-300, -100, 'nfet_01v8', 'MR[9:0]', 1, 4, 'r', 'iref', 'vss', 'vss', 'ten 1 x 4 um units, 0.19 V overdrive at 1 uA')
+    unit_w, unit_l = 0.6, 20
+    unit_why = '%s x %s um, 0.56 V overdrive (tt)' % (num(unit_w), num(unit_l))
+    cas_w, cas_l = 4, 0.5
+    s.notes(-360, -980, ['Every bias current follows itune, so the units are long, narrow regular-Vt devices at high',
+                         'overdrive: channel noise falls with overdrive and flicker with L squared. L stops at 20 um',
+                         'because the 85 unit gates (about 10 pF) hang on the reference, and the line must settle',
+                         'within about 3 us of power-up at ss_hot, well inside 100 edge periods (5 us) at 20 MHz.',
+                         'Cascodes are wide lvt devices with their gates on iref too, so the threshold difference',
+                         'holds every unit at the same Vds (0.06 to 0.09 V above Vdsat) with no bias branch.',
+                         'Unselected bits steer to vdd, so iref and the units never see a code change.'])
+    s.fet(-300, -260, 'nfet_01v8_lvt', 'MCR', 10 * cas_w, cas_l, 'iref', 'iref', 'r', 'vss',
+          'cascode, 4 um per uA, short for little gate load')
+    s.fet(-300, -100, 'nfet_01v8', 'MR[9:0]', unit_w, unit_l, 'r', 'iref', 'vss', 'vss', 'ten units, ' + unit_why)
     s.fet(100, -420, 'nfet_01v8', 'MSO', 12, 0.15, 'itune', 'vdd', 'oc', 'vss', 'held on, sized as the bit switches')
-    s.fet(100, -260, 'nfet_01v8_lvt', 'MCO', 12 * cas_w, 1, 'oc', 'iref', 'o', 'vss', 'cascode, 4 um per uA')
-    s.fet(100, -100, 'nfet_01v8', 'MO[11:0]', 1, 4, 'o', 'iref', 'vss', 'vss', 'fixed 12 units of 1 uA')
+    s.fet(100, -260, 'nfet_01v8_lvt', 'MCO', 12 * cas_w, cas_l, 'oc', 'iref', 'o', 'vss', 'cascode, 4 um per uA')
+    s.fet(100, -100, 'nfet_01v8', 'MO[11:0]', unit_w, unit_l, 'o', 'iref', 'vss', 'vss', 'fixed 12 units of 1 uA')
     for k in range(6):
         x = 500 + 450 * k
         n = 2 ** k
@@ -120,10 +127,10 @@ def tune_dac(path):
         s.fet(x + 150, -580, 'nfet_01v8', 'MIN%d' % k, 0.42, 0.15, 'codeb%d' % k, 'code%d' % k, 'vss', 'vss', 'minimum inverter')
         s.fet(x, -420, 'nfet_01v8', 'MS%d' % k, n, 0.15, 'itune', 'code%d' % k, 'c%d' % k, 'vss', 'to itune, 1 um per uA for a small drop')
         s.fet(x + 250, -420, 'nfet_01v8', 'MT%d' % k, n, 0.15, 'vdd', 'codeb%d' % k, 'c%d' % k, 'vss', 'to vdd, as MS')
-        s.fet(x + 150, -260, 'nfet_01v8_lvt', 'MC%d' % k, n * cas_w, 1, 'c%d' % k, 'iref', 'u%d' % k, 'vss',
+        s.fet(x + 150, -260, 'nfet_01v8_lvt', 'MC%d' % k, n * cas_w, cas_l, 'c%d' % k, 'iref', 'u%d' % k, 'vss',
               'cascode, 4 um per uA')
         name = 'MB%d' % k if n == 1 else 'MB%d[%d:0]' % (k, n - 1)
-        s.fet(x + 150, -100, 'nfet_01v8', name, 1, 4, 'u%d' % k, 'iref', 'vss', 'vss',
+        s.fet(x + 150, -100, 'nfet_01v8', name, unit_w, unit_l, 'u%d' % k, 'iref', 'vss', 'vss',
               'bit %d, %d unit%s of 1 uA' % (k, n, '' if n == 1 else 's'))
     s.write(path + '.sch')
     symbol(path + '.sym', ruled('*', 'tune_dac.sym', 'symbol of the tuning current DAC'), ports)

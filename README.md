@@ -37,7 +37,9 @@ which sources I_B plus the inverted signal into the load, with a passband
 gain of about one half.
 
 The tuning DAC sinks (12 + code) x iref / 10 from the bias master, so I_B
-goes as 12 + code and the edge spans 2.5 times over the code. Every bench
+goes as 12 + code and the edge spans 2.5 times over the code. Its noise moves
+every bias current at once, so its units are long (0.6 x 20 um) and run at
+about 0.56 V overdrive. Every bench
 finds its own code by a 6-bit successive approximation on the -3 dB edge,
 ending on the nearer of two neighbouring codes.
 
