@@ -22,10 +22,13 @@ hsense isense 0 vload 1
 .control
 .include trim.ctl
 
-* transconductance of each sink: one unit of a copy with its range switch,
-* or a whole fan device
+* transconductance of each sink: the always-on half unit of a copy with its
+* switch, or a whole fan device
 echo "fe_hz = $fe_hz" > meta.txt
-let units = 1 + 9*v(range)/$vdd_v
+* units: half units on, the always-on pair and two for each full unit
+let range_on = floor(v(range)/$vdd_v + 0.5)
+let wide_on = floor(v(wide)/$vdd_v + 0.5)
+let units = 1 + wide_on + 2*(5*range_on + 4*range_on*wide_on)
 echo "units = $&units" >> meta.txt
 let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "gm_int1_o1 = $&value" >> meta.txt

@@ -24,10 +24,11 @@ alterparam vstart = 0
 alterparam tramp = $&t_ramp
 reset
 
-* settle for 100 edge periods, then 8 periods of the pass tone
-let t_start = 100/$fe_hz
+* settle for 100 edge periods and the bias lines' 15 us, then 8 periods of
+* the pass tone
+let t_start = 100/$fe_hz + 15u
 let t_stop = t_start + 32/$fe_hz
-let t_step = 1/(100*$fe_hz)
+let t_step = 1/(50*$fe_hz)
 let f_pass = $fe_hz/4
 let f_stop = $fe_hz*4
 let tone = $ib_a/8
@@ -36,6 +37,8 @@ set t_stop = "$&t_stop"
 set f_pass = "$&f_pass"
 set f_stop = "$&f_stop"
 set tone = "$&tone"
+* only the output current is kept, so a long record stays small
+save vload#branch
 tran $&t_step $&t_stop 0 $&t_step
 let iout = i(vload)
 set wr_singlescale

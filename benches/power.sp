@@ -19,6 +19,8 @@ let t_stop = 20/$fe_hz
 let t_step = t_stop/2000
 let t_start = t_stop/2
 set t_start = "$&t_start"
+* only the supply current is kept, so the record stays small
+save vsupply#branch
 tran $&t_step $&t_stop
 let ivdd = i(vsupply)
 set wr_singlescale

@@ -2,8 +2,10 @@ hagladder step: quarter-scale step from power-up
 * ==============================================================================
 * step.sp   settling of a quarter-scale input step, from power-up
 * ==============================================================================
-* The step comes 100 edge periods after power-up, with a rise of a fiftieth
-* of an edge period, and is judged from 10 edge periods after it. The record
+* The step comes 100 edge periods and 15 us after power-up, with a rise of a
+* fiftieth of an edge period, and is judged from 10 edge periods after it.
+* The 15 us cover the bias lines, whose 100 pF of decoupling take about
+* 10 us to settle after power-up. The record
 * starts at 0 with the supply ramp, so the power-up overshoot is read from it
 * too.
 .include ../spice/core.sp
@@ -20,7 +22,7 @@ iin 0 iin dc 0 ac 1 pwl(0 0 {t_step} 0 {t_step+t_rise} {step})
 * power-up with the trimmed code, step of a quarter of full scale
 let step = $ib_a/16
 let t_ramp = 20/$fe_hz
-let t_step = 100/$fe_hz
+let t_step = 100/$fe_hz + 15u
 let t_rise = 1/(50*$fe_hz)
 alterparam step = $&step
 alterparam t_step = $&t_step
@@ -30,7 +32,7 @@ alterparam tramp = $&t_ramp
 reset
 
 let t_ramp = 20/$fe_hz
-let t_step = 100/$fe_hz
+let t_step = 100/$fe_hz + 15u
 let t_stop = t_step + 40/$fe_hz
 let t_settle = t_step + 10/$fe_hz
 let t_max = 1/(50*$fe_hz)
@@ -39,6 +41,8 @@ set t_ramp = "$&t_ramp"
 set t_step = "$&t_step"
 set t_settle = "$&t_settle"
 set step = "$&step"
+* only the output current is kept, so a long record stays small
+save vload#branch
 tran $&t_max $&t_stop 0 $&t_max
 let iout = i(vload)
 set wr_singlescale

@@ -25,6 +25,8 @@ let t_stop = 20/f0
 let t_step = 1/(400*f0)
 set f0 = "$&f0"
 set t_start = "$&t_start"
+* only the output current is kept, so a long record stays small
+save vload#branch
 tran $&t_step $&t_stop 0 $&t_step
 let iout = i(vload)
 set wr_singlescale

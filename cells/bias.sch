@@ -52,17 +52,17 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=mb[3:0]}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {cascode, 0.18 V overdrive, as in a slice} -60 45 0 0 0.2 0.2 {}
 T {No DC current flows from itune to vbp. Supply ripple reaches the sources through} -60 120 0 0 0.2 0.2 {}
-T {whatever part of vbp does not follow vdd, so vbp carries 100 pF to vdd against about} -60 140 0 0 0.2 0.2 {}
-T {0.1 pF of wire to ground, and the pass gate puts a 240 kHz corner between vbp and the} -60 160 0 0 0.2 0.2 {}
-T {DAC, whose capacitance to ground holds itune back from vdd. Power-up settles in 1 us.} -60 180 0 0 0.2 0.2 {}
+T {whatever part of vbp does not follow vdd, so vbp and vbps carry 100 pF each to vdd} -60 140 0 0 0.2 0.2 {}
+T {against about 0.1 pF of wire to ground, and the pass gate puts a corner near 300 kHz} -60 160 0 0 0.2 0.2 {}
+T {between them and the DAC, whose capacitance to ground holds itune back from vdd.} -60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MJN
-L=1
-W=0.42
+L=0.15
+W=2
 nf=1
 mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -70,15 +70,15 @@ C {devices/lab_pin.sym} 20 210 0 1 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l11 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {conducts at low vbp, 25 kOhm} -60 285 0 0 0.2 0.2 {}
+T {conducts at low vbp} -60 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 240 0 0 {name=MJP
-L=0.5
-W=0.42
+L=0.15
+W=4
 nf=1
 mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 320 270 0 1 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l15 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {conducts at high vbp, 40 kOhm} 240 285 0 0 0.2 0.2 {}
+T {conducts at high vbp} 240 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 240 0 0 {name=CP[2:0]
 L=4
 W=1000

@@ -140,11 +140,11 @@ def bias(path):
     s.fet(0, -150, 'pfet_01v8_lvt', 'MM[3:0]', 8, 2, 'mb[3:0]', 'itune', 'vdd', 'vdd', 'main, 0.25 V overdrive at 8 uA')
     s.fet(0, 0, 'pfet_01v8_lvt', 'MC[3:0]', 4, 0.5, 'itune', 'vbpc', 'mb[3:0]', 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
     s.notes(-60, 120, ['No DC current flows from itune to vbp. Supply ripple reaches the sources through',
-                       'whatever part of vbp does not follow vdd, so vbp carries 100 pF to vdd against about',
-                       '0.1 pF of wire to ground, and the pass gate puts a 240 kHz corner between vbp and the',
-                       'DAC, whose capacitance to ground holds itune back from vdd. Power-up settles in 1 us.'])
-    s.fet(0, 240, 'nfet_01v8', 'MJN', 0.42, 1, 'vbp', 'vdd', 'itune', 'vss', 'conducts at low vbp, 25 kOhm')
-    s.fet(300, 240, 'pfet_01v8', 'MJP', 0.42, 0.5, 'vbp', 'vss', 'itune', 'vdd', 'conducts at high vbp, 40 kOhm')
+                       'whatever part of vbp does not follow vdd, so vbp and vbps carry 100 pF each to vdd',
+                       'against about 0.1 pF of wire to ground, and the pass gate puts a corner near 300 kHz',
+                       'between them and the DAC, whose capacitance to ground holds itune back from vdd.'])
+    s.fet(0, 240, 'nfet_01v8', 'MJN', 2, 0.15, 'vbp', 'vdd', 'itune', 'vss', 'conducts at low vbp')
+    s.fet(300, 240, 'pfet_01v8', 'MJP', 4, 0.15, 'vbp', 'vss', 'itune', 'vdd', 'conducts at high vbp')
     s.fet(600, 240, 'pfet_01v8_lvt', 'CP[2:0]', 1000, 4, 'vdd', 'vbp', 'vdd', 'vdd', '100 pF gate decap to vdd, 10 um fingers (nf 100)', nf=100)
     s.notes(-60, 420, ['vbps: gate line of the nine switched slices of every source,',
                        'vbp when range is high and vdd when it is low.'])

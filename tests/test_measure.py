@@ -488,6 +488,14 @@ def test_settling_takes_worst_after_settle_time():
     assert measure.step_bench(table, step_meta())["settle_pct"] == pytest.approx(100 * 0.4 / 18, rel=1e-3)
 
 
+def test_settling_final_level_after_a_late_step():
+    # the step comes at 90% of the record, so a final window of the whole
+    # record's last tenth would straddle it
+    time = np.unique(np.concatenate([jittered_time(2.2e-6, 1e-9), [T_STEP]]))
+    late = {"time": time, "iout": -(30e-6 + 18e-6 * np.where(time > T_STEP, 1.0, 0.0))}
+    assert measure.step_bench(late, step_meta(T_STEP + 0.05e-6))["settle_pct"] == pytest.approx(0, abs=1e-6)
+
+
 @pytest.mark.parametrize("t_settle, flat, message", [
     (13e-6, False, "t_settle_s"),
     (1e-6, False, "t_settle_s"),
