@@ -9,10 +9,12 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hagladder.toml
 CELLS   := lossy_int lossless_int splitter output_source bias tune_dac
 NETLIST := $(CELLS:%=build/xschem/%.spice)
+CORE_LEAVES := $(filter-out bias tune_dac,$(CELLS))
+CORE_CONFIG := signoff/hagladder_core.toml
 BENCH   ?= ac
 CORNER  ?= tt
 
-.PHONY: all netlists typical sim blocks test pytest signoff drawings clean
+.PHONY: all netlists layout core-netlist typical sim blocks test pytest signoff drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -40,6 +42,25 @@ build/xschem/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 drawings: $(PYTHON)
 	$(PYTHON) scripts/draw_cells.py
 	$(PYTHON) scripts/draw_bias_dac.py
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout: build/layout/core.mag
+
+build/layout/core.mag: scripts/draw_layout.py spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
+	python3 scripts/draw_layout.py
+
+# the core for LVS: its leaves and spice/core.sp without the estimated wire loads
+core-netlist: build/core/core.spice
+
+build/core/core.spice: spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
+	mkdir -p build/core
+	cat $(CORE_LEAVES:%=build/xschem/%.spice) > $@.part
+	sed '/^xwires .* core_wires$$/d' spice/core.sp >> $@.part
+	! grep -q core_wires $@.part
+	mv $@.part $@
 
 # ------------------------------------------------------------------------------
 # Simulation while working

@@ -11,6 +11,7 @@ iin 0 iin dc 0 ac 1
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * response, 1/1000 to 20 times the edge
 let f_low = $fe_hz/1000

@@ -16,6 +16,7 @@ iin 0 iin dc 0 ac 1
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * transconductance of each sink: one unit of a copy with its range switch,
 * or a whole fan device

@@ -15,6 +15,7 @@ iin2 0 iin dc 0 sin(0 {tone} {fe_mhz*1e6*4})
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * power-up with the trimmed code
 let tone = $ib_a/8

@@ -16,6 +16,7 @@ hsense isense 0 vload 1
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * noise, 10 kHz to just past the edge
 let f_high = $fe_hz*1.1

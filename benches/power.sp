@@ -13,6 +13,7 @@ iin 0 iin dc 0 ac 1
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * 20 edge periods, the second half measured
 let t_stop = 20/$fe_hz

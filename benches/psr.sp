@@ -11,6 +11,7 @@ iin 0 iin dc 0 ac 1
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * signal transfer, then ripple alone
 let f_low = $fe_hz/1000

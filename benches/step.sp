@@ -14,6 +14,7 @@ iin 0 iin dc 0 ac 1 pwl(0 0 {t_step} 0 {t_step+t_rise} {step})
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * power-up with the trimmed code, step of a quarter of full scale
 let step = $ib_a/16

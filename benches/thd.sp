@@ -12,6 +12,7 @@ iin 0 iin dc 0 ac 1 sin(0 {amplitude} {fe_mhz*1e6/3})
 
 .control
 .include trim.ctl
+.include headroom.ctl
 
 * full scale is a quarter of the trimmed bias
 let amplitude = $ib_a/4

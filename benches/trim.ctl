@@ -90,11 +90,10 @@ set vq_now = "$&vq_now"
 alterparam vqin = $vq_now
 reset
 
-* trimmed bias and source headroom
+* trimmed bias
 op
 let ib = i(vload)
 set ib_a = "$&ib"
 echo "code = $code"
 let ib_ua = ib*1e6
 echo "ib_ua = $&ib_ua"
-.include headroom.ctl
