@@ -332,7 +332,8 @@ def centroid_places(counts, places):
 # Drawing
 # ------------------------------------------------------------------------------
 
-TRACK_PITCH = 0.5      # metal2 tracks 0.3 um wide
+TRACK_PITCH = 1.0      # metal2 tracks 0.3 um wide, spaced for little coupling
+NODE_PITCH = 1.5       # tracks of the node channel, which run between blocks
 TRACK_WIDTH = 0.3
 STRAP_WIDTH = 0.26     # metal1 straps from device terminals
 TRUNK_PITCH = 0.9      # metal3 trunks 0.4 um wide
@@ -402,8 +403,9 @@ class Channel:
     row above end on the upper tracks and straps from below on the lower ones,
     so no two straps meet; a net that both rows use gets one track on each side."""
 
-    def __init__(self, name, fixed=()):
+    def __init__(self, name, fixed=(), pitch=None):
         self.name = name
+        self.pitch = pitch or TRACK_PITCH
         self.from_above = {}
         self.from_below = {}
         self.fixed = list(fixed)
@@ -418,16 +420,19 @@ class Channel:
 
     def height(self):
         count = len(self.fixed) + len(self.from_above) + len(self.from_below)
-        return count * TRACK_PITCH + 2 * ROW_CLEARANCE
+        return count * self.pitch + 2 * ROW_CLEARANCE
 
     def settle(self, bottom):
         """Places the tracks upwards from bottom; returns the channel's top."""
         self.bottom = bottom
-        y = bottom + ROW_CLEARANCE + TRACK_PITCH / 2
-        for side, nets in (("below", sorted(self.from_below)), ("fixed", self.fixed), ("above", sorted(self.from_above))):
+        y = bottom + ROW_CLEARANCE + self.pitch / 2
+        # shared nets take the tracks nearest their row, so their straps stay short
+        lower = sorted(self.from_below, key=lambda net: (not global_net(net), net))
+        upper = sorted(self.from_above, key=lambda net: (global_net(net), net))
+        for side, nets in (("below", lower), ("fixed", self.fixed), ("above", upper)):
             for net in nets:
                 self.tracks.append((side, net, snap(y)))
-                y += TRACK_PITCH
+                y += self.pitch
         self.top = bottom + self.height()
         return self.top
 
@@ -742,7 +747,7 @@ class Block:
 
 CAP_PITCH_X = 12.0     # the unit's own bottom-plate via sits 0.4 um right of its plate
 CAP_TRACK = 0.4
-CAP_SPACE = 0.4
+CAP_SPACE = 1.2        # node tracks apart, to keep node-to-node coupling small
 CAP_CLEAR = 1.2        # plate edge to a node track, so the MIM sits 1.34 um from other metal3
 CAP_TRUNK = 0.8
 CAP_TRUNK_PITCH = 1.6
@@ -750,10 +755,11 @@ CAP_TRUNK_PITCH = 1.6
 
 class CapacitorArray:
     """Unit MIM capacitors in a common-centroid array inside a ring of dummies.
-    Bottom plates of a row form one metal3 band on vss. Below each row runs a
-    channel of metal3 tracks, one a node with vss between them, and every unit's
-    top plate drops a metal4 stub to its node's track. Node trunks on metal4 run
-    up the left side; the bands join a vss spine on the right."""
+    Bottom plates of a row form one metal3 band, and a metal4 strap down every
+    column joins the bands to vss. Below each row runs a channel of metal3
+    tracks, one a node, and every unit's top plate drops a metal4 stub to its
+    node's track. Each node has a metal4 trunk on both sides of the array, and
+    a unit joins the track from the nearer side, so no track crosses the array."""
 
     def __init__(self, capacitors, cell):
         self.cell = cell
@@ -768,7 +774,7 @@ class CapacitorArray:
         self.top_plate = shape.bounds("mimcapcontact")
         self.bottom_via = shape.bounds("via3")
         count = len(self.nodes)
-        self.channel = 2 * CAP_CLEAR + count * CAP_TRACK + (count - 1) * (TRACK_WIDTH + 2 * CAP_SPACE)
+        self.channel = 2 * CAP_CLEAR + count * CAP_TRACK + (count - 1) * CAP_SPACE
         self.pitch_y = self.plate[3] - self.plate[1] + self.channel
         best = None
         for rows in range(3, 41, 2):
@@ -790,60 +796,90 @@ class CapacitorArray:
         for node, chosen in shares.items():
             for column, row in chosen:
                 self.node_of[(column + self.columns // 2 + 1, row + self.rows // 2 + 1)] = node
-        self.width = (self.columns + 2) * CAP_PITCH_X + len(self.nodes) * CAP_TRUNK_PITCH + 4.0
+        self.side = count * CAP_TRUNK_PITCH + 1.0
+        self.width = (self.columns + 2) * CAP_PITCH_X + 2 * self.side
         self.height = (self.rows + 2) * self.pitch_y
 
-    def draw(self, layout, x0, top, rise):
-        """Draws the array with its top edge at top and its node trunks up to rise."""
+    def draw(self, layout, x0, top, rise, taken):
+        """Draws the array with its top edge at top and its trunks up to rise, clear
+        of the metal3 trunks at taken. Returns the trunks' places by node, and the
+        place of the vss strap that rises."""
         drawing = layout.drawing
-        trunk_x = {node: x0 + 1.0 + index * CAP_TRUNK_PITCH for index, node in enumerate(self.nodes)}
-        left = x0 + 1.0 + len(self.nodes) * CAP_TRUNK_PITCH + 1.0
-        first = left - self.plate[0]
-        spine = first + (self.columns + 1) * CAP_PITCH_X + self.bottom_via[2] + 1.0
+        first = x0 + self.side - self.plate[0]
+        last = first + (self.columns + 1) * CAP_PITCH_X
+        right_edge = last + self.bottom_via[2] + 0.5
+
+        def clear(x, step):
+            while any(abs(x - other) < TRUNK_PITCH for other in taken):
+                x += step
+            taken.append(x)
+            return x
+
+        sides = [{}, {}]
+        x = first + self.plate[0] - 1.0
+        for node in self.nodes:
+            x = clear(x, -0.1)
+            sides[0][node] = x
+            x -= CAP_TRUNK_PITCH
+        x = right_edge + 1.0
+        for node in self.nodes:
+            x = clear(x, 0.1)
+            sides[1][node] = x
+            x += CAP_TRUNK_PITCH
+        middle = (first + last) / 2
         lowest = top
-        track_ys = {node: [] for node in self.nodes}
+        track_ys = {(side, node): [] for side in (0, 1) for node in self.nodes}
         for row in range(self.rows + 2):
             centre = top - self.plate[3] - (self.rows + 1 - row) * self.pitch_y
             band_low = centre + self.plate[1]
-            drawing.paint("metal3", first + self.plate[0], band_low, spine + 1.0, centre + self.plate[3])
-            y = band_low - CAP_CLEAR - CAP_TRACK / 2
-            rails = {}
-            for index, node in enumerate(self.nodes):
-                rails[node] = y
-                if index < len(self.nodes) - 1:
-                    shield = y - CAP_TRACK / 2 - CAP_SPACE - TRACK_WIDTH / 2
-                    drawing.paint("metal3", first + self.plate[0], shield - TRACK_WIDTH / 2, spine + 1.0, shield + TRACK_WIDTH / 2)
-                    y = shield - TRACK_WIDTH / 2 - CAP_SPACE - CAP_TRACK / 2
-            lowest = min(lowest, y - CAP_TRACK / 2 - CAP_CLEAR)
-            reach = {node: trunk_x[node] for node in self.nodes}
+            drawing.paint("metal3", first + self.plate[0], band_low, last + self.plate[2], centre + self.plate[3])
+            rails = {node: band_low - CAP_CLEAR - CAP_TRACK / 2 - index * (CAP_TRACK + CAP_SPACE)
+                     for index, node in enumerate(self.nodes)}
+            lowest = min(lowest, band_low - self.channel)
+            reach = [{node: None for node in self.nodes} for _ in (0, 1)]
             for column in range(self.columns + 2):
                 x = first + column * CAP_PITCH_X
                 drawing.place(self.cell, x, centre)
                 node = self.node_of.get((column, row))
-                plate_x = x + (self.top_plate[0] + self.top_plate[2]) / 2
                 if node is None:
                     drawing.paint("metal4", x + self.top_plate[2] - 0.5, centre - 1.0, x + self.bottom_via[2], centre + 1.0)
                     continue
+                plate_x = x + (self.top_plate[0] + self.top_plate[2]) / 2
                 drawing.paint("metal4", plate_x - 0.4, rails[node], plate_x + 0.4, centre + self.top_plate[1] + 0.5)
                 drawing.via3(plate_x, rails[node])
-                reach[node] = max(reach[node], plate_x)
-            for node in self.nodes:
-                if reach[node] > trunk_x[node]:
-                    drawing.paint("metal3", trunk_x[node] - 0.4, rails[node] - CAP_TRACK / 2, reach[node] + 0.4, rails[node] + CAP_TRACK / 2)
-                    drawing.via3(trunk_x[node], rails[node])
-                    track_ys[node].append(rails[node])
-        for node in self.nodes:
-            drawing.paint("metal4", trunk_x[node] - CAP_TRUNK / 2, min(track_ys[node]) - 0.3, trunk_x[node] + CAP_TRUNK / 2, rise)
-        drawing.paint("metal3", spine, lowest, spine + 1.0, top)
+                side = 0 if x <= middle else 1
+                previous = reach[side][node]
+                reach[side][node] = plate_x if previous is None else (min if side else max)(previous, plate_x)
+            for side in (0, 1):
+                for node, x in reach[side].items():
+                    if x is None:
+                        continue
+                    trunk = sides[side][node]
+                    drawing.paint("metal3", min(trunk, x) - 0.4, rails[node] - CAP_TRACK / 2,
+                                  max(trunk, x) + 0.4, rails[node] + CAP_TRACK / 2)
+                    drawing.via3(trunk, rails[node])
+                    track_ys[(side, node)].append(rails[node])
+        strap_x = [first + column * CAP_PITCH_X + (self.bottom_via[0] + self.bottom_via[2]) / 2
+                   for column in range(self.columns + 2)]
+        vss_x = next(x for x in reversed(strap_x) if all(abs(x - other) >= TRUNK_PITCH for other in taken))
+        taken.append(vss_x)
+        for x in strap_x:
+            drawing.paint("metal4", x - 0.24, lowest, x + 0.24, rise + 0.2 if x == vss_x else top)
+        for side in (0, 1):
+            for node, x in sides[side].items():
+                drawing.paint("metal4", x - CAP_TRUNK / 2, min(track_ys[(side, node)]) - 0.3, x + CAP_TRUNK / 2, rise + 0.2)
         self.bottom = lowest
         self.top = top
-        return trunk_x, spine
+        return [(node, x) for side in sides for node, x in side.items()], vss_x
+
 
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
 
 BLOCK_GAP = 3.0
+# splitters side by side, so that the splitter nodes, which carry no capacitor, stay short
+BLOCK_ORDER = ["xint2", "xint1", "xs1", "xint3", "xs3", "xs5", "xout", "xint5", "xint4"]
 SIGNAL_ORDER = ["iin", "s1", "n2", "n3", "s3", "n4", "n5", "s5", "iout"]
 BIAS_ORDER = ["range", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
 
@@ -871,10 +907,7 @@ def assemble(blocks, capacitors, cap_cell, cells, ports):
             for terminal in row.terminals():
                 if global_net(terminal.net) and terminal.net not in TOP_NETS and terminal.net not in signal_nets + ["vss"]:
                     signal_nets.append(terminal.net)
-    shielded = ["vss"]
-    for net in signal_nets:
-        shielded += [net, "vss"]
-    bottom = Channel("bottom", shielded)
+    bottom = Channel("bottom", ["vss"] + signal_nets, pitch=NODE_PITCH)
     top = Channel("top", BIAS_ORDER)
 
     # rows and channels stacked upwards from the node channel
@@ -931,26 +964,13 @@ def assemble(blocks, capacitors, cap_cell, cells, ports):
     array = CapacitorArray(capacitors, cap_cell)
     array_x = max(0.0, (core_width - array.width) / 2)
     rise = -2.0
-    trunk_x, spine = array.draw(layout, array_x, rise - 2.0, rise + 0.2)
-    for node, x in trunk_x.items():
-        while any(abs(x - other) < TRUNK_PITCH for other in used):
-            x += TRUNK_PITCH / 3
+    trunks, vss_x = array.draw(layout, array_x, rise - 2.0, rise, used)
+    for node, x in trunks + [("vss", vss_x)]:
         y = bottom.ys(node)[0]
-        drawing.via3(trunk_x[node], rise)
-        drawing.paint("metal3", trunk_x[node] - 0.2, rise - 0.2, x + 0.2, rise + 0.2)
+        drawing.via3(x, rise)
         drawing.paint("metal3", x - TRUNK_WIDTH / 2, rise - 0.2, x + TRUNK_WIDTH / 2, y + 0.2)
         drawing.via2(x, y)
         layout.reach(bottom, node, y, x)
-        used.append(x)
-    x = spine + 0.5
-    while any(abs(x - other) < TRUNK_PITCH for other in used):
-        x += TRUNK_PITCH / 3
-    y = bottom.ys("vss")[0]
-    drawing.paint("metal3", spine, array.top, spine + 1.0, rise - 0.5)
-    drawing.paint("metal3", spine, rise - 0.9, x + 0.2, rise - 0.5)
-    drawing.paint("metal3", x - TRUNK_WIDTH / 2, rise - 0.9, x + TRUNK_WIDTH / 2, y + 0.2)
-    drawing.via2(x, y)
-    layout.reach(bottom, "vss", y, x)
 
     # supply and shield tracks run the whole width; ports sit at the left ends
     left = min(0.0, array_x) - 2.0
@@ -1017,6 +1037,7 @@ def main():
     cap_key = ("cap_mim_m3_1", *widths.pop())
     cells = generate_devices(sorted(keys) + [cap_key], folder)
 
+    blocks.sort(key=lambda block: BLOCK_ORDER.index(block[0]) if block[0] in BLOCK_ORDER else len(BLOCK_ORDER))
     planned = [Block(name, kind, devices, cells) for name, kind, devices in blocks]
     ports = core.ports
     layout = assemble(planned, capacitors, cells[cap_key], cells, ports)
