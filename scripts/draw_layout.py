@@ -747,10 +747,10 @@ class Block:
 
 CAP_PITCH_X = 12.0     # the unit's own bottom-plate via sits 0.4 um right of its plate
 CAP_TRACK = 0.4
-CAP_SPACE = 1.2        # node tracks apart, to keep node-to-node coupling small
+CAP_SPACE = 0.6        # node track to the vss shield between two nodes
 CAP_CLEAR = 1.2        # plate edge to a node track, so the MIM sits 1.34 um from other metal3
-CAP_TRUNK = 0.8
-CAP_TRUNK_PITCH = 1.6
+CAP_TRUNK = 0.6
+CAP_TRUNK_PITCH = 3.0    # node trunks run the array height, so they are kept apart
 
 
 class CapacitorArray:
@@ -774,7 +774,7 @@ class CapacitorArray:
         self.top_plate = shape.bounds("mimcapcontact")
         self.bottom_via = shape.bounds("via3")
         count = len(self.nodes)
-        self.channel = 2 * CAP_CLEAR + count * CAP_TRACK + (count - 1) * CAP_SPACE
+        self.channel = 2 * CAP_CLEAR + count * CAP_TRACK + (count - 1) * (2 * CAP_SPACE + TRACK_WIDTH)
         self.pitch_y = self.plate[3] - self.plate[1] + self.channel
         best = None
         for rows in range(3, 41, 2):
@@ -828,13 +828,18 @@ class CapacitorArray:
             x += CAP_TRUNK_PITCH
         middle = (first + last) / 2
         lowest = top
+        shields = []
         track_ys = {(side, node): [] for side in (0, 1) for node in self.nodes}
         for row in range(self.rows + 2):
             centre = top - self.plate[3] - (self.rows + 1 - row) * self.pitch_y
             band_low = centre + self.plate[1]
             drawing.paint("metal3", first + self.plate[0], band_low, last + self.plate[2], centre + self.plate[3])
-            rails = {node: band_low - CAP_CLEAR - CAP_TRACK / 2 - index * (CAP_TRACK + CAP_SPACE)
-                     for index, node in enumerate(self.nodes)}
+            step = CAP_TRACK + 2 * CAP_SPACE + TRACK_WIDTH
+            rails = {node: band_low - CAP_CLEAR - CAP_TRACK / 2 - index * step for index, node in enumerate(self.nodes)}
+            for index in range(len(self.nodes) - 1):
+                shield = band_low - CAP_CLEAR - CAP_TRACK - CAP_SPACE - TRACK_WIDTH / 2 - index * step
+                shields.append(shield)
+                drawing.paint("metal3", first + self.plate[0], shield - TRACK_WIDTH / 2, last + self.plate[2], shield + TRACK_WIDTH / 2)
             lowest = min(lowest, band_low - self.channel)
             reach = [{node: None for node in self.nodes} for _ in (0, 1)]
             for column in range(self.columns + 2):
@@ -865,6 +870,8 @@ class CapacitorArray:
         taken.append(vss_x)
         for x in strap_x:
             drawing.paint("metal4", x - 0.24, lowest, x + 0.24, rise + 0.2 if x == vss_x else top)
+            for y in shields:
+                drawing.via3(x, y)
         for side in (0, 1):
             for node, x in sides[side].items():
                 drawing.paint("metal4", x - CAP_TRUNK / 2, min(track_ys[(side, node)]) - 0.3, x + CAP_TRUNK / 2, rise + 0.2)
