@@ -261,10 +261,12 @@ class CentroidError(Exception):
     pass
 
 
-def centroid_places(counts, places):
+def centroid_places(counts, places, runs=None):
     """Shares out places that are symmetric about the origin, so that every group's
     places average to the origin. counts maps a group to its number of places;
-    a place is a tuple of coordinates. Places left over go to the group None."""
+    a place is a tuple of coordinates. Places left over go to the group None.
+    Pairs of places go to the groups in turn from the centre out, or, with a
+    sort key in runs, to one group after another along that key."""
     places = sorted(places, key=lambda place: (sum(value * value for value in place), place))
     total = sum(counts.values())
     if total > len(places):
@@ -317,11 +319,20 @@ def centroid_places(counts, places):
     # the rest in mirrored pairs, from the centre out, to the group furthest behind
     pairs = []
     for place in places:
-        if place in free and negate(place) in free and place > negate(place):
+        upper = place[::-1] > negate(place)[::-1]
+        if place in free and negate(place) in free and upper:
             pairs.append((place, negate(place)))
             free.discard(place)
             free.discard(negate(place))
     free.update(place for pair in pairs for place in pair)
+    if runs:
+        pairs.sort(key=lambda pair: runs(pair[0]))
+        queue = [group for group in counts if group is not None] + [None] * (None in counts)
+        for pair in pairs:
+            while need[queue[0]] <= 0:
+                queue.pop(0)
+            take(queue[0], pair)
+        return result
     for pair in pairs:
         group = max((group for group in need if need[group] > 0),
                     key=lambda group: (need[group] / counts[group], group is not None, str(group)))
@@ -782,8 +793,10 @@ class CapacitorArray:
             columns += 1 - columns % 2
             places = [(column, row) for column in range(-(columns // 2), columns // 2 + 1)
                       for row in range(-(rows // 2), rows // 2 + 1)]
+            # each node in runs along the rows from the top, mirrored below the centre,
+            # so a row holds few nodes and their tracks stay short
             try:
-                shares = centroid_places(counts, places)
+                shares = centroid_places(counts, places, runs=lambda place: (-place[1], place[0]))
             except CentroidError:
                 continue
             aspect = abs(math.log((columns + 2) * CAP_PITCH_X / ((rows + 2) * self.pitch_y)))
@@ -835,13 +848,15 @@ class CapacitorArray:
             band_low = centre + self.plate[1]
             drawing.paint("metal3", first + self.plate[0], band_low, last + self.plate[2], centre + self.plate[3])
             step = CAP_TRACK + 2 * CAP_SPACE + TRACK_WIDTH
-            rails = {node: band_low - CAP_CLEAR - CAP_TRACK / 2 - index * step for index, node in enumerate(self.nodes)}
-            for index in range(len(self.nodes) - 1):
+            present = [node for node in self.nodes
+                       if any(self.node_of.get((column, row)) == node for column in range(self.columns + 2))]
+            rails = {node: band_low - CAP_CLEAR - CAP_TRACK / 2 - index * step for index, node in enumerate(present)}
+            for index in range(len(present) - 1):
                 shield = band_low - CAP_CLEAR - CAP_TRACK - CAP_SPACE - TRACK_WIDTH / 2 - index * step
                 shields.append(shield)
                 drawing.paint("metal3", first + self.plate[0], shield - TRACK_WIDTH / 2, last + self.plate[2], shield + TRACK_WIDTH / 2)
             lowest = min(lowest, band_low - self.channel)
-            reach = [{node: None for node in self.nodes} for _ in (0, 1)]
+            reach = [{node: None for node in present} for _ in (0, 1)]
             for column in range(self.columns + 2):
                 x = first + column * CAP_PITCH_X
                 drawing.place(self.cell, x, centre)
