@@ -14,7 +14,7 @@ CORE_CONFIG := signoff/hagladder_core.toml
 BENCH   ?= ac
 CORNER  ?= tt
 
-.PHONY: all netlists layout core-netlist typical sim blocks test pytest signoff drawings clean
+.PHONY: all netlists layout core-netlist plot typical sim headroom blocks test pytest signoff drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -52,6 +52,10 @@ layout: build/layout/core.mag
 build/layout/core.mag: scripts/draw_layout.py spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
 	python3 scripts/draw_layout.py
 
+# picture of the layout for the documents, committed
+plot: layout
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/core.gds -rd png=doc/layout_core.png
+
 # the core for LVS: its leaves and spice/core.sp without the estimated wire loads
 core-netlist: build/core/core.spice
 
@@ -67,13 +71,17 @@ build/core/core.spice: spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
 # ------------------------------------------------------------------------------
 
 # the whole filter at the typical corner, both settings
-typical: netlists $(PYTHON)
+typical: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 
-sim: netlists $(PYTHON)
+sim: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-blocks: netlists $(PYTHON)
+# source headroom needs device probes, so it runs on the schematic core
+headroom: netlists core-netlist $(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --schematic --at headroom_probe=1
+
+blocks: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20
 
 # ------------------------------------------------------------------------------
@@ -85,9 +93,10 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(PYTHON)
+signoff: netlists layout core-netlist $(PYTHON)
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

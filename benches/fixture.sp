@@ -7,6 +7,8 @@
 * drives node iin.
 
 .param code=32 vqin=0.7 vstart={vdd} tramp=1u
+.param headroom_probe=0
+.csparam headroom_probe={headroom_probe}
 .param rng={fe_mhz > 10 ? 1 : 0}
 .param b5={floor(code/32)}
 .param b4={floor(code/16)-2*floor(code/32)}

@@ -1,28 +1,22 @@
 * ==============================================================================
 * headroom.ctl   smallest saturation margin of the core's PMOS sources
 * ==============================================================================
-* Margin is |vds| - |vdsat| of a source's main device and of its cascode. The
-* core may be an extracted layout, whose devices and inner nets cannot be
-* probed by their schematic names. The bias block's replica slice (xmnm under
-* xmnc) runs at the same current density and gate voltages as every always-on
-* slice, so its middle node nb and its vdsat stand for theirs, and each
-* cascode's margin is read against the node that it feeds.
+* Every slice of a source is alike at DC, so the always-on slice of each
+* node stands for all ten. Margin is |vds| - |vdsat| of the main device and
+* of its cascode; the output source is counted too. Devices of an extracted
+* core cannot be probed, so the margin is printed only when the deck's
+* parameter headroom_probe is set, on the schematic core:
+* signoff sim signoff/hagladder.toml BENCH --schematic --at headroom_probe=1
 
-let vdsat_main = abs(@m.xdut.xbias.xmnm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vdsat_cascode = abs(@m.xdut.xbias.xmnc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let middle = v(xdut.xbias.nb)
-let margin = vector(10)
-let margin[0] = v(vdd) - middle - vdsat_main
-
-* cascode of each node's source
-let margin[1] = middle - v(iin) - vdsat_cascode
-let margin[2] = middle - v(xdut.xcore.n2) - vdsat_cascode
-let margin[3] = middle - v(xdut.xcore.n3) - vdsat_cascode
-let margin[4] = middle - v(xdut.xcore.n4) - vdsat_cascode
-let margin[5] = middle - v(xdut.xcore.n5) - vdsat_cascode
-let margin[6] = middle - v(xdut.xcore.s1) - vdsat_cascode
-let margin[7] = middle - v(xdut.xcore.s3) - vdsat_cascode
-let margin[8] = middle - v(xdut.xcore.s5) - vdsat_cascode
-let margin[9] = middle - v(iout) - vdsat_cascode
-let headroom = vecmin(margin)
-echo "headroom_v = $&headroom"
+if headroom_probe > 0
+  let headroom = 10
+  foreach block xint1 xint2 xint3 xint4 xint5 xs1 xs3 xs5 xout
+    foreach device xmpma xmpca
+      let margin = abs(@m.xdut.xcore.{$block}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.{$block}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      if margin < headroom
+        let headroom = margin
+      end
+    end
+  end
+  echo "headroom_v = $&headroom"
+end

@@ -984,6 +984,7 @@ def assemble(blocks, capacitors, cap_cell, cells, ports):
 
     # capacitor array under the node channel, its trunks rising to their tracks
     array = CapacitorArray(capacitors, cap_cell)
+    layout.units = (array.columns + 2) * (array.rows + 2)
     array_x = max(0.0, (core_width - array.width) / 2)
     rise = -2.0
     trunks, vss_x = array.draw(layout, array_x, rise - 2.0, rise, used)
@@ -1024,6 +1025,7 @@ def tcl(layout, name):
     script.lines.extend(layout.drawing.commands)
     script.add("select top cell")
     script.add(f"save {name}")
+    script.add(f"gds write {name}.gds")
     return script
 
 
@@ -1064,9 +1066,9 @@ def main():
     ports = core.ports
     layout = assemble(planned, capacitors, cells[cap_key], cells, ports)
     run_magic(tcl(layout, arguments.name), folder)
-    count = sum(len(block.rows[0].items) for block in planned)
-    print(f"{arguments.name}: {len(planned)} blocks, {sum(len(c.node_of) for c in [])}"
-          f" written to {folder / (arguments.name + '.mag')}")
+    devices = sum(len(row.items) for block in planned for row in block.rows)
+    print(f"{arguments.name}: {len(planned)} blocks, {devices} transistors with dummies, "
+          f"{layout.units} capacitor units with dummies, written to {folder / (arguments.name + '.mag')}")
 
 
 if __name__ == "__main__":

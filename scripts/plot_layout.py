@@ -30,5 +30,6 @@ for name, source, colour, pattern in LAYERS:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 view.zoom_fit()
 view.save_image(png, 1400, 900)
