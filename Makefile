@@ -77,12 +77,13 @@ typical: netlists layout core-netlist $(PYTHON)
 sim: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# source headroom needs device probes, so it runs on the schematic core
+# source headroom reads device probes, so it runs on the schematic core
 headroom: netlists core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --schematic --at headroom_probe=1
 
-blocks: netlists layout core-netlist $(PYTHON)
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20
+# the block bench reads device gm, so it runs on the schematic core too
+blocks: netlists core-netlist $(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20 --schematic
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

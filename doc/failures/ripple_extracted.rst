@@ -1,0 +1,29 @@
+.. ==============================================================================
+.. ripple_extracted.rst   passband ripple rose on the extracted core
+.. ==============================================================================
+
+Passband ripple rose on the extracted core
+==========================================
+
+With the extracted core in ``signoff/hagladder.toml``, the ac bench gave
+1.00 and 1.01 dB of ripple at tt (2 and 20 MHz) and 1.44 and 1.40 dB at
+ff_cold, against 0.60 and 0.41 dB on the schematic core at tt; ss_hot (0.75
+and 0.76 dB) and ss_cold (0.45 and 0.91 dB) stayed under the 1 dB limit.
+Edge and rejection held at every corner (rejection at least 46.9 dB).
+
+The splitter nodes cause it. Extraction puts 165 to 180 fF of wiring on s1,
+s3 and s5 and 110 fF on iout, against 30 to 40 fF of estimated wire load,
+while ``make blocks`` gives 115 to 167 fF of device capacitance on the same
+nodes, so the splitter poles fall from 33 to 49 times the edge to roughly
+half of that. Adding 170 to 180 fF to the splitter nodes of the schematic
+core alone gave 0.71 and 1.31 dB at tt, while the extracted main-node wiring
+alone gave 0.66 and 0.33 dB. About a third of the splitter wiring is inside
+the devices' own layout (each cascode's drain beside its source over 8 um,
+each copy's gate beside its drain), a quarter goes to vss, and the rest is
+shared among tracks, straps and trunks.
+
+The splitter blocks sit side by side in the middle of the core, and every
+node channel keeps its tracks 1.5 um apart, which took the splitter wiring
+down from about 270 fF. The loss ratios must now be chosen against the
+extracted splitter poles, and ripple_2m and ripple_20m stand in
+``signoff/pending`` until they are.
