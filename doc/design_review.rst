@@ -16,7 +16,7 @@ the corner budgets. The plan was then fixed, and no limit of the
 specification was eased. Each finding below names the run that covers it.
 Figures come from the schematic with estimated wire loads, run with
 ``signoff run signoff/hagladder.toml`` at all four corners, or with
-``make blocks`` at tt. The model, the layout and the planted faults are not
+``make blocks`` at tt. The model and the planted circuit faults are not
 built yet, and a finding whose cover lies there says so.
 
 2. Findings
@@ -73,7 +73,8 @@ taken and the run that covers it.
      - blocking
      - lvt NMOS at about 0.2 V overdrive, lvt PMOS sources at 0.25 V with a
        narrow cascode, and every bench prints headroom_v, the smallest
-       saturation margin of the core's sources.
+       saturation margin of the core's sources, on the schematic core with
+       ``make headroom``.
      - headroom_v of every bench: 0.13 V at tt and 0.09 V at ss_cold, with
        every row but supply rejection and dynamic range met at ss_hot and
        ss_cold. The first bias set vbpc for a wider cascode than the cells

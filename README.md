@@ -41,6 +41,22 @@ goes as 12 + code and the edge spans 2.5 times over the code. Every bench
 finds its own code by a 6-bit successive approximation on the -3 dB edge,
 ending on the nearer of two neighbouring codes.
 
+The core is drawn by scripts/draw_layout.py, which reads every size, count
+and net from spice/core.sp and the leaf netlists and draws the devices with
+the kit's generators in Magic. The nine blocks stand side by side, with the
+three splitters in the middle so that their nodes stay short, over a
+common-centroid array of the 185 MIM units inside a ring of dummies. In each
+block the units of a node's diode and copies are interdigitated in one row
+with a dummy at each end, the range switches sit in a row below them, every
+divider fan is split into unit fingers that share one centroid with its rest
+device, and the PMOS sources form one row in a common n-well. Straps on
+metal1 reach horizontal metal2 tracks, metal3 trunks join each net's tracks,
+the bias lines run in a channel above the blocks and the nodes in a channel
+below them. The array holds each node's units in runs along its rows,
+mirrored about the centre, with node trunks on metal4 at both sides.
+
+![Layout of the core](doc/layout_core.png)
+
 ## 2. Results
 
 The table gives every row of the specification at the typical corner (tt,
@@ -66,9 +82,28 @@ worst corner of the same run is given beside it.
 
 The stretch rows (50 dB rejection, 45 dB supply rejection) are printed by the
 same run and gate nothing. Every row that is not met, and every part not yet
-built, stands in `signoff/pending` with its figure and reason. The layout, the
-model and the planted faults are not built, so no figure above comes from an
-extracted layout or from the model.
+built, stands in `signoff/pending` with its figure and reason. The table
+predates the drawn core, and no figure in it comes from an extracted layout
+or from the model.
+
+The drawn core passes `signoff run signoff/hagladder_core.toml` (SIGNOFF
+PASS): no violation in KLayout's deck or Magic's full rules, an LVS match of
+758 devices and 10 ports, and the planted layout fault caught by LVS. Its
+edge after trim, extracted core with the schematic bias and DAC, is given
+below at both settings.
+
+| Corner | 2 MHz | 20 MHz | Code (2 / 20 MHz) |
+|---|---|---|---|
+| tt | 0.61% | -0.28% | 27 / 28 |
+| ss_hot | -1.37% | 0.32% | 63 / 63 |
+| ss_cold | -0.14% | -0.16% | 25 / 25 |
+| ff_cold | -0.40% | -0.86% | 9 / 10 |
+
+With the core extracted, `signoff sim signoff/hagladder.toml ac --samples 0`
+gives ripple of 1.00 / 1.01 dB at tt and 1.44 / 1.40 dB at ff_cold, above the
+1 dB limit, and rejection of at least 46.9 dB at every corner
+(doc/failures/ripple_extracted.rst). The trim ends on code 63 at ss_hot, so
+that corner has no trim range left (doc/failures/trim_range_extracted.rst).
 
 ## 3. Pins
 
@@ -87,15 +122,15 @@ The top level `hagladder` (spice/hagladder.sp) has these pins.
 
 The project needs these tools on the machine, with the SKY130A PDK under
 `$PDK_ROOT`: `signoff`, the sign-off command, whose last line is the verdict
-and where only SIGNOFF PASS is signed off; ngspice 45; xschem; GNU make; and
-Python 3.11 with venv. make installs numpy and pytest from PyPI into
+and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Magic; GNU
+make; and Python 3.11 with venv. KLayout draws the layout picture. make installs numpy and pytest from PyPI into
 build/venv, which leads PATH for everything that make runs.
 
 Two commands do the whole set-up and run on a fresh machine:
 
 ```
 make        # netlists the cells and runs the whole filter at tt, printing its response figures
-make test   # pytest, then signoff run on signoff/hagladder.toml
+make test   # pytest, then signoff run on signoff/hagladder_core.toml and signoff/hagladder.toml
 ```
 
 `.ci/run` installs what it uses and calls `make test`. While working,
@@ -103,6 +138,12 @@ make test   # pytest, then signoff run on signoff/hagladder.toml
 `make blocks` prints each splitter node's pole and each lossless
 integrator's Q in the trimmed filter, and `make drawings` redraws the
 generated schematics from scripts/draw_cells.py and scripts/draw_bias_dac.py.
+`make layout` draws the core into build/layout (about 4 s), `make
+core-netlist` joins its LVS netlist in build/core, and `make plot` redraws
+doc/layout_core.png. The filter's benches run on the extracted core, whose
+devices cannot be probed, so `make blocks` and `make headroom BENCH=ac
+CORNER=ss_hot` (the smallest saturation margin of the PMOS sources) run on
+the schematic core.
 `python3 -m hagladder.synth` prints the signal-flow graph with its signs, the
 capacitors, the unit counts and the loss ratios.
 
@@ -112,11 +153,12 @@ capacitors, the unit counts and the loss ratios.
 |---|---|
 | cells/ | xschem leaf cells: lossy_int, lossless_int, splitter, bias, tune_dac |
 | spice/ | core, top level and the estimated wire loads |
+| scripts/ | schematic generators, cell netlisting, the core's layout script and its picture |
 | benches/ | ngspice decks, one per bench, with the shared fixture and trim search |
 | hagladder/ | synthesis script and measurement code |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failure notes |
-| tests/ | tests of the scripts and cells, with their cases |
+| signoff/ | sign-off configurations of the filter and the drawn core, locked limits and the pending list |
+| doc/ | design review, design failure notes and the layout picture |
+| tests/ | tests of the scripts and cells, with their cases, and the planted faults |
 
 ## 6. Known misses
 
