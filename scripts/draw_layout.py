@@ -343,30 +343,29 @@ def centroid_places(counts, places, runs=None):
 # Drawing
 # ------------------------------------------------------------------------------
 
-TRACK_PITCH = 1.0      # metal2 tracks 0.3 um wide, spaced for little coupling
-NODE_PITCH = 1.5       # tracks of the node channel, which run between blocks
-TRACK_WIDTH = 0.3
-STRAP_WIDTH = 0.26     # metal1 straps from device terminals
-TRUNK_PITCH = 0.9      # metal3 trunks 0.4 um wide
-TRUNK_WIDTH = 0.4
-DEVICE_GAP = 0.5       # diffusion to diffusion in a row
-GROUP_GAP = 1.2        # between devices of different threshold or well
+TRACK_PITCH   = 1.0    # metal2 tracks 0.3 um wide, spaced for little coupling
+NODE_PITCH    = 1.5    # tracks of the node channel, which run between blocks
+TRACK_WIDTH   = 0.3
+STRAP_WIDTH   = 0.26   # metal1 straps from device terminals
+TRUNK_PITCH   = 0.9    # metal3 trunks 0.4 um wide
+TRUNK_WIDTH   = 0.4
+DEVICE_GAP    = 0.5    # diffusion to diffusion in a row
+GROUP_GAP     = 1.2    # between devices of different threshold or well
 ROW_CLEARANCE = 0.6    # device to the first track of a channel
 
-TOP_NETS = {"vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "vdd"}
+BIAS_ORDER = ["range", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
+TOP_NETS = set(BIAS_ORDER)
 
 
 class Drawing:
     def __init__(self):
         self.commands = []
-        self.boxes = []
 
     def paint(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
         y1, y2 = sorted((snap(y1), snap(y2)))
         self.commands.append(f"box {x1}um {y1}um {x2}um {y2}um")
         self.commands.append(f"paint {layer}")
-        self.boxes.append((layer, x1, y1, x2, y2))
 
     def place(self, cell, x, y, flip=False):
         orientation = " v" if flip else ""
@@ -459,9 +458,9 @@ class Channel:
 
 
 class Layout:
-    def __init__(self, cells):
-        self.cells = cells
+    def __init__(self):
         self.drawing = Drawing()
+        self.units = 0
         self.trunks = []          # (net, x, y_low, y_high)
         self.track_spans = {}     # (channel, y) -> [net, x_low, x_high]
 
@@ -495,7 +494,7 @@ class Layout:
 # Rows
 # ------------------------------------------------------------------------------
 
-TAP_HEIGHT = 0.41
+TAP_HEIGHT    = 0.41
 TAP_CLEARANCE = 0.4
 
 
@@ -514,15 +513,20 @@ class Row:
         self.ref = 0.0
         self.x0 = 0.0
 
-    def add(self, cell, left, right, gate, gap=DEVICE_GAP, pitch=None):
-        if self.items:
-            previous = self.items[-1][0]
-            if previous.lvt != cell.lvt or ("pfet" in previous.key[0]) != ("pfet" in cell.key[0]):
-                gap = max(gap, GROUP_GAP)
-        step = pitch if pitch is not None else cell.half + gap
-        x = self.width + step / 2 if pitch is not None else self.width + cell.half + (gap / 2 if self.items else 0.3)
+    def add(self, cell, left, right, gate, pitch=None):
+        """Places a device at a fixed pitch, or else at its own width from the last."""
+        if pitch is not None:
+            x = self.width + pitch / 2
+            self.width += pitch
+        else:
+            gap = DEVICE_GAP
+            if self.items:
+                previous = self.items[-1][0]
+                if previous.lvt != cell.lvt or ("pfet" in previous.key[0]) != ("pfet" in cell.key[0]):
+                    gap = GROUP_GAP
+            x = self.width + (gap / 2 if self.items else 0.3) + cell.half
+            self.width = x + cell.half + DEVICE_GAP / 2
         self.items.append((cell, x, left, right, gate))
-        self.width = x + (step / 2 if pitch is not None else cell.half + gap / 2)
         return x
 
     def skip(self, distance):
@@ -638,9 +642,11 @@ def fan_finger(fan):
 
 
 class Block:
-    def __init__(self, name, kind, devices, cells):
+    """One leaf instance of the core as a column of rows: range switches, unit
+    copies, divider fan and PMOS sources, from the bottom up."""
+
+    def __init__(self, name, devices, cells):
         self.name = name
-        self.kind = kind
         self.cells = cells
         self.rows = []
         self.x0 = 0.0
@@ -649,7 +655,6 @@ class Block:
         units = [device for device in devices if not device.pmos and device not in fan and UNIT.match(device.name)
                  and device.model.endswith("_lvt")]
         others = [device for device in devices if not device.pmos and device not in fan and device not in units]
-        self.dummy_net = "vss"
 
         switch_row = Row(f"{name}_switches", True, "vss")
         unit_row = Row(f"{name}_units", False, "vss")
@@ -698,13 +703,12 @@ class Block:
                 switch_row.skip(pitch)
                 continue
             unit_row.add(self.cell(device), device.drain, device.source, device.gate, pitch=pitch)
-            partner = next((other for other in free if device.source in (other.drain, other.source)), None)
+            partner = next((other for other in free if other.drain == device.source), None)
             if partner is None:
                 switch_row.skip(pitch)
                 continue
             free.remove(partner)
-            near, far = (partner.drain, partner.source) if partner.drain == device.source else (partner.source, partner.drain)
-            switch_row.add(self.cell(partner), near, far, partner.gate, pitch=pitch)
+            switch_row.add(self.cell(partner), partner.drain, partner.source, partner.gate, pitch=pitch)
         unit_row.add(sample, "vss", "vss", "vss", pitch=pitch)
         switch_row.skip(pitch)
         for device in free:
@@ -756,12 +760,12 @@ class Block:
 # Capacitor array
 # ------------------------------------------------------------------------------
 
-CAP_PITCH_X = 12.0     # the unit's own bottom-plate via sits 0.4 um right of its plate
-CAP_TRACK = 0.4
-CAP_SPACE = 0.6        # node track to the vss shield between two nodes
-CAP_CLEAR = 1.2        # plate edge to a node track, so the MIM sits 1.34 um from other metal3
-CAP_TRUNK = 0.6
-CAP_TRUNK_PITCH = 3.0    # node trunks run the array height, so they are kept apart
+CAP_PITCH_X     = 12.0  # the unit's own bottom-plate via sits 0.4 um right of its plate
+CAP_TRACK       = 0.4
+CAP_SPACE       = 0.6   # node track to the vss shield between two nodes
+CAP_CLEAR       = 1.2   # plate edge to a node track, so the MIM sits 1.34 um from other metal3
+CAP_TRUNK       = 0.6
+CAP_TRUNK_PITCH = 3.0   # node trunks run the array height, so they are kept apart
 
 
 class CapacitorArray:
@@ -903,15 +907,14 @@ BLOCK_GAP = 3.0
 # splitters side by side, so that the splitter nodes, which carry no capacitor, stay short
 BLOCK_ORDER = ["xint2", "xint1", "xs1", "xint3", "xs3", "xs5", "xout", "xint5", "xint4"]
 SIGNAL_ORDER = ["iin", "s1", "n2", "n3", "s3", "n4", "n5", "s5", "iout"]
-BIAS_ORDER = ["range", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
 
 
 def global_net(net):
     return not re.match(r"^x\w+?_", net)
 
 
-def assemble(blocks, capacitors, cap_cell, cells, ports):
-    layout = Layout(cells)
+def assemble(blocks, capacitors, cap_cell, ports):
+    layout = Layout()
     drawing = layout.drawing
 
     # blocks side by side in signal order
@@ -923,7 +926,7 @@ def assemble(blocks, capacitors, cap_cell, cells, ports):
         x += block.width + BLOCK_GAP
     core_width = x - BLOCK_GAP
 
-    signal_nets = [net for net in SIGNAL_ORDER]
+    signal_nets = list(SIGNAL_ORDER)
     for block in blocks:
         for row in block.rows:
             for terminal in row.terminals():
@@ -1062,9 +1065,9 @@ def main():
     cells = generate_devices(sorted(keys) + [cap_key], folder)
 
     blocks.sort(key=lambda block: BLOCK_ORDER.index(block[0]) if block[0] in BLOCK_ORDER else len(BLOCK_ORDER))
-    planned = [Block(name, kind, devices, cells) for name, kind, devices in blocks]
+    planned = [Block(name, devices, cells) for name, _, devices in blocks]
     ports = core.ports
-    layout = assemble(planned, capacitors, cells[cap_key], cells, ports)
+    layout = assemble(planned, capacitors, cells[cap_key], ports)
     run_magic(tcl(layout, arguments.name), folder)
     devices = sum(len(row.items) for block in planned for row in block.rows)
     print(f"{arguments.name}: {len(planned)} blocks, {devices} transistors with dummies, "
