@@ -347,7 +347,7 @@ TRACK_PITCH   = 1.0    # metal2 tracks 0.3 um wide, spaced for little coupling
 NODE_PITCH    = 1.5    # tracks of the node channel, which run between blocks
 TRACK_WIDTH   = 0.3
 STRAP_WIDTH   = 0.26   # metal1 straps from device terminals
-TRUNK_PITCH   = 0.9    # metal3 trunks 0.4 um wide
+TRUNK_PITCH   = 2.0    # metal3 trunks 0.4 um wide, spaced for little coupling
 TRUNK_WIDTH   = 0.4
 DEVICE_GAP    = 0.5    # diffusion to diffusion in a row
 GROUP_GAP     = 1.2    # between devices of different threshold or well
@@ -913,18 +913,30 @@ def global_net(net):
     return not re.match(r"^x\w+?_", net)
 
 
+def trunk_order(block, top, bottom):
+    """Nets that need a trunk in a block, with the signal nodes spread among the
+    others so that no two node trunks run side by side."""
+    nets = []
+    for net in sorted({net for channel in block.channels for net in channel.from_above | channel.from_below}):
+        count = sum((net in channel.from_above) + (net in channel.from_below) for channel in block.channels)
+        if global_net(net):
+            count += net in (top.fixed if net in TOP_NETS else bottom.fixed)
+        if count >= 2:
+            nets.append(net)
+    signals = [net for net in nets if global_net(net) and net not in TOP_NETS and net != "vss"]
+    others = [net for net in nets if net not in signals]
+    order = []
+    for index, net in enumerate(signals):
+        order.append(net)
+        share = len(others) * (index + 1) // len(signals) - len(others) * index // len(signals)
+        order += others[:share]
+        others = others[share:]
+    return order + others
+
+
 def assemble(blocks, capacitors, cap_cell, ports):
     layout = Layout()
     drawing = layout.drawing
-
-    # blocks side by side in signal order
-    x = 0.0
-    for block in blocks:
-        block.x0 = x
-        for row in block.rows:
-            row.x0 = x
-        x += block.width + BLOCK_GAP
-    core_width = x - BLOCK_GAP
 
     signal_nets = list(SIGNAL_ORDER)
     for block in blocks:
@@ -935,7 +947,7 @@ def assemble(blocks, capacitors, cap_cell, ports):
     bottom = Channel("bottom", ["vss"] + signal_nets, pitch=NODE_PITCH)
     top = Channel("top", BIAS_ORDER)
 
-    # rows and channels stacked upwards from the node channel
+    # tracks of each block's channels
     for block in blocks:
         block.channels = [Channel(f"{block.name}_{index}") for index in range(len(block.rows))]
         for index, row in enumerate(block.rows):
@@ -944,6 +956,19 @@ def assemble(blocks, capacitors, cap_cell, ports):
                     (block.channels[index + 1] if index + 1 < len(block.rows) else top).attach(terminal)
                 else:
                     block.channels[index].attach(terminal)
+        block.trunk_nets = trunk_order(block, top, bottom)
+        block.width = max(block.width, len(block.trunk_nets) * TRUNK_PITCH + 1.2)
+
+    # blocks side by side in signal order
+    x = 0.0
+    for block in blocks:
+        block.x0 = x
+        for row in block.rows:
+            row.x0 = x
+        x += block.width + BLOCK_GAP
+    core_width = x - BLOCK_GAP
+
+    # rows and channels stacked upwards from the node channel
     floor = bottom.settle(0.0)
     ceiling = floor
     for block in blocks:
@@ -969,19 +994,12 @@ def assemble(blocks, capacitors, cap_cell, ports):
     # trunks joining each net's tracks in a block and its global track
     used = []
     for block in blocks:
-        nets = sorted({name for channel in block.channels for _, name, _ in channel.tracks})
-        slot = 0
-        for net in nets:
+        for slot, net in enumerate(block.trunk_nets):
             stops = [(channel, y) for channel in block.channels for y in channel.ys(net)]
             if global_net(net):
                 glob = top if net in TOP_NETS else bottom
                 stops += [(glob, y) for y in glob.ys(net)]
-            if len(stops) < 2:
-                continue
             x = block.x0 + 0.6 + slot * TRUNK_PITCH
-            slot += 1
-            if x > block.x0 + block.width:
-                raise SystemExit(f"{block.name}: no room for {slot} trunks")
             layout.trunk(net, x, stops)
             used.append(x)
 
