@@ -18,9 +18,9 @@ The array now places each node's units in runs along its rows, mirrored
 about the centre, so every node still has its centroid at the centre while
 a row holds only one to three nodes. Each node has a trunk on both sides of
 the array, and a unit joins the track from the nearer side. Node wiring fell
-to 0.6 to 1.04 pF, of which about 10 fF a unit is the unit's own fringe from
-top plate to bottom plate, and the same run met edge_extracted at every
-corner: worst -1.37% at ss_hot, 2 MHz. The trim search still ends on code 63
+to 0.6 to 1.03 pF, of which about 10 fF a unit is the unit's own fringe from
+top plate to bottom plate, and the run met edge_extracted at every corner:
+worst -1.43% at ss_hot, 2 MHz. The trim search still ends on code 63
 at ss_hot at both settings on the extracted core (codes 48 and 49 on the
 schematic), so that corner has no trim range left. Fewer capacitor units
 per node, by about the extracted wiring, would restore it.

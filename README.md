@@ -90,20 +90,20 @@ The drawn core passes `signoff run signoff/hagladder_core.toml` (SIGNOFF
 PASS): no violation in KLayout's deck or Magic's full rules, an LVS match of
 758 devices and 10 ports, and the planted layout fault caught by LVS. Its
 edge after trim, extracted core with the schematic bias and DAC, is given
-below at both settings.
+below at both settings with the ripple of the same runs.
 
-| Corner | 2 MHz | 20 MHz | Code (2 / 20 MHz) |
-|---|---|---|---|
-| tt | 0.61% | -0.28% | 27 / 28 |
-| ss_hot | -1.37% | 0.32% | 63 / 63 |
-| ss_cold | -0.14% | -0.16% | 25 / 25 |
-| ff_cold | -0.40% | -0.86% | 9 / 10 |
+| Corner | 2 MHz | 20 MHz | Code (2 / 20 MHz) | Ripple (2 / 20 MHz) |
+|---|---|---|---|---|
+| tt | 0.58% | -0.34% | 27 / 28 | 0.93 / 0.95 dB |
+| ss_hot | -1.43% | 0.25% | 63 / 63 | 0.78 / 0.71 dB |
+| ss_cold | -0.19% | -0.23% | 25 / 25 | 0.49 / 0.85 dB |
+| ff_cold | -0.42% | -0.91% | 9 / 10 | 1.35 / 1.33 dB |
 
-With the core extracted, `signoff sim signoff/hagladder.toml ac --samples 0`
-gives ripple of 1.00 / 1.01 dB at tt and 1.44 / 1.40 dB at ff_cold, above the
-1 dB limit, and rejection of at least 46.9 dB at every corner
-(doc/failures/ripple_extracted.rst). The trim ends on code 63 at ss_hot, so
-that corner has no trim range left (doc/failures/trim_range_extracted.rst).
+The same figures come from `signoff sim signoff/hagladder.toml ac --samples 0`
+at each corner, where the core is extracted too. Ripple at ff_cold is above
+the 1 dB limit (doc/failures/ripple_extracted.rst), and rejection is at
+least 47.4 dB at every corner. The trim ends on code 63 at ss_hot, so that
+corner has no trim range left (doc/failures/trim_range_extracted.rst).
 
 ## 3. Pins
 
