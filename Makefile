@@ -14,7 +14,7 @@ CORE_CONFIG := signoff/hagladder_core.toml
 BENCH   ?= ac
 CORNER  ?= tt
 
-.PHONY: all netlists layout core-netlist plot typical sim headroom blocks test pytest signoff drawings clean
+.PHONY: all netlists layout core-netlist plot typical sim blocks test pytest signoff readme drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -77,11 +77,8 @@ typical: netlists layout core-netlist $(PYTHON)
 sim: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# source headroom reads device probes, so it runs on the schematic core
-headroom: netlists core-netlist $(PYTHON)
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --schematic --at headroom_probe=1
-
-# the block bench reads device gm, so it runs on the schematic core too
+# the block bench reads device gm and groups noise by instance path, which
+# extraction renumbers, so it runs on the schematic core
 blocks: netlists core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20 --schematic
 
@@ -99,6 +96,10 @@ signoff: netlists layout core-netlist $(PYTHON)
 	@cat signoff/pending
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+
+# README results table from the last whole run
+readme: $(PYTHON)
+	$(PYTHON) scripts/results_table.py build/signoff/hagladder/spec/values.csv
 
 clean:
 	rm -rf build

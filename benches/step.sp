@@ -2,8 +2,12 @@ hagladder step: quarter-scale step from power-up
 * ==============================================================================
 * step.sp   settling of a quarter-scale input step, from power-up
 * ==============================================================================
-* The step comes 100 edge periods after power-up, with a rise of a fiftieth
-* of an edge period, and is judged from 10 edge periods after it.
+* The step comes 100 edge periods and 15 us after power-up, with a rise of a
+* fiftieth of an edge period, and is judged from 10 edge periods after it.
+* The 15 us cover the bias lines, whose 100 pF of decoupling take about
+* 10 us to settle after power-up. The record
+* starts at 0 with the supply ramp, so the power-up overshoot is read from it
+* too.
 .include ../spice/core.sp
 .include ../spice/wires.sp
 .include ../spice/hagladder.sp
@@ -14,12 +18,11 @@ iin 0 iin dc 0 ac 1 pwl(0 0 {t_step} 0 {t_step+t_rise} {step})
 
 .control
 .include trim.ctl
-.include headroom.ctl
 
 * power-up with the trimmed code, step of a quarter of full scale
 let step = $ib_a/16
 let t_ramp = 20/$fe_hz
-let t_step = 100/$fe_hz
+let t_step = 100/$fe_hz + 15u
 let t_rise = 1/(50*$fe_hz)
 alterparam step = $&step
 alterparam t_step = $&t_step
@@ -28,14 +31,18 @@ alterparam vstart = 0
 alterparam tramp = $&t_ramp
 reset
 
-let t_step = 100/$fe_hz
+let t_ramp = 20/$fe_hz
+let t_step = 100/$fe_hz + 15u
 let t_stop = t_step + 40/$fe_hz
 let t_settle = t_step + 10/$fe_hz
 let t_max = 1/(50*$fe_hz)
 let step = $ib_a/16
+set t_ramp = "$&t_ramp"
 set t_step = "$&t_step"
 set t_settle = "$&t_settle"
 set step = "$&step"
+* only the output current is kept, so a long record stays small
+save vload#branch
 tran $&t_max $&t_stop 0 $&t_max
 let iout = i(vload)
 set wr_singlescale
@@ -44,5 +51,6 @@ wrdata step.txt iout
 echo "t_step_s = $t_step" > meta.txt
 echo "t_settle_s = $t_settle" >> meta.txt
 echo "step_a = $step" >> meta.txt
+echo "t_ramp_s = $t_ramp" >> meta.txt
 .endc
 .end

@@ -12,7 +12,6 @@ iin 0 iin dc 0 ac 1 sin(0 {amplitude} {fe_mhz*1e6/3})
 
 .control
 .include trim.ctl
-.include headroom.ctl
 
 * full scale is a quarter of the trimmed bias
 let amplitude = $ib_a/4
@@ -26,6 +25,8 @@ let t_stop = 20/f0
 let t_step = 1/(400*f0)
 set f0 = "$&f0"
 set t_start = "$&t_start"
+* only the output current is kept, so a long record stays small
+save vload#branch
 tran $&t_step $&t_stop 0 $&t_step
 let iout = i(vload)
 set wr_singlescale

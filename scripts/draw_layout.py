@@ -114,6 +114,9 @@ class Device:
         return "pfet" in self.model
 
 
+MAX_FINGER = 14.0   # um; LU.2 and LU.3 hold diffusion within 15 um of a tap
+
+
 def flatten(cells, top="core"):
     """Devices of every block of the core, and the unit count of each node capacitor."""
     core = cells[top]
@@ -142,8 +145,14 @@ def flatten(cells, top="core"):
             if int(round(evaluate(device_parameters.get("m", "1"), local))) != 1:
                 raise SystemExit(f"{name}.{element[0]}: m other than 1 is not drawn")
             nets_here = [mapping.get(net, f"{name}_{net}") for net in terminals]
-            devices.append(Device(name, element[0].lower(), device_model, nets_here,
-                                  evaluate(device_parameters["w"], local), evaluate(device_parameters["l"], local)))
+            width, length = evaluate(device_parameters["w"], local), evaluate(device_parameters["l"], local)
+            # a wide device is drawn as parallel fingers, so every diffusion stays near its
+            # tap; divider fans are split into their own unit fingers later
+            fan = element[0].lower().startswith("xmf")
+            fingers = 1 if fan else math.ceil(width / MAX_FINGER - 1e-9)
+            for finger in range(fingers):
+                suffix = f"_{finger}" if fingers > 1 else ""
+                devices.append(Device(name, element[0].lower() + suffix, device_model, nets_here, width / fingers, length))
         blocks.append((name, model, devices))
     return core, blocks, capacitors
 
@@ -353,7 +362,7 @@ DEVICE_GAP    = 0.5    # diffusion to diffusion in a row
 GROUP_GAP     = 1.2    # between devices of different threshold or well
 ROW_CLEARANCE = 0.6    # device to the first track of a channel
 
-BIAS_ORDER = ["range", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
+BIAS_ORDER = ["range", "wide", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
 TOP_NETS = set(BIAS_ORDER)
 
 
@@ -600,7 +609,7 @@ class Row:
 # Blocks
 # ------------------------------------------------------------------------------
 
-UNIT = re.compile(r"^xm(\w+?)(a|\[\d+\])$")
+UNIT = re.compile(r"^xm(\w+?)(a|h|w?\[\d+\])$")
 
 
 def row_places(counts, limit=6):
@@ -693,7 +702,7 @@ class Block:
 
         sample = self.cell(units[0])
         switch_cells = [self.cell(device) for device in others]
-        pitch = 2 * max([sample.half] + [cell.half for cell in switch_cells]) + DEVICE_GAP
+        pitch = 2 * max([self.cell(device).half for device in units] + [cell.half for cell in switch_cells]) + DEVICE_GAP
         free = list(others)
         unit_row.add(sample, "vss", "vss", "vss", pitch=pitch)
         switch_row.skip(pitch)
@@ -917,10 +926,13 @@ def trunk_order(block, top, bottom):
     """Nets that need a trunk in a block, with the signal nodes spread among the
     others so that no two node trunks run side by side."""
     nets = []
-    for net in sorted({net for channel in block.channels for net in channel.from_above | channel.from_below}):
+    local_top = {net for net in top.from_below if not global_net(net) and net.startswith(block.name + "_")}
+    for net in sorted({net for channel in block.channels for net in channel.from_above | channel.from_below} | local_top):
         count = sum((net in channel.from_above) + (net in channel.from_below) for channel in block.channels)
         if global_net(net):
             count += net in (top.fixed if net in TOP_NETS else bottom.fixed)
+        else:
+            count += net in top.from_below
         if count >= 2:
             nets.append(net)
     signals = [net for net in nets if global_net(net) and net not in TOP_NETS and net != "vss"]
@@ -999,6 +1011,8 @@ def assemble(blocks, capacitors, cap_cell, ports):
             if global_net(net):
                 glob = top if net in TOP_NETS else bottom
                 stops += [(glob, y) for y in glob.ys(net)]
+            else:
+                stops += [(top, y) for y in top.ys(net)]
             x = block.x0 + 0.6 + slot * TRUNK_PITCH
             layout.trunk(net, x, stops)
             used.append(x)

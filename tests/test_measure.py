@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -468,7 +469,7 @@ def step_output(time, glitch=0.0):
 
 
 def step_meta(t_settle=T_STEP + 5 * TAU):
-    return {"t_step_s": T_STEP, "t_settle_s": t_settle, "step_a": 20e-6}
+    return {"t_step_s": T_STEP, "t_settle_s": t_settle, "step_a": 20e-6, "t_ramp_s": 0.5e-6}
 
 
 def step_time():
@@ -487,6 +488,14 @@ def test_settling_takes_worst_after_settle_time():
     assert measure.step_bench(table, step_meta())["settle_pct"] == pytest.approx(100 * 0.4 / 18, rel=1e-3)
 
 
+def test_settling_final_level_after_a_late_step():
+    # the step comes at 90% of the record, so a final window of the whole
+    # record's last tenth would straddle it
+    time = np.unique(np.concatenate([jittered_time(2.2e-6, 1e-9), [T_STEP]]))
+    late = {"time": time, "iout": -(30e-6 + 18e-6 * np.where(time > T_STEP, 1.0, 0.0))}
+    assert measure.step_bench(late, step_meta(T_STEP + 0.05e-6))["settle_pct"] == pytest.approx(0, abs=1e-6)
+
+
 @pytest.mark.parametrize("t_settle, flat, message", [
     (13e-6, False, "t_settle_s"),
     (1e-6, False, "t_settle_s"),
@@ -497,6 +506,97 @@ def test_settling_fails(t_settle, flat, message):
     iout = np.full_like(time, -30e-6) if flat else step_output(time)
     with pytest.raises(MeasureError, match=message):
         measure.step_bench({"time": time, "iout": iout}, step_meta(t_settle))
+
+
+# ==============================================================================
+# Power-up overshoot
+# ==============================================================================
+
+RAMP       = 1e-6
+POWERUP_AT = 5e-6
+PEAK_AT    = 1.1e-6
+
+
+def triangle(time, centre, half_width):
+    return np.clip(1 - np.abs(time - centre) / half_width, 0, None)
+
+
+def powerup_output(time, bias, peak_ratio, tau=0.1e-6):
+    """Ramp to bias, a linear rise to the peak, an exponential return, then the step."""
+    ramp = np.clip(time / RAMP, 0, 1)
+    overshoot = np.where(time < PEAK_AT, np.clip((time - RAMP) / (PEAK_AT - RAMP), 0, 1),
+                         np.exp(-np.clip(time - PEAK_AT, 0, None) / tau))
+    after_step = 0.25 * np.clip((time - POWERUP_AT) / 0.1e-6, 0, 1) + 5 * triangle(time, 6e-6, 0.05e-6)
+    return bias * (ramp + (peak_ratio - 1) * overshoot + after_step)
+
+
+def powerup_time(start=0.0):
+    time = np.unique(np.concatenate([jittered_time(8e-6, 2e-9), [start, PEAK_AT, POWERUP_AT, 0.5e-6, 2e-6, 6e-6]]))
+    return time[time >= start]
+
+
+def powerup_figures(time, iout, t_ramp=RAMP):
+    meta = {"t_step_s": POWERUP_AT, "t_settle_s": 7e-6, "step_a": 15e-6, "t_ramp_s": t_ramp}
+    return measure.step_bench({"time": time, "iout": iout}, meta)
+
+
+@pytest.mark.parametrize("bias", [60e-6, -60e-6])
+def test_powerup_overshoot_known_answer(bias):
+    time = powerup_time()
+    figures = powerup_figures(time, powerup_output(time, bias, 3.8))
+
+    assert figures["powerup_peak_ratio"] == pytest.approx(3.8, abs=1e-3)
+    settle = PEAK_AT + 0.1e-6 * math.log(2.8 / 0.1) - RAMP
+    assert figures["powerup_settle_us"] == pytest.approx(1e6 * settle, rel=1e-3)
+    assert figures["powerup_settle_us"] == pytest.approx(0.4332, abs=1e-3)
+
+
+def test_powerup_peak_during_ramp_and_no_exit():
+    time = powerup_time()
+    bias = 60e-6
+    iout = powerup_output(time, bias, 1.0) + 2.0 * bias * triangle(time, 0.5e-6, 0.05e-6)
+    figures = powerup_figures(time, iout)
+
+    assert figures["powerup_peak_ratio"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["powerup_settle_us"] == 0.0
+
+
+@pytest.mark.parametrize("bias", [60e-6, -60e-6])
+def test_powerup_takes_last_exit_and_ignores_opposite_swing(bias):
+    # A swing against the bias is no overshoot, but it does leave the band.
+    time = powerup_time()
+    iout = powerup_output(time, bias, 3.8) - 4.0 * bias * triangle(time, 2e-6, 0.05e-6)
+    figures = powerup_figures(time, iout)
+
+    assert figures["powerup_peak_ratio"] == pytest.approx(3.8, abs=1e-3)
+    leaves = 2e-6 + 0.05e-6 * (1 - 0.1 / 4.0)
+    assert figures["powerup_settle_us"] == pytest.approx(1e6 * (leaves - RAMP), rel=1e-3)
+
+
+@pytest.mark.parametrize("t_ramp, start, message", [
+    (6e-6, 0.0, "t_ramp_s 6e-06 s is not between 0 and the step"),
+    (20e-6, 0.0, "t_ramp_s 2e-05 s is not between 0 and the step"),
+    (0.0, 0.0, "t_ramp_s 0 s is not between 0 and the step"),
+    (RAMP, 0.2e-6, "the record starts at 2e-07 s"),
+])
+def test_powerup_fails_on_window_outside_record(t_ramp, start, message):
+    time = powerup_time(start)
+    with pytest.raises(MeasureError, match=message):
+        powerup_figures(time, powerup_output(time, 60e-6, 3.8), t_ramp)
+
+
+def test_powerup_fails_when_unsettled_at_step():
+    time = powerup_time()
+    bias = 60e-6
+    ringing = 0.5 * bias * np.cos(2 * np.pi * time / 0.2e-6) * (time > 4e-6) * (time <= POWERUP_AT)
+    with pytest.raises(MeasureError, match="still outside 10% of its bias"):
+        powerup_figures(time, powerup_output(time, bias, 3.8) + ringing)
+
+
+def test_powerup_fails_on_zero_bias():
+    time = powerup_time()
+    with pytest.raises(MeasureError, match="bias before the step is zero"):
+        powerup_figures(time, np.zeros_like(time))
 
 
 # ==============================================================================
@@ -553,9 +653,18 @@ def test_command_prints_step_figure(tmp_path):
                         step_meta())
     result = run_command("step", "--dir", folder)
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "settle_pct"
-    assert float(value) == pytest.approx(100 * math.exp(-5), rel=2e-3)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["settle_pct", "powerup_peak_ratio", "powerup_settle_us"]
+    assert float(figures["settle_pct"]) == pytest.approx(100 * math.exp(-5), rel=2e-3)
+    assert float(figures["powerup_peak_ratio"]) == pytest.approx(38 / 30, abs=2e-3)
+
+
+def test_command_step_needs_ramp_time(tmp_path):
+    time = step_time()
+    meta = step_meta()
+    del meta["t_ramp_s"]
+    folder = run_folder(tmp_path / "run", "step", [("time", time), ("iout", step_output(time))], meta)
+    check_failure(run_command("step", "--dir", folder), str(folder / "meta.txt"), "missing t_ramp_s")
 
 
 def check_failure(result, *fragments):
@@ -613,6 +722,8 @@ CASE_ERRORS = {
     "psr_missing_hv":    "missing hv",
     "thd_no_header":     "no header line",
     "power_wrong_scale": "scale is frequency, expected time",
+    "step_no_ramp":      "meta.txt: missing t_ramp_s",
+    "step_late_ramp":    "t_ramp_s 6e-06 s is not between 0 and the step",
 }
 
 
@@ -715,3 +826,147 @@ def test_blocks_fails_on_a_missing_key(tmp_path):
     assert result.returncode != 0
     assert "gm_int1_o1" in result.stderr
     assert result.stdout == ""
+
+
+# ==============================================================================
+# Noise shares from the per-device summary
+# ==============================================================================
+
+NMOS = "msky130_fd_pr__nfet_01v8_lvt"
+PMOS = "msky130_fd_pr__pfet_01v8_lvt"
+
+# device: (channel, flicker) noise power in units of 1e-16 A^2; the filter's
+# blocks add to 100, so each block's power is its share in percent
+SUMMARY_DEVICES = {
+    f"m.xdut.xcore.xint1.xmo1a.{NMOS}":   (3.0, 1.0),
+    f"m.xdut.xcore.xint2.xmpm[3].{PMOS}": (5.0, 0.0),
+    f"m.xdut.xcore.xint3.xmd.{NMOS}":     (6.0, 0.0),
+    f"m.xdut.xcore.xint4.xmd.{NMOS}":     (7.0, 0.0),
+    f"m.xdut.xcore.xint5.xmd.{NMOS}":     (8.0, 0.0),
+    f"m.xdut.xcore.xs1.xmd.{NMOS}":       (9.0, 0.0),
+    f"m.xdut.xcore.xs3.xmf1.{NMOS}":      (10.0, 0.0),
+    f"m.xdut.xcore.xs3.xmf2.{NMOS}":      (4.0, 0.0),
+    f"m.xdut.xcore.xs5.xmo1a.{NMOS}":     (18.0, 0.0),
+    f"m.xdut.xcore.xmod.{PMOS}":          (5.0, 2.0),
+    f"m.xdut.xcore.xmou.{PMOS}":          (5.0, 0.0),
+    f"m.xdut.xdac.xmr[0].{NMOS}":         (4.0, 4.0),
+    "r.xdut.xdac.rtrim":                  (4.0, 0.0),
+    f"m.xdut.xbias.xmm[0].{PMOS}":        (4.0, 1.0),
+    "rgm":                                (1.5, 0.0),
+    f"m.xload.{NMOS}":                    (0.5, 0.0),
+    "rcode3":                             (0.25, 0.0),
+}
+SUMMARY_SHARES = {"int1": 4, "int2": 5, "int3": 6, "int4": 7, "int5": 8, "s1": 9, "s3": 14, "s5": 18,
+                  "output": 12, "dac": 12, "bias": 5}
+SUMMARY_BENCH = {"source": 1.5, "load": 0.5, "reference": 0.0, "controls": 0.25}
+SUMMARY_FLICKER = 8.0
+
+
+def summary_lines(devices, scale=1e-16):
+    """'print all' of ngspice's noise summary plot, output noise first."""
+    def entry(prefix, name, source, power):
+        separator = "_" if name.startswith("r") else "."
+        tail = f"{separator}{source}" if source else ""
+        return f"{prefix}{separator}{name}{tail} = {math.sqrt(power * scale):.10e}"
+
+    lines = []
+    for prefix, gain in (("onoise_total", 0.5), ("inoise_total", 1.0)):
+        total = sum(channel + flicker for channel, flicker in devices.values())
+        lines.append(f"{prefix} = {math.sqrt(total * scale) * gain:.10e}")
+        for name, (channel, flicker) in devices.items():
+            for source, power in (("", channel + flicker), ("id" if name.startswith("m") else "thermal", channel),
+                                  ("1overf", flicker)):
+                lines.append(entry(prefix, name, source, power * gain ** 2))
+    return lines
+
+
+def write_summary(path, devices=SUMMARY_DEVICES):
+    path.write_text("\n".join(summary_lines(devices)) + "\n")
+    return path
+
+
+def summary_figures(path):
+    return measure.noise_shares(*measure.read_noise_summary(path))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_shares_known_summary(tmp_path, order):
+    devices = dict(list(SUMMARY_DEVICES.items())[::order])
+    figures = summary_figures(write_summary(tmp_path / "noise_summary.txt", devices))
+
+    for block, share in SUMMARY_SHARES.items():
+        assert figures[f"noise_share_{block}_pct"] == pytest.approx(share, rel=1e-9), block
+    for part, share in SUMMARY_BENCH.items():
+        assert figures[f"noise_bench_{part}_pct"] == pytest.approx(share, rel=1e-9, abs=1e-12), part
+    assert figures["noise_share_sum_pct"] == pytest.approx(100, rel=1e-12)
+    assert figures["noise_flicker_pct"] == pytest.approx(SUMMARY_FLICKER, rel=1e-9)
+    assert figures["noise_filter_rms_a"] == pytest.approx(1e-7, rel=1e-9)
+
+
+@pytest.mark.parametrize("device", [
+    f"m.xdut.xspare.xm1.{NMOS}",
+    f"m.xdut.{NMOS}",
+    "rsense",
+    f"m.xsense.{NMOS}",
+])
+def test_noise_shares_fail_on_an_unknown_path(tmp_path, device):
+    path = write_summary(tmp_path / "noise_summary.txt", SUMMARY_DEVICES | {device: (1.0, 0.0)})
+    with pytest.raises(MeasureError, match=re.escape(device) + " belongs to no block"):
+        summary_figures(path)
+
+
+def test_noise_shares_fail_on_a_block_with_no_device(tmp_path):
+    devices = {name: powers for name, powers in SUMMARY_DEVICES.items() if ".xint3." not in name}
+    with pytest.raises(MeasureError, match="no device found in int3"):
+        summary_figures(write_summary(tmp_path / "noise_summary.txt", devices))
+
+
+def test_noise_summary_missing(tmp_path):
+    with pytest.raises(MeasureError, match="noise_summary.txt: cannot be read"):
+        measure.read_noise_summary(tmp_path / "noise_summary.txt")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [], "empty file"),
+    (lambda lines: [line for line in lines if not line.startswith("inoise_total =")], "no inoise_total"),
+    (lambda lines: [line for line in lines if line.startswith(("onoise", "inoise_total ="))],
+     "no device contributions"),
+    (lambda lines: [line for line in lines if "xdac.xmr[0]" not in line or "onoise" in line], "add to"),
+    (lambda lines: lines + ["inoise_total.m.xdut.xdac.xmb0 = nan"], "not 'name = number'"),
+    (lambda lines: lines + ["inoise_total.m.xdut.xdac.xmb0 = -1e-9"], "a noise of -1e-09"),
+    (lambda lines: lines + ["inoise_total.m.xdut.xdac.xmb0 1e-9"], "not 'name = number'"),
+    (lambda lines: lines + ["inoise_totalm = 1e-9"], "names no device"),
+])
+def test_noise_summary_rejects_garbled_input(tmp_path, edit, message):
+    path = tmp_path / "noise_summary.txt"
+    path.write_text("\n".join(edit(summary_lines(SUMMARY_DEVICES))) + "\n")
+    with pytest.raises(MeasureError, match=message) as error:
+        measure.read_noise_summary(path)
+    assert str(path) in str(error.value)
+
+
+def stub_blocks(monkeypatch, folder):
+    monkeypatch.setitem(measure.BENCHES, "blocks",
+                        (lambda table, meta: {"q_n2": 25.0}, ("frequency", "vin"), ("fe_hz",)))
+    return run_folder(folder, "blocks", [("frequency", [1e6, 2e6]), ("vin", [1.0, 1.0])], {"fe_hz": FE})
+
+
+def test_blocks_adds_noise_shares(tmp_path, monkeypatch):
+    folder = stub_blocks(monkeypatch, tmp_path / "run")
+    write_summary(folder / "noise_summary.txt")
+    figures = measure.measure("blocks", folder)
+    assert figures["q_n2"] == 25.0
+    assert figures["noise_share_s5_pct"] == pytest.approx(18, rel=1e-9)
+
+
+def test_blocks_fails_without_noise_summary(tmp_path, monkeypatch):
+    folder = stub_blocks(monkeypatch, tmp_path / "run")
+    with pytest.raises(MeasureError, match="noise_summary.txt: cannot be read"):
+        measure.measure("blocks", folder)
+
+
+def test_blocks_names_the_summary_of_an_unknown_device(tmp_path, monkeypatch):
+    folder = stub_blocks(monkeypatch, tmp_path / "run")
+    write_summary(folder / "noise_summary.txt", SUMMARY_DEVICES | {"rsense": (1.0, 0.0)})
+    with pytest.raises(MeasureError, match="noise_summary.txt: device rsense"):
+        measure.measure("blocks", folder)
