@@ -9,10 +9,12 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/hagladder.toml
 CELLS   := lossy_int lossless_int splitter output_source bias tune_dac
 NETLIST := $(CELLS:%=build/xschem/%.spice)
+CORE_LEAVES := $(filter-out bias tune_dac,$(CELLS))
+CORE_CONFIG := signoff/hagladder_core.toml
 BENCH   ?= ac
 CORNER  ?= tt
 
-.PHONY: all netlists typical sim blocks test pytest signoff readme drawings clean
+.PHONY: all netlists layout core-netlist plot typical sim blocks test pytest signoff readme drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -42,18 +44,42 @@ drawings: $(PYTHON)
 	$(PYTHON) scripts/draw_bias_dac.py
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout: build/layout/core.mag
+
+build/layout/core.mag: scripts/draw_layout.py spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
+	python3 scripts/draw_layout.py
+
+# picture of the layout for the documents, committed
+plot: layout
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/core.gds -rd png=doc/layout_core.png
+
+# the core for LVS: its leaves and spice/core.sp without the estimated wire loads
+core-netlist: build/core/core.spice
+
+build/core/core.spice: spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
+	mkdir -p build/core
+	cat $(CORE_LEAVES:%=build/xschem/%.spice) > $@.part
+	sed '/^xwires .* core_wires$$/d' spice/core.sp >> $@.part
+	! grep -q core_wires $@.part
+	mv $@.part $@
+
+# ------------------------------------------------------------------------------
 # Simulation while working
 # ------------------------------------------------------------------------------
 
 # the whole filter at the typical corner, both settings
-typical: netlists $(PYTHON)
+typical: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples 0
 
-sim: netlists $(PYTHON)
+sim: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# the noise shares group devices by instance path, which extraction renumbers
-blocks: netlists $(PYTHON)
+# the block bench reads device gm and groups noise by instance path, which
+# extraction renumbers, so it runs on the schematic core
+blocks: netlists core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20 --schematic
 
 # ------------------------------------------------------------------------------
@@ -65,9 +91,10 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(PYTHON)
+signoff: netlists layout core-netlist $(PYTHON)
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # README results table from the last whole run
