@@ -28,6 +28,7 @@ PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
 INTEGRATOR_UNIT = ("2.8", "1.5", "0.2 V overdrive at 10 uA; long for flicker, 22 fF a unit on C")
 SPLITTER_UNIT = ("1.41", "0.75", "0.2 V overdrive at 10 uA; short for a node pole at 25x the edge, long enough for flicker")
 LOSS_UNIT = ("1.12", "1.5", "0.4 of a unit, so the divided loss wastes little current")
+LOSS_RANGE_W = "1.4"   # range units of the loss copy, 1.25 times wider: the 20 MHz setting lags more
 SWITCH_UNIT = ("2.5", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
 HOLD_UNIT = ("0.42", "0.15")
 DIVIDER_FAN_W = 33.1   # common-gate fan of a full copy, all units together
@@ -96,7 +97,7 @@ def half(width):
     return "{" + width.strip("{}") + "/2}"
 
 
-def unit_array(sheet, prefix, unit, drain, gate, note):
+def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None):
     """Ten NMOS units on one gate, switched in four groups.
 
     The always-on unit is two halves, one of them off when wide is low; five
@@ -105,12 +106,13 @@ def unit_array(sheet, prefix, unit, drain, gate, note):
     current for the same gm.
     """
     width, length, _ = unit
+    full = range_width or width
     low = prefix.lower()
     switch, switch_length, _ = SWITCH_UNIT
     sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sa", "vss", note)
     sheet.device(NMOS, f"M{prefix}H", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sh", "vss", "half unit, on with wide")
-    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sb", "vss", "on with range", bus=5)
-    sheet.device(NMOS, f"M{prefix}W", "nfet_01v8_lvt", width, length, drain, gate, f"{low}_sw", "vss", "on with range and wide", bus=4)
+    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", full, length, drain, gate, f"{low}_sb", "vss", "on with range", bus=5)
+    sheet.device(NMOS, f"M{prefix}W", "nfet_01v8_lvt", full, length, drain, gate, f"{low}_sw", "vss", "on with range and wide", bus=4)
     sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", half(switch), switch_length, f"{low}_sa", "vdd", "vss", "vss",
                  "dummy switch, always on, matches the rest")
     sheet.device(NMOS_SWITCH, f"S{prefix}H", "nfet_01v8", half(switch), switch_length, f"{low}_sh", "wide", "vss", "vss", "half switch")
@@ -215,7 +217,8 @@ def lossless_int():
     sheet = Sheet()
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
-    unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x")
+    unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x",
+               range_width=LOSS_RANGE_W)
     divider_fan(sheet, "ld", [("x", "1")], "nfan", share=0.4)
     source_array(sheet)
     inverter(sheet)

@@ -7,16 +7,16 @@
 * floating on a live gate.
 
 .subckt core iin iout vbp vbps vbpc vbpcs vbnc range wide vdd vss
-+ n2fan=9 n3fan=9 n4fan=9
++ n2fan=5 n3fan=5 n4fan=5
 
 * ------------------------------------------------------------------------------
 * Integrators
 * ------------------------------------------------------------------------------
 * nsrc: DC that the node's sources supply, in units of I_B
 xint1 iin s1        vbp vbps vbpc vbpcs      range wide vdd vss lossy_int    nsrc={2+3/53}
-xint2 n2 iin n3     vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.4/n2fan} nfan={n2fan}
-xint3 n3 s3 vdd    vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.4/n3fan} nfan={n3fan}
-xint4 n4 n3 n5     vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.4/n4fan} nfan={n4fan}
+xint2 n2 iin n3     vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.44/n2fan} nfan={n2fan}
+xint3 n3 s3 vdd    vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.44/n3fan} nfan={n3fan}
+xint4 n4 n3 n5     vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.44/n4fan} nfan={n4fan}
 xint5 n5 s5        vbp vbps vbpc vbpcs      range wide vdd vss lossy_int    nsrc={2+8/53}
 
 * ------------------------------------------------------------------------------
@@ -44,12 +44,13 @@ xout  iout outc vbp vbps vbpc vbpcs vbnc range vdd vss output_source nsrc=3
 * ------------------------------------------------------------------------------
 * Capacitor array
 * ------------------------------------------------------------------------------
-* 206 fF units of 10 x 10 um; C = g gm / (2 pi fe) less about 0.6 pF of node parasitics
-xc1 iin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=41
-xc2 n2  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=40
-xc3 n3  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=73
-xc4 n4  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=35
-xc5 n5  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=43
+* 206 fF units of 10 x 10 um; C = g gm / (2 pi fe) less the node's parasitics,
+* which the extracted core puts at 1.4 to 2.0 pF (wiring and the units' own fringe)
+xc1 iin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=37
+xc2 n2  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=36
+xc3 n3  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=66
+xc4 n4  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=32
+xc5 n5  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=39
 
 xwires iin n2 n3 n4 n5 s1 s3 s5 iout vss core_wires
 .ends core
