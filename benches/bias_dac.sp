@@ -17,10 +17,9 @@ bias_dac block bench: tune_dac and bias over the tuning code
 * n fingers of each device stand in for n unit slices in parallel, because the
 * models bin on finger width and every finger sits at the same bias. Diffusion
 * squares follow the cells' 0.29 um / W so the slice matches the bias master.
-.subckt bd_slice d vbp vbpc rangeb vdd n=1
-xswitch a rangeb vdd  vdd sky130_fd_pr__pfet_01v8     L=0.15 W={2*n}  nf={n} ad={0.58*n} as={0.58*n} pd={4.58*n}  ps={4.58*n}  nrd={0.145/n}   nrs={0.145/n}
-xmain   b vbp    a    vdd sky130_fd_pr__pfet_01v8_lvt L=2    W={8*n}  nf={n} ad={2.32*n} as={2.32*n} pd={16.58*n} ps={16.58*n} nrd={0.03625/n} nrs={0.03625/n}
-xcasc   d vbpc   b    vdd sky130_fd_pr__pfet_01v8_lvt L=0.5  W={4*n}  nf={n} ad={1.16*n} as={1.16*n} pd={8.58*n}  ps={8.58*n}  nrd={0.0725/n}  nrs={0.0725/n}
+.subckt bd_slice d vbp vbpc vdd n=1
+xmain   b vbp    vdd  vdd sky130_fd_pr__pfet_01v8_lvt L=2    W={10*n} nf={n} ad={2.9*n}  as={2.9*n}  pd={20.58*n} ps={20.58*n} nrd={0.029/n}  nrs={0.029/n}
+xcasc   d vbpc   b    vdd sky130_fd_pr__pfet_01v8_lvt L=0.5  W={5*n}  nf={n} ad={1.45*n} as={1.45*n} pd={10.58*n} ps={10.58*n} nrd={0.058/n}  nrs={0.058/n}
 .ends bd_slice
 
 * ------------------------------------------------------------------------------
@@ -51,7 +50,8 @@ rcode5  drive5 code5 1k
 * ------------------------------------------------------------------------------
 x1      iref code5 code4 code3 code2 code1 code0 itune_dac vdd 0 tune_dac
 vitune  itune itune_dac 0
-x2      itune vbp vbpc vbnc vdd 0 bias
+vrange  range 0 {vdd}
+x2      itune range vbp vbps vbpc vbpcs vbnc vdd 0 bias
 
 * second DAC with its output forced, for the compliance sweep
 iref3   0 iref3 dc 10u
@@ -63,17 +63,17 @@ vforce  itune3 0 0.9
 * Loads
 * ------------------------------------------------------------------------------
 * unit slice into a node held at 0.7 V
-xunit   unit_drain vbp vbpc 0 vddl bd_slice n=1
+xunit   unit_drain vbp vbpc vddl bd_slice n=1
 vunit   unit_drain 0 0.7
 
 * One current divider of the core. Twenty slices feed a node device of ten
 * 1.5 x 1 um units (0.2 V overdrive at 8 uA), and the fan returns the copy's
 * current to that node, so the fan drain sits at the node voltage as it does
-* in the core. The fan is 53 fingers of 0.5 um.
-xfeed   node vbp vbpc 0 vddl bd_slice n=20
+* in the core. The fan is 53 fingers of 0.625 um.
+xfeed   node vbp vbpc vddl bd_slice n=20
 xnode   node node 0  0 sky130_fd_pr__nfet_01v8_lvt L=1 W=15   nf=10 ad=4.35  as=4.35  pd=35.8  ps=35.8  nrd=0.01933 nrs=0.01933
 xcopy   cs   node 0  0 sky130_fd_pr__nfet_01v8_lvt L=1 W=15   nf=10 ad=4.35  as=4.35  pd=35.8  ps=35.8  nrd=0.01933 nrs=0.01933
-xfan    node vbnc cs 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=26.5 nf=53 ad=7.685 as=7.685 pd=83.74 ps=83.74 nrd=0.01094 nrs=0.01094
+xfan    node vbnc cs 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=33.1 nf=53 ad=9.599 as=9.599 pd=87.4  ps=87.4  nrd=0.00876 nrs=0.00876
 
 * ------------------------------------------------------------------------------
 * Code sweep
@@ -114,7 +114,7 @@ while $code < 64
     let {$results}.itune_ua[$code]    = i(vitune)*1e6
     let {$results}.iunit_ua[$code]    = i(vunit)*1e6
     let {$results}.iref_ua[$code]     = 10 - v(iref)
-    let {$results}.main_margin[$code] = v(xunit.a) - v(xunit.b) - @m.xunit.xmain.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let {$results}.main_margin[$code] = v(vddl) - v(xunit.b) - @m.xunit.xmain.msky130_fd_pr__pfet_01v8_lvt[vdsat]
     let {$results}.copy_margin[$code] = v(cs) - @m.xcopy.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let {$results}.fan_margin[$code]  = v(node) - v(cs) - @m.xfan.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if $code = 20

@@ -1,13 +1,10 @@
-hagladder step: quarter-scale step from power-up
+hagladder step: quarter-scale step from the operating point
 * ==============================================================================
-* step.sp   settling of a quarter-scale input step, from power-up
+* step.sp   settling of a quarter-scale input step
 * ==============================================================================
-* The step comes 100 edge periods and 15 us after power-up, with a rise of a
+* The step comes 20 edge periods after the operating point, with a rise of a
 * fiftieth of an edge period, and is judged from 10 edge periods after it.
-* The 15 us cover the bias lines, whose 100 pF of decoupling take about
-* 10 us to settle after power-up. The record
-* starts at 0 with the supply ramp, so the power-up overshoot is read from it
-* too.
+* Power-up has a bench of its own (powerup.sp).
 .include ../spice/core.sp
 .include ../spice/wires.sp
 .include ../spice/hagladder.sp
@@ -19,25 +16,20 @@ iin 0 iin dc 0 ac 1 pwl(0 0 {t_step} 0 {t_step+t_rise} {step})
 .control
 .include trim.ctl
 
-* power-up with the trimmed code, step of a quarter of full scale
+* step of a quarter of full scale
 let step = $ib_a/16
-let t_ramp = 20/$fe_hz
-let t_step = 100/$fe_hz + 15u
+let t_step = 20/$fe_hz
 let t_rise = 1/(50*$fe_hz)
 alterparam step = $&step
 alterparam t_step = $&t_step
 alterparam t_rise = $&t_rise
-alterparam vstart = 0
-alterparam tramp = $&t_ramp
 reset
 
-let t_ramp = 20/$fe_hz
-let t_step = 100/$fe_hz + 15u
+let t_step = 20/$fe_hz
 let t_stop = t_step + 40/$fe_hz
 let t_settle = t_step + 10/$fe_hz
 let t_max = 1/(50*$fe_hz)
 let step = $ib_a/16
-set t_ramp = "$&t_ramp"
 set t_step = "$&t_step"
 set t_settle = "$&t_settle"
 set step = "$&step"
@@ -51,6 +43,5 @@ wrdata step.txt iout
 echo "t_step_s = $t_step" > meta.txt
 echo "t_settle_s = $t_settle" >> meta.txt
 echo "step_a = $step" >> meta.txt
-echo "t_ramp_s = $t_ramp" >> meta.txt
 .endc
 .end

@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=mb[3:0]}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {cascode, 0.18 V overdrive, as in a slice} -60 45 0 0 0.2 0.2 {}
 T {No DC current flows from itune to vbp. Supply ripple reaches the sources through} -60 120 0 0 0.2 0.2 {}
-T {whatever part of vbp does not follow vdd, so vbp and vbps carry 100 pF each to vdd} -60 140 0 0 0.2 0.2 {}
-T {against about 0.1 pF of wire to ground, and the pass gate puts a corner near 300 kHz} -60 160 0 0 0.2 0.2 {}
+T {whatever part of vbp does not follow vdd, so vbp and vbps carry 200 pF each to vdd} -60 140 0 0 0.2 0.2 {}
+T {against about 0.5 pF of wire to ground, and the pass gate puts a corner near 300 kHz} -60 160 0 0 0.2 0.2 {}
 T {between them and the DAC, whose capacitance to ground holds itune back from vdd.} -60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MJN
 L=0.15
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 280 240 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l15 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 320 240 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {conducts at high vbp} 240 285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 240 0 0 {name=CP[2:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 240 0 0 {name=CP[5:0]
 L=4
 W=1000
 nf=100
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 620 270 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {100 pF gate decap to vdd, 10 um fingers (nf 100)} 540 285 0 0 0.2 0.2 {}
+T {200 pF gate decap to vdd, 10 um fingers (nf 100)} 540 285 0 0 0.2 0.2 {}
 T {vbps: gate line of the nine switched slices of every source,} -60 420 0 0 0.2 0.2 {}
 T {vbp when range is high and vdd when it is low.} -60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MIP
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 580 700 0 0 {name=l38 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 700 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {pulls vbps to vdd at 2 MHz} 540 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 700 0 0 {name=CPS[2:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 700 0 0 {name=CPS[5:0]
 L=4
 W=1000
 nf=100
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 920 730 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l42 sig_type=std_logic lab=vbps}
 C {devices/lab_pin.sym} 920 670 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 700 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {100 pF gate decap to vdd, as CP} 840 745 0 0 0.2 0.2 {}
+T {200 pF gate decap to vdd, as CP} 840 745 0 0 0.2 0.2 {}
 T {vbpcs: cascode line of the switched slices, vbpc or vdd.} -60 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 940 0 0 {name=MKN
 L=0.15

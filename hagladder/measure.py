@@ -332,27 +332,27 @@ def settle_pct(time, iout, t_step_s, t_settle_s, step_a):
     return 100 * float(np.max(np.abs(settling - final))) / abs(output_step)
 
 
-def powerup_figures(time, iout, t_ramp_s, t_step_s):
+def powerup_figures(time, iout, t_ramp_s, t_end_s):
     """Peak over the settled bias, and when the output last leaves the band."""
     start, end = time[0], time[-1]
     if start > 0:
         raise MeasureError(f"the record starts at {start:.6g} s, after the ramp starts at 0")
-    if not start < t_step_s < end:
+    if not start < t_end_s <= end * (1 + RANGE_SLACK):
         raise MeasureError(
-            f"t_step_s {t_step_s:.6g} s is not inside the record, {start:.6g} to {end:.6g} s")
-    if not 0 < t_ramp_s < t_step_s:
-        raise MeasureError(f"t_ramp_s {t_ramp_s:.6g} s is not between 0 and the step at {t_step_s:.6g} s")
+            f"t_end_s {t_end_s:.6g} s is not inside the record, {start:.6g} to {end:.6g} s")
+    if not 0 < t_ramp_s < t_end_s:
+        raise MeasureError(f"t_ramp_s {t_ramp_s:.6g} s is not between 0 and the end at {t_end_s:.6g} s")
 
-    bias = window_mean(time, iout, t_step_s - SETTLE_SHARE * (t_step_s - start), t_step_s)
+    bias = window_mean(time, iout, t_end_s - SETTLE_SHARE * (t_end_s - start), t_end_s)
     if bias == 0:
-        raise MeasureError("the output bias before the step is zero")
+        raise MeasureError("the output bias at the end is zero")
 
     # peak in the direction of the bias
-    _, power_up = window(time, iout, start, t_step_s)
+    _, power_up = window(time, iout, start, t_end_s)
     peak_ratio = float(np.max(power_up / bias))
 
     # last exit from the band, interpolated
-    times, samples = window(time, iout, t_ramp_s, t_step_s)
+    times, samples = window(time, iout, t_ramp_s, t_end_s)
     excess = np.abs(samples - bias) - POWERUP_BAND * abs(bias)
     outside = np.flatnonzero(excess > 0)
     if not outside.size:
@@ -360,7 +360,7 @@ def powerup_figures(time, iout, t_ramp_s, t_step_s):
     last = outside[-1]
     if last == len(times) - 1:
         raise MeasureError(
-            f"the output is still outside {100 * POWERUP_BAND:g}% of its bias {bias:.6g} A at the step")
+            f"the output is still outside {100 * POWERUP_BAND:g}% of its bias {bias:.6g} A at the end")
     fraction = excess[last] / (excess[last] - excess[last + 1])
     leaves = times[last] + fraction * (times[last + 1] - times[last])
     return peak_ratio, 1e6 * (leaves - t_ramp_s)
@@ -414,13 +414,12 @@ def function_bench(table, meta):
 
 
 def step_bench(table, meta):
-    time, iout = table["time"], table["iout"]
-    peak_ratio, settle_us = powerup_figures(time, iout, meta["t_ramp_s"], meta["t_step_s"])
-    return {
-        "settle_pct":         settle_pct(time, iout, meta["t_step_s"], meta["t_settle_s"], meta["step_a"]),
-        "powerup_peak_ratio": peak_ratio,
-        "powerup_settle_us":  settle_us,
-    }
+    return {"settle_pct": settle_pct(table["time"], table["iout"], **meta)}
+
+
+def powerup_bench(table, meta):
+    peak_ratio, settle_us = powerup_figures(table["time"], table["iout"], meta["t_ramp_s"], meta["t_end_s"])
+    return {"powerup_peak_ratio": peak_ratio, "powerup_settle_us": settle_us}
 
 
 def power_bench(table, meta):
@@ -626,7 +625,8 @@ BENCHES = {
     "thd":      (thd_bench,      ("time", "iout"),                 ("f0_hz", "t_start_s", "periods")),
     "function": (function_bench, ("time", "iout"),
                  ("f_pass_hz", "f_stop_hz", "a_pass_a", "a_stop_a", "t_start_s", "t_stop_s")),
-    "step":     (step_bench,     ("time", "iout"),                 ("t_step_s", "t_settle_s", "step_a", "t_ramp_s")),
+    "step":     (step_bench,     ("time", "iout"),                 ("t_step_s", "t_settle_s", "step_a")),
+    "powerup":  (powerup_bench,  ("time", "iout"),                 ("t_ramp_s", "t_end_s")),
     "power":    (power_bench,    ("time", "ivdd"),                 ("vdd_v", "t_start_s")),
     "blocks":   (blocks_bench,   ("frequency", "vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5",
                                   "vkd1", "vkd3", "vkd5"), BLOCK_META),

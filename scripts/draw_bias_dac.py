@@ -140,12 +140,12 @@ def bias(path):
     s.fet(0, -150, 'pfet_01v8_lvt', 'MM[3:0]', 8, 2, 'mb[3:0]', 'itune', 'vdd', 'vdd', 'main, 0.25 V overdrive at 8 uA')
     s.fet(0, 0, 'pfet_01v8_lvt', 'MC[3:0]', 4, 0.5, 'itune', 'vbpc', 'mb[3:0]', 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
     s.notes(-60, 120, ['No DC current flows from itune to vbp. Supply ripple reaches the sources through',
-                       'whatever part of vbp does not follow vdd, so vbp and vbps carry 100 pF each to vdd',
-                       'against about 0.1 pF of wire to ground, and the pass gate puts a corner near 300 kHz',
+                       'whatever part of vbp does not follow vdd, so vbp and vbps carry 200 pF each to vdd',
+                       'against about 0.5 pF of wire to ground, and the pass gate puts a corner near 300 kHz',
                        'between them and the DAC, whose capacitance to ground holds itune back from vdd.'])
     s.fet(0, 240, 'nfet_01v8', 'MJN', 2, 0.15, 'vbp', 'vdd', 'itune', 'vss', 'conducts at low vbp')
     s.fet(300, 240, 'pfet_01v8', 'MJP', 4, 0.15, 'vbp', 'vss', 'itune', 'vdd', 'conducts at high vbp')
-    s.fet(600, 240, 'pfet_01v8_lvt', 'CP[2:0]', 1000, 4, 'vdd', 'vbp', 'vdd', 'vdd', '100 pF gate decap to vdd, 10 um fingers (nf 100)', nf=100)
+    s.fet(600, 240, 'pfet_01v8_lvt', 'CP[5:0]', 1000, 4, 'vdd', 'vbp', 'vdd', 'vdd', '200 pF gate decap to vdd, 10 um fingers (nf 100)', nf=100)
     s.notes(-60, 420, ['vbps: gate line of the nine switched slices of every source,',
                        'vbp when range is high and vdd when it is low.'])
     s.fet(0, 540, 'pfet_01v8', 'MIP', 1, 0.15, 'rangeb', 'range', 'vdd', 'vdd', 'minimum inverter')
@@ -153,7 +153,7 @@ def bias(path):
     s.fet(0, 700, 'nfet_01v8', 'MTN', 4, 0.15, 'vbps', 'range', 'vbp', 'vss', 'pass gate, 30 ns into the slices\' gates')
     s.fet(300, 700, 'pfet_01v8', 'MTP', 4, 0.15, 'vbps', 'rangeb', 'vbp', 'vdd', 'pass gate, as MTN')
     s.fet(600, 700, 'pfet_01v8', 'MTU', 2, 0.15, 'vbps', 'range', 'vdd', 'vdd', 'pulls vbps to vdd at 2 MHz')
-    s.fet(900, 700, 'pfet_01v8_lvt', 'CPS[2:0]', 1000, 4, 'vdd', 'vbps', 'vdd', 'vdd', '100 pF gate decap to vdd, as CP', nf=100)
+    s.fet(900, 700, 'pfet_01v8_lvt', 'CPS[5:0]', 1000, 4, 'vdd', 'vbps', 'vdd', 'vdd', '200 pF gate decap to vdd, as CP', nf=100)
     s.notes(-60, 820, ['vbpcs: cascode line of the switched slices, vbpc or vdd.'])
     s.fet(0, 940, 'nfet_01v8', 'MKN', 4, 0.15, 'vbpcs', 'range', 'vbpc', 'vss', 'pass gate')
     s.fet(300, 940, 'pfet_01v8', 'MKP', 4, 0.15, 'vbpcs', 'rangeb', 'vbpc', 'vdd', 'pass gate, as MKN')

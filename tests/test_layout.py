@@ -73,15 +73,18 @@ def test_core_is_read_from_its_netlists(tmp_path):
         subprocess.run([str(ROOT / "scripts/netlist_cell.sh"), leaf, str(tmp_path)], check=True, cwd=ROOT)
     paths = [tmp_path / f"{leaf}.spice" for leaf in draw_layout.LEAVES] + [ROOT / "spice/core.sp"]
     core, blocks, capacitors = draw_layout.flatten(draw_layout.read_subcircuits(paths))
-    assert core.ports == ["iin", "iout", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "vdd", "vss"]
+    assert core.ports == ["iin", "iout", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
     assert [name for name, *_ in blocks] == ["xint1", "xint2", "xint3", "xint4", "xint5", "xs1", "xs3", "xs5", "xout"]
     devices = {name: devices for name, _, devices in blocks}
-    main = next(device for device in devices["xint1"] if device.name == "xmpma")
-    assert main.width == pytest.approx(8 * (2 + 3 / 53))
-    assert (main.drain, main.gate, main.source) == ("xint1_pm_a", "vbp", "vdd")
+    # a main source wider than a tap allows is drawn as parallel fingers
+    main = [device for device in devices["xint1"] if device.name.startswith("xmpma")]
+    assert [device.name for device in main] == ["xmpma_0", "xmpma_1"]
+    assert sum(device.width for device in main) == pytest.approx(10 * (2 + 3 / 53))
+    assert all(device.width <= draw_layout.MAX_FINGER for device in main)
+    assert (main[0].drain, main[0].gate, main[0].source) == ("xint1_pm_a", "vbp", "vdd")
     loss = next(device for device in devices["xint2"] if device.name == "xmf1")
-    assert (loss.drain, loss.width) == ("n2", pytest.approx(26.5 / 40))
-    assert sum(count for _, _, count, *_ in capacitors) == 185
+    assert (loss.drain, loss.width) == ("n2", pytest.approx(33.1 * 0.4 / 5))
+    assert sum(count for _, _, count, *_ in capacitors) == 37 + 36 + 66 + 32 + 39
 
 
 def test_a_multiplied_device_fails(tmp_path):

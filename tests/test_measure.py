@@ -469,7 +469,7 @@ def step_output(time, glitch=0.0):
 
 
 def step_meta(t_settle=T_STEP + 5 * TAU):
-    return {"t_step_s": T_STEP, "t_settle_s": t_settle, "step_a": 20e-6, "t_ramp_s": 0.5e-6}
+    return {"t_step_s": T_STEP, "t_settle_s": t_settle, "step_a": 20e-6}
 
 
 def step_time():
@@ -536,8 +536,8 @@ def powerup_time(start=0.0):
 
 
 def powerup_figures(time, iout, t_ramp=RAMP):
-    meta = {"t_step_s": POWERUP_AT, "t_settle_s": 7e-6, "step_a": 15e-6, "t_ramp_s": t_ramp}
-    return measure.step_bench({"time": time, "iout": iout}, meta)
+    meta = {"t_end_s": POWERUP_AT, "t_ramp_s": t_ramp}
+    return measure.powerup_bench({"time": time, "iout": iout}, meta)
 
 
 @pytest.mark.parametrize("bias", [60e-6, -60e-6])
@@ -574,9 +574,9 @@ def test_powerup_takes_last_exit_and_ignores_opposite_swing(bias):
 
 
 @pytest.mark.parametrize("t_ramp, start, message", [
-    (6e-6, 0.0, "t_ramp_s 6e-06 s is not between 0 and the step"),
-    (20e-6, 0.0, "t_ramp_s 2e-05 s is not between 0 and the step"),
-    (0.0, 0.0, "t_ramp_s 0 s is not between 0 and the step"),
+    (6e-6, 0.0, "t_ramp_s 6e-06 s is not between 0 and the end"),
+    (20e-6, 0.0, "t_ramp_s 2e-05 s is not between 0 and the end"),
+    (0.0, 0.0, "t_ramp_s 0 s is not between 0 and the end"),
     (RAMP, 0.2e-6, "the record starts at 2e-07 s"),
 ])
 def test_powerup_fails_on_window_outside_record(t_ramp, start, message):
@@ -585,7 +585,7 @@ def test_powerup_fails_on_window_outside_record(t_ramp, start, message):
         powerup_figures(time, powerup_output(time, 60e-6, 3.8), t_ramp)
 
 
-def test_powerup_fails_when_unsettled_at_step():
+def test_powerup_fails_when_unsettled_at_the_end():
     time = powerup_time()
     bias = 60e-6
     ringing = 0.5 * bias * np.cos(2 * np.pi * time / 0.2e-6) * (time > 4e-6) * (time <= POWERUP_AT)
@@ -595,7 +595,7 @@ def test_powerup_fails_when_unsettled_at_step():
 
 def test_powerup_fails_on_zero_bias():
     time = powerup_time()
-    with pytest.raises(MeasureError, match="bias before the step is zero"):
+    with pytest.raises(MeasureError, match="bias at the end is zero"):
         powerup_figures(time, np.zeros_like(time))
 
 
@@ -654,17 +654,26 @@ def test_command_prints_step_figure(tmp_path):
     result = run_command("step", "--dir", folder)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["settle_pct", "powerup_peak_ratio", "powerup_settle_us"]
+    assert list(figures) == ["settle_pct"]
     assert float(figures["settle_pct"]) == pytest.approx(100 * math.exp(-5), rel=2e-3)
-    assert float(figures["powerup_peak_ratio"]) == pytest.approx(38 / 30, abs=2e-3)
 
 
-def test_command_step_needs_ramp_time(tmp_path):
-    time = step_time()
-    meta = step_meta()
-    del meta["t_ramp_s"]
-    folder = run_folder(tmp_path / "run", "step", [("time", time), ("iout", step_output(time))], meta)
-    check_failure(run_command("step", "--dir", folder), str(folder / "meta.txt"), "missing t_ramp_s")
+def test_command_prints_powerup_figures(tmp_path):
+    time = powerup_time()
+    folder = run_folder(tmp_path / "run", "powerup", [("time", time), ("iout", powerup_output(time, 60e-6, 3.8))],
+                        {"t_end_s": POWERUP_AT, "t_ramp_s": RAMP})
+    result = run_command("powerup", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["powerup_peak_ratio", "powerup_settle_us"]
+    assert float(figures["powerup_peak_ratio"]) == pytest.approx(3.8, abs=2e-3)
+
+
+def test_command_powerup_needs_ramp_time(tmp_path):
+    time = powerup_time()
+    folder = run_folder(tmp_path / "run", "powerup", [("time", time), ("iout", powerup_output(time, 60e-6, 3.8))],
+                        {"t_end_s": POWERUP_AT})
+    check_failure(run_command("powerup", "--dir", folder), str(folder / "meta.txt"), "missing t_ramp_s")
 
 
 def check_failure(result, *fragments):
@@ -722,8 +731,8 @@ CASE_ERRORS = {
     "psr_missing_hv":    "missing hv",
     "thd_no_header":     "no header line",
     "power_wrong_scale": "scale is frequency, expected time",
-    "step_no_ramp":      "meta.txt: missing t_ramp_s",
-    "step_late_ramp":    "t_ramp_s 6e-06 s is not between 0 and the step",
+    "powerup_no_ramp":   "meta.txt: missing t_ramp_s",
+    "powerup_late_ramp": "t_ramp_s 6e-06 s is not between 0 and the end",
 }
 
 

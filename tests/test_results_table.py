@@ -46,7 +46,7 @@ def table_of(readme):
 def generate(tmp_path, values, *arguments):
     readme = readme_copy(tmp_path)
     result = run_script(values, readme, "--command", "signoff run signoff/hagladder.toml",
-                        "--date", DATE, *arguments)
+                        "--date", DATE, "--config", "tests/cases/results_schematic.toml", *arguments)
     assert result.returncode == 0, result.stderr
     return readme
 
@@ -157,7 +157,7 @@ def test_section_names_run_and_netlist(tmp_path):
     text = readme.read_text()
     lead = " ".join(text.split(results_table.BEGIN)[1].split("|")[0].split())
     assert lead.startswith("The figures below were made by `signoff run signoff/hagladder.toml` "
-                           "(configuration signoff/hagladder.toml) on 2026-01-05 at 14:20 UTC.")
+                           "(configuration tests/cases/results_schematic.toml) on 2026-01-05 at 14:20 UTC.")
     assert "Every figure is from the schematic with estimated wire loads." in lead
     assert text.startswith("# filter\n\n## 2. Results\n\n" + results_table.BEGIN + "\n")
     assert text.endswith(results_table.END + "\n\nText after the table.\n")

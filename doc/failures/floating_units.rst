@@ -23,3 +23,10 @@ point of the trim search before it converges. More gmin and source steps
 not change that (schematic, run by hand in the sign-off run's folder). The
 sign-off run notes the fallback, and the case stays open until the range
 units get a defined off state.
+
+Every off unit now has a defined state and the shunt is gone. An off NMOS
+unit's source is held at its own drain by a small switch on rangeb (or rwb,
+wideb), so no unit conducts backwards, and an off PMOS slice has its main and
+cascode gates at vdd and its middle held at vdd. In the runs of every bench at
+all four corners after that change, every operating point, the noise
+analysis's included, converged by gmin stepping alone.

@@ -17,9 +17,11 @@ and dropped. At ss_hot its middle node sat 0.12 V above the slices' and its
 cascode vdsat was 0.39 V against 0.26 V, so it read 45 mV less margin than
 the devices themselves.
 
-The trim no longer prints headroom. Every filter bench includes
-headroom.ctl, which runs only when the deck parameter headroom_probe is set,
-and ``make headroom BENCH=ac CORNER=ss_hot`` runs a bench on the schematic
-core with it set. The block bench reads device gm for the same reason and
-runs on the schematic core through ``make blocks``. The core's own ac bench
-includes neither.
+The headroom now comes from the testbench. For each node, a replica of one
+always-on source slice (nsrc = 2) in benches/fixture.sp has its gates on vbp
+and vbpc and its drain held at the node's voltage by a buffer, so its margin
+is the slice's own at every corner, and the node voltages are reached by
+their schematic names on the extracted core. The integrator bias is read the
+same way, from replicas of INT1's half and full diode units whose gates
+follow INT1's node. The block bench still reads device gm and groups noise by
+instance path, so it runs on the schematic core through ``make blocks``.

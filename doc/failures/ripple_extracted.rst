@@ -27,6 +27,16 @@ node channel keeps its tracks 1.5 um apart, and the metal3 trunks of a block
 run 2 um apart with the node trunks spread among the others. The splitter
 wiring fell from about 270 fF to 150 to 165 fF, and the ripple to 0.93 and
 0.95 dB at tt, 0.78 and 0.71 dB at ss_hot and 0.49 and 0.85 dB at ss_cold.
-At ff_cold it is still 1.35 and 1.33 dB. The loss ratios must be chosen
-against the extracted splitter poles, and ripple_2m and ripple_20m stand in
-``signoff/pending`` until they are.
+At ff_cold it was still 1.35 and 1.33 dB.
+
+The loss ratios were then chosen against the extracted core. With the width
+setting and the longer splitter units in place, ``signoff sim
+signoff/hagladder.toml ac`` on the extracted core gave a worst ripple of
+1.90 dB (ff_cold, 20 MHz) with nine loss fan units, 1.54 dB with seven,
+1.31 dB with six and 0.99 dB with five, while four units pushed the 2 MHz
+setting to 1.29 dB at ss_hot. The 20 MHz setting lags more than the 2 MHz
+setting, whose off units carry no channel charge, so one ratio cannot serve
+both. The loss copy's nine range units are now 1.25 times as wide as its
+always-on half units, which gives the 20 MHz setting 1.23 times the loss of
+the 2 MHz setting, with five fan units. The same run then gave at most
+0.90 dB (ss_hot, 2 MHz) and 0.60 dB (ff_cold, 20 MHz).

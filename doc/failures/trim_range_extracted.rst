@@ -20,7 +20,12 @@ a row holds only one to three nodes. Each node has a trunk on both sides of
 the array, and a unit joins the track from the nearer side. Node wiring fell
 to 0.6 to 1.03 pF, of which about 10 fF a unit is the unit's own fringe from
 top plate to bottom plate, and the run met edge_extracted at every corner:
-worst -1.43% at ss_hot, 2 MHz. The trim search still ends on code 63
+worst -1.43% at ss_hot, 2 MHz. The trim search still ended on code 63
 at ss_hot at both settings on the extracted core (codes 48 and 49 on the
-schematic), so that corner has no trim range left. Fewer capacitor units
-per node, by about the extracted wiring, would restore it.
+schematic), so that corner had no trim range left.
+
+Every node capacitor now has about 10% fewer units than the schematic
+alone would ask for (37, 36, 66, 32 and 39), which matches the 1.4 to 2.0 pF
+of wiring and fringe that extraction puts on the scaled array. On the
+extracted core the trim then ends on codes 22 at tt and 55 and 48 at ss_hot
+(2 and 20 MHz), with the edge within 0.6% at every corner.

@@ -1,0 +1,56 @@
+.. ==============================================================================
+.. dynamic_range.rst   attempts on dynamic range at the fast corner
+.. ==============================================================================
+
+Dynamic range at the fast corner
+================================
+
+The first cut gave 35.9 dB of dynamic range at ff_cold, 20 MHz, and 36.0 dB
+at ss_cold, 2 MHz, against 40 dB. Dynamic range goes as I_B times overdrive
+at a fixed edge, and the trim draws the least current at ff_cold, while the
+stack is tightest at ss_hot. Each attempt below was run with ``signoff sim
+signoff/hagladder.toml noise`` on the schematic with estimated wire loads,
+with full scale a quarter of the integrator bias.
+
+Attempt 1: current, output path and DAC
+---------------------------------------
+
+Every device width and node capacitor grew by 1.25, the loss copies shrank
+to a fifth of a unit (saving 2.3 I_B of wasted current), the output became a
+passband gain of one, and the DAC lines were filtered by the bias lines'
+decoupling. Power at tt, 20 MHz rose to 4.78 mW. A per-device noise summary
+at ff_cold put the DAC and bias at 0.3% and the output source at 7%, with
+the splitters at 53% and the integrators at 39%. The figures became 37.4 dB
+(ff_cold, 2 MHz) and 38.0 dB (ff_cold, 20 MHz), 39.7 and 41.0 dB at tt.
+Current alone cannot close the rest inside 5.0 mW.
+
+Attempt 2: a width setting at 20 MHz
+------------------------------------
+
+Four of the nine range units of every NMOS group follow range and wide, and
+the trim search trims again with wide low when its wide code is 12 or less,
+a corner faster than typical. Six units then set the same gm with about
+1.7 times the current. A copy of the netlists with four units off gave
+40.6 dB at ff_cold, 20 MHz (code 33), and the built width setting gave
+41.1 dB (code 16, later 41.5 dB). The 2 MHz setting, whose one always-on
+unit cannot be narrowed, stayed at 37.4 dB.
+
+Attempt 3: half units for the 2 MHz setting, longer splitter units
+------------------------------------------------------------------
+
+The always-on unit became two halves, one of them off when wide is low, so
+the 2 MHz setting runs on half a unit at the fast corner and draws twice the
+current. Narrowing at tt or ss_cold as well ran the DAC out of range (code
+63 with the edge 14% low) and left ss_cold with no headroom, so the width
+setting stays at fast corners. ff_cold, 2 MHz then gave 40.3 dB, and tt,
+2 MHz was 39.7 dB, where flicker of the 0.94 x 0.5 um splitter units was
+20% of the noise. Splitter units of 1.41 x 0.75 um (same overdrive, 2.25
+times the area) cut that flicker and lowered the splitter poles from about
+30 to 20 to 25 times the edge. The figures became 40.2 to 44.0 dB at every
+corner and both settings.
+
+Result
+------
+
+Dynamic range is met on the schematic with under 1 dB of margin at tt and
+ff_cold, 2 MHz. The extracted core's figures are in the README.
