@@ -73,8 +73,8 @@ taken and the run that covers it.
      - blocking
      - lvt NMOS at about 0.2 V overdrive, lvt PMOS sources at 0.25 V with a
        narrow cascode, and every bench prints headroom_v, the smallest
-       saturation margin of the core's sources, on the schematic core with
-       ``make headroom``.
+       saturation margin of the core's sources, read from a replica slice
+       at each node's voltage (benches/fixture.sp).
      - headroom_v of every bench: 0.13 V at tt and 0.09 V at ss_cold, with
        every row but supply rejection and dynamic range met at ss_hot and
        ss_cold. The first bias set vbpc for a wider cascode than the cells

@@ -32,7 +32,7 @@ vbp, vbps, vbpc and vbpcs tied to vdd through 1 nF it fell to 0.02 uA. The
 80 fF of estimated wire on each line, against the few picofarads of gate
 capacitance to vdd, let vbp lag vdd by about 1% of the ripple. A 34 pF
 regular-Vt MOS decap did little, because at ss_cold its gate sat near
-threshold. vbp and vbps now carry 100 pF each, and vbpc and vbpcs 45 pF
+threshold. vbp and vbps carried 100 pF each, and vbpc and vbpcs 45 pF
 each, of lvt PMOS gate capacitance to vdd, in 10 um fingers of 4 um length.
 The pass gate between the DAC and vbp, with 200 pF behind it, puts a corner
 near 300 kHz between vbp and the DAC, whose capacitance to ground holds
@@ -42,6 +42,11 @@ Result
 ------
 
 On the schematic the worst figure became 38.8 dB (ff_cold, 20 MHz), with
-39.8 to 47.3 dB elsewhere. The 45 dB stretch row is met only at ss_hot,
+39.8 to 47.3 dB elsewhere. On the extracted core, whose vbps wiring carries
+about 0.37 pF to vss, the same 100 pF gave 33.6 dB (ss_cold, 20 MHz) and
+33.8 dB (ff_cold, 2 MHz). A pass gate ten times wider between vbp and vbps
+made it worse (33.3 dB), through its own capacitance to ground. 200 pF on
+each of vbp and vbps gave 35.4 to 36.5 dB at ss_cold and ff_cold on the
+extracted core (single-bench runs), and that is the present design. The 45 dB stretch row is met only at ss_hot,
 2 MHz. What is left near the edge is the drain junctions and gate overlaps
 of the cascodes that stay on, which no bias line can remove.
