@@ -30,22 +30,31 @@ the next node. S1, INT3, INT4 and S5 hold their states inverted, so that
 every link of the graph is such a sink and the second harmonics of
 neighbouring nodes alternate in sign. The lossy integrators terminate the
 ladder with their diodes. A lossless integrator has no diode, and its loss is
-its own copy divided by nloss. The range bit switches nine of the ten units of
-every device at their sources, so gates stay on their nodes and the current
-density is the same at both settings. The output is one cascoded PMOS mirror,
-which sources I_B plus the inverted signal into the load, with a passband
-gain of about one half.
+its own loss copy divided by its fan. Every NMOS device is ten units on one
+gate: an always-on pair of half units, five units switched by range and four
+by range and wide, each group switched at its sources, so gates stay on
+their nodes. An off unit's source is held at its own drain. The PMOS sources
+are switched at their gates from the switched lines vbps and vbpcs, with no
+switch in any source. The output node is built like a core node: a cascoded
+source of 3 I_B, from which S5's double copy sinks through a common-gate
+device, so the load takes I_B plus the signal at a passband gain of about
+one. vbp and vbps carry 200 pF each, and vbpc and vbpcs 45 pF each, of MOS
+capacitance to vdd, so that supply ripple moves every source's gate with
+its source.
 
 The tuning DAC sinks (12 + code) x iref / 10 from the bias master, so I_B
 goes as 12 + code and the edge spans 2.5 times over the code. Every bench
 finds its own code by a 6-bit successive approximation on the -3 dB edge,
-ending on the nearer of two neighbouring codes.
+ending on the nearer of two neighbouring codes. Where the wide code is 12 or
+less, a corner faster than typical, the search runs again with wide low,
+which leaves half a unit at 2 MHz and 5.5 units at 20 MHz and so trims to
+about twice the current for the same gm, for dynamic range.
 
 The core is drawn by scripts/draw_layout.py, which reads every size, count
 and net from spice/core.sp and the leaf netlists and draws the devices with
 the kit's generators in Magic. The nine blocks stand side by side, with the
 three splitters in the middle so that their nodes stay short, over a
-common-centroid array of the 185 MIM units inside a ring of dummies. In each
+common-centroid array of the 210 MIM units inside a ring of dummies. In each
 block the units of a node's diode and copies are interdigitated in one row
 with a dummy at each end, the range switches sit in a row below them, every
 divider fan is split into unit fingers that share one centroid with its rest
