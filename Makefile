@@ -6,15 +6,17 @@ SYSTEM_PYTHON ?= python3
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CONFIG  := signoff/hagladder.toml
 CELLS   := lossy_int lossless_int splitter output_source bias tune_dac
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := $(filter-out bias tune_dac,$(CELLS))
 CORE_CONFIG := signoff/hagladder_core.toml
+MODELS  := lossy_int lossless_int splitter
 BENCH   ?= ac
 CORNER  ?= tt
 
-.PHONY: all netlists layout core-netlist plot typical sim blocks test pytest signoff readme drawings clean
+.PHONY: all netlists layout core-netlist plot model typical sim blocks test pytest signoff readme drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -65,6 +67,16 @@ build/core/core.spice: spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
 	sed '/^xwires .* core_wires$$/d' spice/core.sp >> $@.part
 	! grep -q core_wires $@.part
 	mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # ------------------------------------------------------------------------------
 # Simulation while working

@@ -1,0 +1,40 @@
+// ==============================================================================
+// lossless_int.va   square-law lossless integrator node
+// ==============================================================================
+`include "disciplines.vams"
+
+module lossless_int(x, o1, o2);
+    inout x, o1, o2;
+    electrical x, o1, o2;
+
+    (*type="instance"*) parameter real beta = 1m     from (0:inf);
+    (*type="instance"*) parameter real vt   = 0.4;
+    (*type="instance"*) parameter real ib   = 10u    from (0:inf);
+    (*type="instance"*) parameter real c    = 1p     from [0:inf);
+    (*type="instance"*) parameter real gout = 0      from [0:inf);
+    (*type="instance"*) parameter real loss = 0      from [0:1];
+
+    // The square law is rounded over vsmooth about the threshold, so that its
+    // slope is continuous for Newton. At 50 mV of overdrive or more the
+    // rounding changes the current by less than 1e-11.
+    parameter real vsmooth = 2m from (0:inf);
+
+    real overdrive, state, vq;
+
+    analog begin
+        // square law
+        if (V(x) > vt)
+            overdrive = V(x) - vt + vsmooth*ln(1 + exp((vt - V(x))/vsmooth));
+        else
+            overdrive = vsmooth*ln(1 + exp((V(x) - vt)/vsmooth));
+        state = beta/2*overdrive*overdrive - ib;
+        vq = vt + sqrt(2*ib/beta);
+
+        // node: capacitor, divided loss copy, drain conductance
+        I(x) <+ c*ddt(V(x)) + loss*state + gout*(V(x) - vq);
+
+        // copies out
+        I(o1) <+ state;
+        I(o2) <+ state;
+    end
+endmodule

@@ -1,0 +1,51 @@
+// ==============================================================================
+// splitter.va   square-law splitter node with divided k copies
+// ==============================================================================
+`include "disciplines.vams"
+
+module splitter(x, o1, o2, k1, k2, k3, k4);
+    inout x, o1, o2, k1, k2, k3, k4;
+    electrical x, o1, o2, k1, k2, k3, k4;
+
+    (*type="instance"*) parameter real beta = 1m     from (0:inf);
+    (*type="instance"*) parameter real vt   = 0.4;
+    (*type="instance"*) parameter real ib   = 10u    from (0:inf);
+    (*type="instance"*) parameter real c    = 10f    from [0:inf);
+    (*type="instance"*) parameter real gout = 0      from [0:inf);
+    (*type="instance"*) parameter real w2   = 1      from [0:inf);
+    (*type="instance"*) parameter real m1   = 1;
+    (*type="instance"*) parameter real m2   = 1;
+    (*type="instance"*) parameter real m3   = 1;
+    (*type="instance"*) parameter real m4   = 1;
+    (*type="instance"*) parameter real ntot = 10     from (0:inf);
+
+    // The square law is rounded over vsmooth about the threshold, so that its
+    // slope is continuous for Newton. At 50 mV of overdrive or more the
+    // rounding changes the current by less than 1e-11.
+    parameter real vsmooth = 2m from (0:inf);
+
+    real overdrive, state, vq;
+
+    analog begin
+        // square law
+        if (V(x) > vt)
+            overdrive = V(x) - vt + vsmooth*ln(1 + exp((vt - V(x))/vsmooth));
+        else
+            overdrive = vsmooth*ln(1 + exp((V(x) - vt)/vsmooth));
+        state = beta/2*overdrive*overdrive - ib;
+        vq = vt + sqrt(2*ib/beta);
+
+        // node: capacitor, diode, drain conductance
+        I(x) <+ c*ddt(V(x)) + state + gout*(V(x) - vq);
+
+        // plain copies out
+        I(o1) <+ state;
+        I(o2) <+ w2*state;
+
+        // divided copy, m of ntot units to each k output
+        I(k1) <+ m1/ntot*state;
+        I(k2) <+ m2/ntot*state;
+        I(k3) <+ m3/ntot*state;
+        I(k4) <+ m4/ntot*state;
+    end
+endmodule

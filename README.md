@@ -66,6 +66,27 @@ mirrored about the centre, with node trunks on metal4 at both sides.
 
 ![Layout of the core](doc/layout_core.png)
 
+The Verilog-A model in model/ describes each block by the equation of its
+node, for OpenVAF. A unit's copy current follows the square law f(v) =
+beta/2 (v - vt)^2 above vt, and a block's state s is f(V(x)) - I_B. Every
+output sinks the state alone from its destination, whose own sources supply
+the copy's DC as in the cells, so every node rests at vt + sqrt(2 I_B /
+beta). The table below gives the current that each module draws from its
+terminals.
+
+| Module | Node x | Outputs |
+|---|---|---|
+| lossy_int | c dV(x)/dt + s + gout (V(x) - vq) | o: s |
+| lossless_int | c dV(x)/dt + loss s + gout (V(x) - vq) | o1, o2: s |
+| splitter | c dV(x)/dt + s + gout (V(x) - vq) | o1: s, o2: w2 s, k1..k4: (mj / ntot) s |
+
+model/core.sp joins the blocks into `core_model iin iout` as spice/core.sp
+joins the cells, and takes every block's beta, vt, ib, c and gout, the loss
+fractions and the k unit counts as parameters, listed in its header.
+hagladder/model.py compiles the modules, runs the model in ngspice from a
+table of parameters and measures its AC response with the benches' own
+code.
+
 ## 2. Results
 
 The table below still holds the figures of an earlier whole run, before the
@@ -130,6 +151,18 @@ the ramp up to the input step, over the settled output bias just before the
 step. powerup_settle_us is the time after the end of the ramp at which the
 output last lies outside 10% of that bias.
 
+The model with ideal parameters (gm 0.729 mS, 0.2 V overdrive, no loss or
+drain conductance, splitter poles at 10^4 times the edge) rebuilds the
+ladder, as the table below shows. The figures come from the model, made by
+`python3 -m hagladder.model build/model --ideal 20e6`, with `--ratios units`
+for the second row. The signed graph of hagladder/synth.py gives 0.177 dB
+of ripple and 61.42 dB of rejection.
+
+| k ratios | Ripple | Rejection | Edge |
+|---|---|---|---|
+| exact | 0.180 dB | 61.42 dB | +0.004% |
+| unit counts of the cells | 0.185 dB | 60.72 dB | +0.05% |
+
 ## 3. Pins
 
 The top level `hagladder` (spice/hagladder.sp) has these pins.
@@ -148,7 +181,7 @@ The top level `hagladder` (spice/hagladder.sp) has these pins.
 
 The project needs these tools on the machine, with the SKY130A PDK under
 `$PDK_ROOT`: `signoff`, the sign-off command, whose last line is the verdict
-and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Magic; GNU
+and where only SIGNOFF PASS is signed off; ngspice 45; OpenVAF; xschem; Magic; GNU
 make; and Python 3.11 with venv. KLayout draws the layout picture. make installs numpy and pytest from PyPI into
 build/venv, which leads PATH for everything that make runs.
 
@@ -169,7 +202,9 @@ core-netlist` joins its LVS netlist in build/core, and `make plot` redraws
 doc/layout_core.png. After a whole sign-off run, `make readme` rewrites the
 results table of section 2 from build/signoff/hagladder/spec/values.csv.
 `python3 -m hagladder.synth` prints the signal-flow graph with its signs, the
-capacitors, the unit counts and the loss ratios.
+capacitors, the unit counts and the loss ratios. `make model` compiles the
+Verilog-A model into build/model, and `python3 -m hagladder.model build/model
+--ideal 20e6` compiles it and prints the AC figures of the ideal model.
 
 ## 5. Files
 
@@ -179,7 +214,8 @@ capacitors, the unit counts and the loss ratios.
 | spice/ | core, top level and the estimated wire loads |
 | scripts/ | schematic generators, cell netlisting, the core's layout script and its picture |
 | benches/ | ngspice decks, one per bench, with the shared fixture and trim search |
-| hagladder/ | synthesis script and measurement code |
+| model/ | Verilog-A blocks and the model core |
+| hagladder/ | synthesis script, measurement code and the model's runs |
 | signoff/ | sign-off configurations of the filter and the drawn core, locked limits and the pending list |
 | doc/ | design review, design failure notes and the layout picture |
 | tests/ | tests of the scripts and cells, with their cases, and the planted faults |
