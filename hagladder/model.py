@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import itertools
 import math
 import re
 import shutil
@@ -35,7 +36,7 @@ BLOCKS = {
     "S3":   ("s3",   "xcore.s3"),
     "S5":   ("s5",   "xcore.s5"),
 }
-ELECTRICAL = ("beta", "vt", "ib", "c", "gout")
+ELECTRICAL = ("beta", "vt", "ib", "c", "gout", "tau")
 LOSSLESS   = ("INT2", "INT3", "INT4")
 
 # divided links of the signed table and the splitter parameters that make them
@@ -47,13 +48,17 @@ K_OUTPUTS = {
     ("S3", "INT5"): "s3_m4",
     ("S5", "S3"):   "s5_m1",
 }
+# nodes of core_model, in the order of its coupling capacitors
+NODES = ("iin", "n2", "n3", "n4", "n5", "s1", "s3", "s5")
+
 OUTPUT_WIDTH = 2               # S5's output copy, so the passband gain is one
 
 PARAMETERS = (
     tuple(f"{prefix}_{name}" for prefix, _ in BLOCKS.values() for name in ELECTRICAL)
     + tuple(f"{BLOCKS[block][0]}_loss" for block in LOSSLESS)
     + tuple(K_OUTPUTS.values())
-    + ("s1_ntot", "s3_ntot", "s5_ntot", "s5_w2")
+    + ("s1_ntot", "s3_ntot", "s5_ntot", "s5_w2", "s1_tauk", "s3_tauk", "s5_tauk")
+    + tuple(f"cc_{first}_{second}" for first, second in itertools.combinations(NODES, 2))
 )
 
 IDEAL_THRESHOLD_V = 0.4
@@ -131,6 +136,7 @@ def ideal_parameters(gm, fe, ratios="exact", overdrive=IDEAL_OVERDRIVE_V, thresh
             f"{prefix}_ib":   gm * overdrive / 2,
             f"{prefix}_c":    capacitance,
             f"{prefix}_gout": 0.0,
+            f"{prefix}_tau":  0.0,
         }
     parameters |= {f"{BLOCKS[block][0]}_loss": 0.0 for block in LOSSLESS}
 
@@ -144,6 +150,8 @@ def ideal_parameters(gm, fe, ratios="exact", overdrive=IDEAL_OVERDRIVE_V, thresh
         parameters[name] = ratio if ratios == "exact" else units
         parameters[f"{splitter}_ntot"] = 1 if ratios == "exact" else total
     parameters["s5_w2"] = OUTPUT_WIDTH
+    parameters |= {"s1_tauk": 0.0, "s3_tauk": 0.0, "s5_tauk": 0.0}
+    parameters |= {f"cc_{first}_{second}": 0.0 for first, second in itertools.combinations(NODES, 2)}
     return parameters
 
 
@@ -201,6 +209,13 @@ def write_deck(folder, parameters, fe, osdi_folder, transient=None, netlist=CORE
         source,
         *instance,
         "vout iout 0 dc 0",
+        "",
+        "* Each node starts at its rest voltage and the operating point is solved",
+        "* tightly, because the square law gives no conductance at 0 V and a loose",
+        "* node voltage moves every gm.",
+        ".nodeset " + " ".join(f"v({node})={quiescent_voltage(parameters, block):.12g}"
+                               for block, (_, node) in BLOCKS.items()),
+        ".options reltol=1e-6 vntol=1e-12 abstol=1e-18",
         "",
         ".control",
         "pre_set num_threads=1",

@@ -6,18 +6,24 @@
 module lossless_int(x, o1, o2);
     inout x, o1, o2;
     electrical x, o1, o2;
+    electrical lag;
 
     (*type="instance"*) parameter real beta = 1m     from (0:inf);
     (*type="instance"*) parameter real vt   = 0.4;
     (*type="instance"*) parameter real ib   = 10u    from (0:inf);
     (*type="instance"*) parameter real c    = 1p     from [0:inf);
-    (*type="instance"*) parameter real gout = 0      from [0:inf);
+    (*type="instance"*) parameter real gout = 0;
+    (*type="instance"*) parameter real tau  = 0      from [0:inf);
     (*type="instance"*) parameter real loss = 0      from [0:1];
 
     // The square law is rounded over vsmooth about the threshold, so that its
     // slope is continuous for Newton. At 50 mV of overdrive or more the
     // rounding changes the current by less than 1e-11.
     parameter real vsmooth = 2m from (0:inf);
+
+    // Each copy reaches its destination through a lag of tau, the pole of its
+    // switch and cascode nodes. The lagged state is held on an internal node
+    // of one ohm, so that V(lag) is numerically the state in amperes.
 
     real overdrive, state, vq;
 
@@ -34,7 +40,8 @@ module lossless_int(x, o1, o2);
         I(x) <+ c*ddt(V(x)) + loss*state + gout*(V(x) - vq);
 
         // copies out
-        I(o1) <+ state;
-        I(o2) <+ state;
+        I(lag) <+ V(lag) - state + tau*ddt(V(lag));
+        I(o1) <+ V(lag);
+        I(o2) <+ V(lag);
     end
 endmodule

@@ -6,17 +6,23 @@
 module lossy_int(x, o);
     inout x, o;
     electrical x, o;
+    electrical lag;
 
     (*type="instance"*) parameter real beta = 1m     from (0:inf);
     (*type="instance"*) parameter real vt   = 0.4;
     (*type="instance"*) parameter real ib   = 10u    from (0:inf);
     (*type="instance"*) parameter real c    = 1p     from [0:inf);
-    (*type="instance"*) parameter real gout = 0      from [0:inf);
+    (*type="instance"*) parameter real gout = 0;
+    (*type="instance"*) parameter real tau  = 0      from [0:inf);
 
     // The square law is rounded over vsmooth about the threshold, so that its
     // slope is continuous for Newton. At 50 mV of overdrive or more the
     // rounding changes the current by less than 1e-11.
     parameter real vsmooth = 2m from (0:inf);
+
+    // Each copy reaches its destination through a lag of tau, the pole of its
+    // switch and cascode nodes. The lagged state is held on an internal node
+    // of one ohm, so that V(lag) is numerically the state in amperes.
 
     real overdrive, state, vq;
 
@@ -33,6 +39,7 @@ module lossy_int(x, o);
         I(x) <+ c*ddt(V(x)) + state + gout*(V(x) - vq);
 
         // copy out
-        I(o) <+ state;
+        I(lag) <+ V(lag) - state + tau*ddt(V(lag));
+        I(o) <+ V(lag);
     end
 endmodule

@@ -6,12 +6,15 @@
 module splitter(x, o1, o2, k1, k2, k3, k4);
     inout x, o1, o2, k1, k2, k3, k4;
     electrical x, o1, o2, k1, k2, k3, k4;
+    electrical lag, lagk;
 
     (*type="instance"*) parameter real beta = 1m     from (0:inf);
     (*type="instance"*) parameter real vt   = 0.4;
     (*type="instance"*) parameter real ib   = 10u    from (0:inf);
     (*type="instance"*) parameter real c    = 10f    from [0:inf);
-    (*type="instance"*) parameter real gout = 0      from [0:inf);
+    (*type="instance"*) parameter real gout = 0;
+    (*type="instance"*) parameter real tau  = 0      from [0:inf);
+    (*type="instance"*) parameter real tauk = 0      from [0:inf);
     (*type="instance"*) parameter real w2   = 1      from [0:inf);
     (*type="instance"*) parameter real m1   = 1;
     (*type="instance"*) parameter real m2   = 1;
@@ -23,6 +26,11 @@ module splitter(x, o1, o2, k1, k2, k3, k4);
     // slope is continuous for Newton. At 50 mV of overdrive or more the
     // rounding changes the current by less than 1e-11.
     parameter real vsmooth = 2m from (0:inf);
+
+    // Each plain copy reaches its destination through a lag of tau, and each
+    // divided copy through tauk, the poles of their switch, cascode and fan
+    // nodes. The lagged state is held on an internal node
+    // of one ohm, so that V(lag) is numerically the state in amperes.
 
     real overdrive, state, vq;
 
@@ -38,14 +46,18 @@ module splitter(x, o1, o2, k1, k2, k3, k4);
         // node: capacitor, diode, drain conductance
         I(x) <+ c*ddt(V(x)) + state + gout*(V(x) - vq);
 
+        // lagged states
+        I(lag) <+ V(lag) - state + tau*ddt(V(lag));
+        I(lagk) <+ V(lagk) - state + tauk*ddt(V(lagk));
+
         // plain copies out
-        I(o1) <+ state;
-        I(o2) <+ w2*state;
+        I(o1) <+ V(lag);
+        I(o2) <+ w2*V(lag);
 
         // divided copy, m of ntot units to each k output
-        I(k1) <+ m1/ntot*state;
-        I(k2) <+ m2/ntot*state;
-        I(k3) <+ m3/ntot*state;
-        I(k4) <+ m4/ntot*state;
+        I(k1) <+ m1/ntot*V(lagk);
+        I(k2) <+ m2/ntot*V(lagk);
+        I(k3) <+ m3/ntot*V(lagk);
+        I(k4) <+ m4/ntot*V(lagk);
     end
 endmodule
