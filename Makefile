@@ -95,6 +95,21 @@ blocks: netlists core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20 --schematic
 
 # ------------------------------------------------------------------------------
+# Long sweeps, never in CI
+# ------------------------------------------------------------------------------
+
+# the model bench at every corner, kept, then THD of the model at each
+MODEL_RUNS := build/sweeps/model_runs
+
+sweep-thd: netlists layout core-netlist $(PYTHON)
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 || echo "model bench failed at $$corner"; \
+	  cp -r build/signoff/hagladder.sim.model/spec/model/. $(MODEL_RUNS)/; \
+	done
+	$(PYTHON) -m hagladder.thd_sweep --source $(MODEL_RUNS)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 

@@ -36,7 +36,7 @@ BLOCKS = {
     "S3":   ("s3",   "xcore.s3"),
     "S5":   ("s5",   "xcore.s5"),
 }
-ELECTRICAL = ("beta", "vt", "ib", "c", "gout", "tau")
+ELECTRICAL = ("beta", "vt", "ib", "c", "gout", "tau", "cs", "gs")
 LOSSLESS   = ("INT2", "INT3", "INT4")
 
 # divided links of the signed table and the splitter parameters that make them
@@ -68,6 +68,7 @@ SPLITTER_POLE     = 1e4        # ideal splitter pole, multiples of the edge
 AC_LOW            = 1e-3       # sweep ends, multiples of the edge
 AC_HIGH           = 20.0
 AC_PER_DECADE     = 400
+TIMEOUT_S         = 600
 TRAN_PER_PERIOD   = 400        # largest transient step, per period of the tone
 
 PRINT_LINE        = re.compile(rf"\s*v\(([\w.]+)\)\s*=\s*({measure.NUMBER})\s*")
@@ -137,6 +138,8 @@ def ideal_parameters(gm, fe, ratios="exact", overdrive=IDEAL_OVERDRIVE_V, thresh
             f"{prefix}_c":    capacitance,
             f"{prefix}_gout": 0.0,
             f"{prefix}_tau":  0.0,
+            f"{prefix}_cs":   0.0,
+            f"{prefix}_gs":   1.0,
         }
     parameters |= {f"{BLOCKS[block][0]}_loss": 0.0 for block in LOSSLESS}
 
@@ -308,8 +311,11 @@ def simulate(folder, parameters, fe, osdi_folder, transient=None, netlist=CORE_N
     if shutil.which("ngspice") is None:
         raise ModelError("ngspice is not on PATH")
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"ngspice ran past {TIMEOUT_S} s on {deck}") from None
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if line.lower().lstrip().startswith("error")]
     if result.returncode != 0 or errors:

@@ -40,6 +40,7 @@ FAN_PARAMETERS = {"INT2": "n2fan", "INT3": "n3fan", "INT4": "n4fan"}
 # with every unit on, returns (0.4 x 2.8 + 0.5 x 25.2) / 28 of a copy.
 LOSS_SHARE = {2: 0.4, 20: (0.4 * 2.8 + 0.5 * 25.2) / 28.0}
 
+MIDDLE_SHARE = 1e-4         # least change over the band that a middle node explains
 FIT_LOW    = 0.1           # fit band of the node admittances, share of fe
 FIT_HIGH   = 1.0
 FIT_POINTS = 10            # a decade
@@ -204,20 +205,22 @@ def block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit):
         divided = {destination: float(y[:, index[destination], index[name]].real.mean() / gm)
                    for destination, ratio in outgoing if ratio != 1.0}
 
-        own = y[:, index[name], index[name]]
-        conductance = float(own.real.mean())
-        capacitance = -fitted_capacitance(own)
+        conductance, capacitance, middle, middle_conductance = own_admittance(
+            omega, y[:, index[name], index[name]])
         coupled = sum(value for pair, value in couplings.items() if name in pair)
-        if not capacitance - coupled > 0:
-            raise BenchError(f"{name}: node capacitance {capacitance:.4g} F less couplings is not positive")
+        if not capacitance - middle - coupled > 0:
+            raise BenchError(f"{name}: node capacitance {capacitance:.4g} F less its middle node "
+                             "and couplings is not positive")
 
         share = self_share(name, fe_mhz, fans)
         entry = {
             "tau":     mean_lag(name, False),
             "tauk":    mean_lag(name, True),
             "gm":      gm,
-            "c":       capacitance - coupled,
+            "c":       capacitance - middle - coupled,
             "ctotal":  capacitance,
+            "cs":      middle,
+            "gs":      middle_conductance,
             "g":       conductance,
             "gout":    conductance - share * gm,
             "share":   share,
@@ -230,6 +233,28 @@ def block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit):
             entry["pole"] = gm / (2 * math.pi * capacitance * fe_hz)
         parameters[name] = entry
     return parameters, couplings
+
+
+def own_admittance(omega, values):
+    """Conductance, capacitance and middle node of a node's own admittance.
+
+    Over the band the real part rises as omega^2 and the capacitance falls as
+    omega^2 where a source's middle node is reached through a resistance:
+    Y = G + j omega C0 + j omega Cs / (1 + j omega Rs Cs). For small omega Rs Cs
+    the rise is Rs Cs^2 omega^2 and the fall Rs^2 Cs^3 omega^2, which give Rs
+    and Cs. Where either slope is not positive there is no middle node.
+    Returns G, C0 + Cs, Cs and 1 / Rs.
+    """
+    square = omega ** 2
+    rise, conductance = np.polyfit(square, values.real, 1)
+    fall, capacitance = np.polyfit(square, values.imag / omega, 1)
+    fall = -fall
+    top = square[-1]
+    if not rise * top > MIDDLE_SHARE * abs(conductance) or not fall * top > MIDDLE_SHARE * capacitance:
+        return float(values.real.mean()), float(np.mean(values.imag / omega)), 0.0, 1.0
+    time = fall / rise
+    middle = rise / time
+    return float(conductance), float(capacitance), float(middle), float(middle / time)
 
 
 def square_law(parameters, voltages, ib):
@@ -246,6 +271,8 @@ def square_law(parameters, voltages, ib):
             "c":    entry["c"],
             "gout": entry["gout"],
             "tau":  max(entry["tau"], 0.0),
+            "cs":   entry["cs"],
+            "gs":   entry["gs"],
         }
         if entry["tauk"] is not None:
             result[name]["tauk"] = max(entry["tauk"], 0.0)

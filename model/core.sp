@@ -17,6 +17,8 @@
 *   BLOCK_gout            S       drain conductance on the node, about its rest
 *                                 voltage vq = vt + sqrt(2 ib / beta)
 *   BLOCK_tau             s       lag of the block's plain copies
+*   BLOCK_cs, BLOCK_gs    F, S    the source's middle node and its conductance
+*                                 to the block's node
 *   s1_tauk..s5_tauk      s       lag of a splitter's divided copies
 *   int2_loss..int4_loss  -       state fraction that the loss copy returns
 *                                 (0.4/nfan in the cells)
@@ -32,14 +34,14 @@
 * overdrive, splitter poles at 10^4 times the edge) with the cells' unit counts.
 
 .subckt core_model iin iout
-+ int1_beta=3.645m int1_vt=0.4 int1_ib=72.9u int1_c=7.6292p  int1_gout=0 int1_tau=0
-+ int2_beta=3.645m int2_vt=0.4 int2_ib=72.9u int2_c=7.3733p  int2_gout=0 int2_tau=0 int2_loss=0
-+ int3_beta=3.645m int3_vt=0.4 int3_ib=72.9u int3_c=12.834p  int3_gout=0 int3_tau=0 int3_loss=0
-+ int4_beta=3.645m int4_vt=0.4 int4_ib=72.9u int4_c=6.5670p  int4_gout=0 int4_tau=0 int4_loss=0
-+ int5_beta=3.645m int5_vt=0.4 int5_ib=72.9u int5_c=7.7220p  int5_gout=0 int5_tau=0
-+ s1_beta=3.645m   s1_vt=0.4   s1_ib=72.9u   s1_c=0.58012f   s1_gout=0 s1_tau=0 s1_tauk=0
-+ s3_beta=3.645m   s3_vt=0.4   s3_ib=72.9u   s3_c=0.58012f   s3_gout=0 s3_tau=0 s3_tauk=0
-+ s5_beta=3.645m   s5_vt=0.4   s5_ib=72.9u   s5_c=0.58012f   s5_gout=0 s5_tau=0 s5_tauk=0
++ int1_beta=3.645m int1_vt=0.4 int1_ib=72.9u int1_c=7.6292p  int1_gout=0 int1_tau=0 int1_cs=0 int1_gs=1
++ int2_beta=3.645m int2_vt=0.4 int2_ib=72.9u int2_c=7.3733p  int2_gout=0 int2_tau=0 int2_cs=0 int2_gs=1 int2_loss=0
++ int3_beta=3.645m int3_vt=0.4 int3_ib=72.9u int3_c=12.834p  int3_gout=0 int3_tau=0 int3_cs=0 int3_gs=1 int3_loss=0
++ int4_beta=3.645m int4_vt=0.4 int4_ib=72.9u int4_c=6.5670p  int4_gout=0 int4_tau=0 int4_cs=0 int4_gs=1 int4_loss=0
++ int5_beta=3.645m int5_vt=0.4 int5_ib=72.9u int5_c=7.7220p  int5_gout=0 int5_tau=0 int5_cs=0 int5_gs=1
++ s1_beta=3.645m   s1_vt=0.4   s1_ib=72.9u   s1_c=0.58012f   s1_gout=0 s1_tau=0 s1_cs=0 s1_gs=1 s1_tauk=0
++ s3_beta=3.645m   s3_vt=0.4   s3_ib=72.9u   s3_c=0.58012f   s3_gout=0 s3_tau=0 s3_cs=0 s3_gs=1 s3_tauk=0
++ s5_beta=3.645m   s5_vt=0.4   s5_ib=72.9u   s5_c=0.58012f   s5_gout=0 s5_tau=0 s5_cs=0 s5_gs=1 s5_tauk=0
 + s1_m1=1 s1_ntot=30
 + s3_m1=3 s3_m2=3 s3_m3=8 s3_m4=8 s3_ntot=53
 + s5_m1=1 s5_ntot=11 s5_w2=2
@@ -55,24 +57,24 @@
 * ------------------------------------------------------------------------------
 * Integrators
 * ------------------------------------------------------------------------------
-nint1 iin s1       lossy    beta={int1_beta} vt={int1_vt} ib={int1_ib} c={int1_c} gout={int1_gout} tau={int1_tau}
-nint2 n2  iin n3   lossless beta={int2_beta} vt={int2_vt} ib={int2_ib} c={int2_c} gout={int2_gout} tau={int2_tau}
+nint1 iin s1       lossy    beta={int1_beta} vt={int1_vt} ib={int1_ib} c={int1_c} gout={int1_gout} tau={int1_tau} cs={int1_cs} gs={int1_gs}
+nint2 n2  iin n3   lossless beta={int2_beta} vt={int2_vt} ib={int2_ib} c={int2_c} gout={int2_gout} tau={int2_tau} cs={int2_cs} gs={int2_gs}
 + loss={int2_loss}
-nint3 n3  s3  park lossless beta={int3_beta} vt={int3_vt} ib={int3_ib} c={int3_c} gout={int3_gout} tau={int3_tau}
+nint3 n3  s3  park lossless beta={int3_beta} vt={int3_vt} ib={int3_ib} c={int3_c} gout={int3_gout} tau={int3_tau} cs={int3_cs} gs={int3_gs}
 + loss={int3_loss}
-nint4 n4  n3  n5   lossless beta={int4_beta} vt={int4_vt} ib={int4_ib} c={int4_c} gout={int4_gout} tau={int4_tau}
+nint4 n4  n3  n5   lossless beta={int4_beta} vt={int4_vt} ib={int4_ib} c={int4_c} gout={int4_gout} tau={int4_tau} cs={int4_cs} gs={int4_gs}
 + loss={int4_loss}
-nint5 n5  s5       lossy    beta={int5_beta} vt={int5_vt} ib={int5_ib} c={int5_c} gout={int5_gout} tau={int5_tau}
+nint5 n5  s5       lossy    beta={int5_beta} vt={int5_vt} ib={int5_ib} c={int5_c} gout={int5_gout} tau={int5_tau} cs={int5_cs} gs={int5_gs}
 
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
 *     x  o1 o2   k1 k2   k3   k4
-ns1   s1 n2 park s3 park park park split beta={s1_beta} vt={s1_vt} ib={s1_ib} c={s1_c} gout={s1_gout} tau={s1_tau} tauk={s1_tauk}
+ns1   s1 n2 park s3 park park park split beta={s1_beta} vt={s1_vt} ib={s1_ib} c={s1_c} gout={s1_gout} tau={s1_tau} cs={s1_cs} gs={s1_gs} tauk={s1_tauk}
 + w2=1       m1={s1_m1} m2=1       m3=1       m4=1       ntot={s1_ntot}
-ns3   s3 n2 n4   s1 iin  s5   n5   split beta={s3_beta} vt={s3_vt} ib={s3_ib} c={s3_c} gout={s3_gout} tau={s3_tau} tauk={s3_tauk}
+ns3   s3 n2 n4   s1 iin  s5   n5   split beta={s3_beta} vt={s3_vt} ib={s3_ib} c={s3_c} gout={s3_gout} tau={s3_tau} cs={s3_cs} gs={s3_gs} tauk={s3_tauk}
 + w2=1       m1={s3_m1} m2={s3_m2} m3={s3_m3} m4={s3_m4} ntot={s3_ntot}
-ns5   s5 n4 iout s3 park park park split beta={s5_beta} vt={s5_vt} ib={s5_ib} c={s5_c} gout={s5_gout} tau={s5_tau} tauk={s5_tauk}
+ns5   s5 n4 iout s3 park park park split beta={s5_beta} vt={s5_vt} ib={s5_ib} c={s5_c} gout={s5_gout} tau={s5_tau} cs={s5_cs} gs={s5_gs} tauk={s5_tauk}
 + w2={s5_w2} m1={s5_m1} m2=1       m3=1       m4=1       ntot={s5_ntot}
 
 * ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ module lossless_int(x, o1, o2);
     inout x, o1, o2;
     electrical x, o1, o2;
     electrical lag;
+    electrical middle;
 
     (*type="instance"*) parameter real beta = 1m     from (0:inf);
     (*type="instance"*) parameter real vt   = 0.4;
@@ -14,6 +15,8 @@ module lossless_int(x, o1, o2);
     (*type="instance"*) parameter real c    = 1p     from [0:inf);
     (*type="instance"*) parameter real gout = 0;
     (*type="instance"*) parameter real tau  = 0      from [0:inf);
+    (*type="instance"*) parameter real cs   = 0      from [0:inf);
+    (*type="instance"*) parameter real gs   = 1      from (0:inf);
     (*type="instance"*) parameter real loss = 0      from [0:1];
 
     // The square law is rounded over vsmooth about the threshold, so that its
@@ -24,6 +27,11 @@ module lossless_int(x, o1, o2);
     // Each copy reaches its destination through a lag of tau, the pole of its
     // switch and cascode nodes. The lagged state is held on an internal node
     // of one ohm, so that V(lag) is numerically the state in amperes.
+
+    // The node's source admits a little more at high frequency than its
+    // conductance and capacitance give: its middle node, cs, is reached
+    // through gs. With cs = 0 the middle node is parted from x and grounded,
+    // since a bare 1 S between them costs the node's precision.
 
     real overdrive, state, vq;
 
@@ -38,6 +46,11 @@ module lossless_int(x, o1, o2);
 
         // node: capacitor, divided loss copy, drain conductance
         I(x) <+ c*ddt(V(x)) + loss*state + gout*(V(x) - vq);
+        if (cs > 0) begin
+            I(x, middle) <+ gs*V(x, middle);
+            I(middle) <+ cs*ddt(V(middle));
+        end else
+            I(middle) <+ V(middle);
 
         // copies out
         I(lag) <+ V(lag) - state + tau*ddt(V(lag));

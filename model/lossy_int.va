@@ -7,6 +7,7 @@ module lossy_int(x, o);
     inout x, o;
     electrical x, o;
     electrical lag;
+    electrical middle;
 
     (*type="instance"*) parameter real beta = 1m     from (0:inf);
     (*type="instance"*) parameter real vt   = 0.4;
@@ -14,6 +15,8 @@ module lossy_int(x, o);
     (*type="instance"*) parameter real c    = 1p     from [0:inf);
     (*type="instance"*) parameter real gout = 0;
     (*type="instance"*) parameter real tau  = 0      from [0:inf);
+    (*type="instance"*) parameter real cs   = 0      from [0:inf);
+    (*type="instance"*) parameter real gs   = 1      from (0:inf);
 
     // The square law is rounded over vsmooth about the threshold, so that its
     // slope is continuous for Newton. At 50 mV of overdrive or more the
@@ -23,6 +26,11 @@ module lossy_int(x, o);
     // Each copy reaches its destination through a lag of tau, the pole of its
     // switch and cascode nodes. The lagged state is held on an internal node
     // of one ohm, so that V(lag) is numerically the state in amperes.
+
+    // The node's source admits a little more at high frequency than its
+    // conductance and capacitance give: its middle node, cs, is reached
+    // through gs. With cs = 0 the middle node is parted from x and grounded,
+    // since a bare 1 S between them costs the node's precision.
 
     real overdrive, state, vq;
 
@@ -37,6 +45,11 @@ module lossy_int(x, o);
 
         // node: capacitor, diode, drain conductance
         I(x) <+ c*ddt(V(x)) + state + gout*(V(x) - vq);
+        if (cs > 0) begin
+            I(x, middle) <+ gs*V(x, middle);
+            I(middle) <+ cs*ddt(V(middle));
+        end else
+            I(middle) <+ V(middle);
 
         // copy out
         I(lag) <+ V(lag) - state + tau*ddt(V(lag));

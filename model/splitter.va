@@ -7,6 +7,7 @@ module splitter(x, o1, o2, k1, k2, k3, k4);
     inout x, o1, o2, k1, k2, k3, k4;
     electrical x, o1, o2, k1, k2, k3, k4;
     electrical lag, lagk;
+    electrical middle;
 
     (*type="instance"*) parameter real beta = 1m     from (0:inf);
     (*type="instance"*) parameter real vt   = 0.4;
@@ -14,6 +15,8 @@ module splitter(x, o1, o2, k1, k2, k3, k4);
     (*type="instance"*) parameter real c    = 10f    from [0:inf);
     (*type="instance"*) parameter real gout = 0;
     (*type="instance"*) parameter real tau  = 0      from [0:inf);
+    (*type="instance"*) parameter real cs   = 0      from [0:inf);
+    (*type="instance"*) parameter real gs   = 1      from (0:inf);
     (*type="instance"*) parameter real tauk = 0      from [0:inf);
     (*type="instance"*) parameter real w2   = 1      from [0:inf);
     (*type="instance"*) parameter real m1   = 1;
@@ -32,6 +35,11 @@ module splitter(x, o1, o2, k1, k2, k3, k4);
     // nodes. The lagged state is held on an internal node
     // of one ohm, so that V(lag) is numerically the state in amperes.
 
+    // The node's source admits a little more at high frequency than its
+    // conductance and capacitance give: its middle node, cs, is reached
+    // through gs. With cs = 0 the middle node is parted from x and grounded,
+    // since a bare 1 S between them costs the node's precision.
+
     real overdrive, state, vq;
 
     analog begin
@@ -45,6 +53,11 @@ module splitter(x, o1, o2, k1, k2, k3, k4);
 
         // node: capacitor, diode, drain conductance
         I(x) <+ c*ddt(V(x)) + state + gout*(V(x) - vq);
+        if (cs > 0) begin
+            I(x, middle) <+ gs*V(x, middle);
+            I(middle) <+ cs*ddt(V(middle));
+        end else
+            I(middle) <+ V(middle);
 
         // lagged states
         I(lag) <+ V(lag) - state + tau*ddt(V(lag));

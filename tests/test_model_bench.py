@@ -107,6 +107,23 @@ def test_missing_injection_fails():
         model_bench.admittance(FREQUENCY, responses)
 
 
+def test_middle_node_of_a_source():
+    omega = 2 * math.pi * FREQUENCY
+    g, c0, cs, rs = 11e-6, 9.5e-12, 0.19e-12, 90e3
+    values = g + 1j * omega * c0 + 1j * omega * cs / (1 + 1j * omega * rs * cs)
+    conductance, capacitance, middle, conductance_middle = model_bench.own_admittance(omega, values)
+    assert conductance == pytest.approx(g, rel=1e-3)
+    assert capacitance == pytest.approx(c0 + cs, rel=1e-4)
+    assert middle == pytest.approx(cs, rel=0.05)
+    assert 1 / conductance_middle == pytest.approx(rs, rel=0.05)
+
+
+def test_flat_admittance_has_no_middle_node():
+    omega = 2 * math.pi * FREQUENCY
+    result = model_bench.own_admittance(omega, 11e-6 + 1j * omega * 9.5e-12)
+    assert result == pytest.approx((11e-6, 9.5e-12, 0.0, 1.0))
+
+
 # ------------------------------------------------------------------------------
 # Links and loss
 # ------------------------------------------------------------------------------
@@ -154,7 +171,8 @@ def test_missing_core_fails(tmp_path):
 # Square law and edge
 # ------------------------------------------------------------------------------
 def test_square_law_gives_ib_at_the_node_voltage():
-    blocks = {"INT2": {"gm": 1e-4, "c": 1e-11, "gout": 1e-6, "share": 0.08, "tau": 8e-11, "tauk": None}}
+    blocks = {"INT2": {"gm": 1e-4, "c": 1e-11, "gout": 1e-6, "share": 0.08, "tau": 8e-11, "tauk": None,
+                       "cs": 0.0, "gs": 1.0}}
     unit = model_bench.square_law(blocks, {"INT2": 0.7}, 1e-5)["INT2"]
     assert unit["beta"] == pytest.approx(5e-4)
     assert unit["vt"] == pytest.approx(0.5)
