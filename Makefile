@@ -13,8 +13,11 @@ CORE_LEAVES := $(filter-out bias tune_dac,$(CELLS))
 CORE_CONFIG := signoff/hagladder_core.toml
 BENCH   ?= ac
 CORNER  ?= tt
+RUN     ?= build/signoff/hagladder
+POWERUP ?= build/signoff/hagladder.sim.powerup
 
-.PHONY: all netlists layout core-netlist plot typical sim blocks test pytest signoff readme drawings clean
+.PHONY: all netlists layout core-netlist plot typical sim blocks powerup test pytest signoff readme \
+        datasheet datasheet-plots drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -97,9 +100,27 @@ signoff: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-# README results table from the last whole run
+# ------------------------------------------------------------------------------
+# README and datasheet
+# ------------------------------------------------------------------------------
+
+# both tables from one run's values, by default the last whole run
 readme: $(PYTHON)
-	$(PYTHON) scripts/results_table.py build/signoff/hagladder/spec/values.csv
+	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --datasheet doc/datasheet.md
+
+# the power-up bench has no row, so it takes its settings here
+powerup: netlists layout core-netlist $(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 --at fe_mhz=2,20
+
+# matplotlib stays out of CI, which needs no plots
+$(VENV)/.matplotlib: $(PYTHON)
+	$(PYTHON) -m pip install -q --no-cache-dir matplotlib
+	touch $@
+
+datasheet-plots: $(VENV)/.matplotlib
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) --powerup $(POWERUP)
+
+datasheet: readme datasheet-plots
 
 clean:
 	rm -rf build

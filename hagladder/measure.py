@@ -281,14 +281,19 @@ def dynamic_range_db(noise_rms, ib_a):
     return 20 * math.log10(full_scale_rms / noise_rms)
 
 
-def psr_db(frequency, hs, hv, fe_hz, ib_a, vac_v):
-    check_lowest(frequency, fe_hz)
+def psr_margin_db(hs, hv, ib_a, vac_v):
+    """Full-scale amplitude over the input-referred current of 10 mV on vdd, at each frequency."""
     for name, vector in (("hs", hs), ("hv", hv)):
         if np.any(vector == 0):
             raise MeasureError(f"{name} is zero at some frequency")
 
     leak = np.abs(hv) * (PSR_RIPPLE_V / vac_v) / np.abs(hs)
-    margin = 20 * np.log10((ib_a / 4) / leak)
+    return 20 * np.log10((ib_a / 4) / leak)
+
+
+def psr_db(frequency, hs, hv, fe_hz, ib_a, vac_v):
+    check_lowest(frequency, fe_hz)
+    margin = psr_margin_db(hs, hv, ib_a, vac_v)
     _, passband = band(frequency, margin, frequency[0], fe_hz)
     return float(passband.min())
 

@@ -257,3 +257,121 @@ def test_folder_of_no_run_needs_command(tmp_path):
     result = run_script(CASES / "results_corners.csv", readme)
     assert result.returncode != 0
     assert "give --command" in result.stderr
+
+
+# ==============================================================================
+# Datasheet table
+# ==============================================================================
+
+def datasheet_copy(tmp_path):
+    path = tmp_path / "datasheet.md"
+    path.write_text((CASES / "results_datasheet.md").read_text())
+    return path
+
+
+def datasheet_of(path):
+    """Datasheet table lines as {(title, setting): cells}."""
+    lines = [line for line in path.read_text().splitlines() if line.startswith("| ")][1:]
+    return {(cells[0], cells[1]): cells[2:] for cells in
+            ([cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines)}
+
+
+def generate_both(tmp_path, values, *arguments):
+    datasheet = datasheet_copy(tmp_path)
+    readme = generate(tmp_path, values, "--datasheet", str(datasheet), *arguments)
+    return readme, datasheet
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_datasheet_gives_every_corner_and_the_worst(tmp_path, order):
+    values = CASES / "results_corners.csv"
+    if order == "reversed":
+        values = reversed_copy(values, tmp_path / "values.csv")
+    _, datasheet = generate_both(tmp_path, values)
+    table = datasheet_of(datasheet)
+
+    # limit, tt, ss_hot, ss_cold, ff_cold, worst, netlist, status
+    assert table[("Passband edge after trim", "2 MHz")] == [
+        "within 3%", "0.745%", "2.90%", "-1.00%", "1.29%", "2.90%, ss_hot, 2 MHz", "schematic", "met"]
+    assert table[("Passband edge after trim", "20 MHz")] == [
+        "within 3%", "-0.119%", "0.400%", "-2.95%", "1.10%", "-2.95%, ss_cold, 20 MHz", "schematic", "met"]
+    assert table[("Supply rejection", "20 MHz")] == [
+        "at least 34 dB", "33.7 dB", "31.5 dB", "28.2 dB", "34.4 dB", "28.2 dB, ss_cold, 20 MHz",
+        "schematic", "missed"]
+    assert table[("Power, 20 MHz setting, tt", "20 MHz")] == [
+        "at most 5.5 mW", "3.91 mW", "", "", "", "3.91 mW, tt, 20 MHz", "schematic", "met"]
+    assert table[("Rejection, mismatch samples at tt", "2 MHz")] == [
+        "at least 35 dB", "45.0 dB, worst of 3", "", "", "", "45.0 dB, tt, 2 MHz, sample 2", "schematic",
+        "not run at tt 2 MHz (3 of 30 samples)"]
+    assert table[("Rejection, 2 to 10 times the edge (stretch)", "2 MHz")][-1] == "stretch, missed"
+
+
+def test_datasheet_has_every_row_at_every_setting(tmp_path):
+    _, datasheet = generate_both(tmp_path, CASES / "results_corners.csv")
+    table = datasheet_of(datasheet)
+    corners, rows = results_table.read_limits(LIMITS)
+    expected = sum(len(row.at.get("fe_mhz", [None])) for row in rows)
+    assert len(table) == expected == 27
+    assert table[("Step residual (stability)", "20 MHz")] == [
+        "at most 1%", "not run", "not run", "not run", "not run", "", "", "not run"]
+    assert table[("Two-tone selectivity, tt", "2 MHz")][1:5] == ["not run", "", "", ""]
+
+
+def test_datasheet_and_readme_name_one_run(tmp_path):
+    plain = generate(tmp_path, CASES / "results_corners.csv").read_text()
+    readme, datasheet = generate_both(tmp_path, CASES / "results_corners.csv")
+    assert readme.read_text() == plain
+
+    text = datasheet.read_text()
+    lead = " ".join(text.split(results_table.DATASHEET_BEGIN)[1].split("|")[0].split())
+    run = ("The figures below were made by `signoff run signoff/hagladder.toml` (configuration "
+           "tests/cases/results_schematic.toml) on 2026-01-05 at 14:20 UTC.")
+    assert lead.startswith(run)
+    assert run in " ".join(plain.split())
+    assert text.endswith(results_table.DATASHEET_END + "\n\nText after the table.\n")
+    assert "| old | table |" not in text
+
+
+def test_datasheet_names_the_extracted_core(tmp_path):
+    configuration = tmp_path / "drawn.toml"
+    configuration.write_text(f'include = "{LIMITS}"\n[library]\ncells = ["bias", "core"]\n'
+                             f'schematic = "build/xschem/{{cell}}.spice"\n'
+                             f'[[cell]]\nname = "core"\nlayout = "build/core.mag"\n')
+    _, datasheet = generate_both(tmp_path, CASES / "results_corners.csv", "--config", str(configuration))
+    assert datasheet_of(datasheet)[("Passband ripple", "2 MHz")][6] == "extracted core, other cells schematic"
+
+
+def test_model_rows_name_the_model(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "results_corners.csv").read_text() +
+                      "model_edge_2m,tt fe_mhz=2,0.8,%,schematic\n"
+                      "model_edge_2m,ss_hot fe_mhz=2,-1.2,%,schematic\n")
+    readme, datasheet = generate_both(tmp_path, values)
+    row = datasheet_of(datasheet)[("Model edge against transistors", "2 MHz")]
+    assert row == ["at most 3%", "0.800%", "-1.20%", "not run", "not run", "0.800%, tt, 2 MHz",
+                   "Verilog-A model", "not run at ss_cold, ff_cold"]
+    assert table_of(readme)["Model edge against transistors"][4] == "Verilog-A model"
+    assert "The model rows compare the Verilog-A model" in " ".join(datasheet.read_text().split())
+
+
+def test_datasheet_without_markers_leaves_both_files(tmp_path):
+    readme = readme_copy(tmp_path)
+    datasheet = datasheet_copy(tmp_path)
+    datasheet.write_text(datasheet.read_text().replace(results_table.DATASHEET_END, ""))
+    before = readme.read_bytes(), datasheet.read_bytes()
+    result = run_script(CASES / "results_corners.csv", readme, "--datasheet", str(datasheet),
+                        "--command", "signoff run x")
+    assert result.returncode != 0
+    assert "found 0 times" in result.stderr
+    assert (readme.read_bytes(), datasheet.read_bytes()) == before
+
+
+def test_bad_values_leave_the_datasheet(tmp_path):
+    readme = readme_copy(tmp_path)
+    datasheet = datasheet_copy(tmp_path)
+    before = datasheet.read_bytes()
+    result = run_script(CASES / "results_garbled.csv", readme, "--datasheet", str(datasheet),
+                        "--command", "signoff run x")
+    assert result.returncode != 0
+    assert "not a finite number" in result.stderr
+    assert datasheet.read_bytes() == before

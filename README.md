@@ -150,7 +150,8 @@ The project needs these tools on the machine, with the SKY130A PDK under
 `$PDK_ROOT`: `signoff`, the sign-off command, whose last line is the verdict
 and where only SIGNOFF PASS is signed off; ngspice 45; xschem; Magic; GNU
 make; and Python 3.11 with venv. KLayout draws the layout picture. make installs numpy and pytest from PyPI into
-build/venv, which leads PATH for everything that make runs.
+build/venv, which leads PATH for everything that make runs, and adds
+matplotlib there only for the datasheet's plots.
 
 Two commands do the whole set-up and run on a fresh machine:
 
@@ -167,7 +168,11 @@ generated schematics from scripts/draw_cells.py and scripts/draw_bias_dac.py.
 `make layout` draws the core into build/layout (about 4 s), `make
 core-netlist` joins its LVS netlist in build/core, and `make plot` redraws
 doc/layout_core.png. After a whole sign-off run, `make readme` rewrites the
-results table of section 2 from build/signoff/hagladder/spec/values.csv.
+results table of section 2 and the specification table of doc/datasheet.md
+from build/signoff/hagladder/spec/values.csv (`RUN=folder` names another
+run). `make powerup` runs the power-up bench at tt, and `make
+datasheet-plots` redraws doc/plots/ from the same run, the power-up run and
+the sweep files in doc/sweeps/. `make datasheet` does both.
 `python3 -m hagladder.synth` prints the signal-flow graph with its signs, the
 capacitors, the unit counts and the loss ratios.
 
@@ -181,7 +186,7 @@ capacitors, the unit counts and the loss ratios.
 | benches/ | ngspice decks, one per bench, with the shared fixture and trim search |
 | hagladder/ | synthesis script and measurement code |
 | signoff/ | sign-off configurations of the filter and the drawn core, locked limits and the pending list |
-| doc/ | design review, design failure notes and the layout picture |
+| doc/ | datasheet and its plots, design review, design failure notes and the layout picture |
 | tests/ | tests of the scripts and cells, with their cases, and the planted faults |
 
 ## 6. Known misses
