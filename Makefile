@@ -19,7 +19,7 @@ RUN     ?= build/signoff/hagladder
 POWERUP ?= build/signoff/hagladder.sim.powerup
 
 .PHONY: all netlists layout core-netlist plot model typical sim blocks powerup test pytest signoff readme \
-        datasheet datasheet-plots sweep-thd drawings clean
+        datasheet datasheet-plots sweep-thd crossings drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -111,6 +111,16 @@ sweep-thd: netlists layout core-netlist $(PYTHON)
 	  cp -r build/signoff/hagladder.sim.model/spec/model/. $(MODEL_RUNS)/; \
 	done
 	$(PYTHON) -m hagladder.thd_sweep --source $(MODEL_RUNS)
+
+# each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+CROSSINGS := ff_hot_low ff_passives_high ss_passives_low ss_cold_high
+
+crossings: netlists layout core-netlist $(PYTHON)
+	for bench in ac bias_dac function; do \
+	  for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim crossings/hagladder_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -49,8 +49,25 @@ times the area) cut that flicker and lowered the splitter poles from about
 30 to 20 to 25 times the edge. The figures became 40.2 to 44.0 dB at every
 corner and both settings.
 
+Attempt 4: the narrow width at tt, 2 MHz
+----------------------------------------
+
+The trim search was run with the width threshold raised from code 12 to
+code 30 at 2 MHz, so that tt also trims with wide low (a copy of
+benches/trim.ctl, ``signoff sim signoff/hagladder.toml noise --corner tt
+--at fe_mhz=2`` and ``ac`` on the extracted core). Dynamic range rose to
+41.98 dB, but the search ended on code 63 with I_B at 21.8 uA and the edge
+2.87% low, so tt keeps no trim reach for mismatch, supply or the DAC's own
+spread, against a 3% edge limit. The threshold stays at code 12.
+
 Result
 ------
 
 Dynamic range is met on the schematic with under 1 dB of margin at tt and
-ff_cold, 2 MHz. The extracted core's figures are in the README.
+ff_cold, 2 MHz. On the extracted core the 2 MHz setting gives 39.85 dB at tt
+and 40.2 to 42.5 dB at the other corners (``signoff run
+signoff/hagladder.toml``), and the 20 MHz setting meets the row at every
+corner. The tt figure stays 0.15 dB short. Closing it at tt needs a third
+width between half a unit and a whole one, which would cost the fast
+corners the margin that attempt 3 gave them, or more current per unit than
+the DAC's reach at tt allows.
