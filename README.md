@@ -70,22 +70,34 @@ The Verilog-A model in model/ describes each block by the equation of its
 node, for OpenVAF. A unit's copy current follows the square law f(v) =
 beta/2 (v - vt)^2 above vt, and a block's state s is f(V(x)) - I_B. Every
 output sinks the state alone from its destination, whose own sources supply
-the copy's DC as in the cells, so every node rests at vt + sqrt(2 I_B /
-beta). The table below gives the current that each module draws from its
-terminals.
+the copy's DC as in the cells, so every node rests at vq = vt + sqrt(2 I_B /
+beta). Each copy reaches its destination through a first-order lag (tau,
+and tauk for a splitter's divided copies), and each node's source has a
+middle node cs reached through gs. The table below gives the current that
+each module draws from its terminals, with s' the lagged state.
 
 | Module | Node x | Outputs |
 |---|---|---|
-| lossy_int | c dV(x)/dt + s + gout (V(x) - vq) | o: s |
-| lossless_int | c dV(x)/dt + loss s + gout (V(x) - vq) | o1, o2: s |
-| splitter | c dV(x)/dt + s + gout (V(x) - vq) | o1: s, o2: w2 s, k1..k4: (mj / ntot) s |
+| lossy_int | c dV(x)/dt + s + gout (V(x) - vq) | o: s' |
+| lossless_int | c dV(x)/dt + loss s + gout (V(x) - vq) | o1, o2: s' |
+| splitter | c dV(x)/dt + s + gout (V(x) - vq) | o1: s', o2: w2 s', k1..k4: (mj / ntot) s'k |
 
 model/core.sp joins the blocks into `core_model iin iout` as spice/core.sp
-joins the cells, and takes every block's beta, vt, ib, c and gout, the loss
-fractions and the k unit counts as parameters, listed in its header.
-hagladder/model.py compiles the modules, runs the model in ngspice from a
-table of parameters and measures its AC response with the benches' own
-code.
+joins the cells, adds a capacitor between every pair of nodes, and takes
+every parameter from the instance, listed in its header.
+hagladder/model.py compiles the modules and runs the model in ngspice.
+
+The model bench (`model` in signoff/hagladder.toml, hagladder/model_bench.py)
+takes the parameters from the extracted core at the trim search's code. It
+injects a current into each core node in turn and inverts the node voltages
+into the node admittance matrix from a tenth of the edge to the edge. Each
+block's gm comes from its plain copies, each divided copy's ratio and each
+copy's lag from its own entry, the couplings from the reverse entries, and
+each node's capacitance, conductance and middle node from its own entry.
+The model then runs at those parameters, never trimmed itself, and the bench
+prints its edge against the transistors' (edge_diff_pct), with the block
+figures beside it. The drawn fans divide 10 to 25% below their unit counts,
+so the model takes the measured ratios (doc/failures/model_divided_ratios.rst).
 
 ## 2. Results
 
@@ -129,6 +141,16 @@ PASS): no violation in KLayout's deck or Magic's full rules, an LVS match of
 single-bench runs by which the extracted core's ripple and trim range were
 closed are in doc/failures/ripple_extracted.rst and
 doc/failures/trim_range_extracted.rst.
+
+The model's THD against amplitude (a tenth of full scale to full scale) and
+frequency (a tenth of the edge to the edge) at every corner and both
+settings is in doc/sweeps/thd_model.csv (`make sweep-thd`), the edge against
+every code at every corner in doc/sweeps/tuning.csv (`make sweep-tuning`),
+and rejection over 100 mismatch samples at tt in
+doc/sweeps/rejection_mismatch.csv (`make sweep-mismatch`). Each file names
+the command and the date of its run, and none runs in CI. The crossings of
+the specification's ranges were run once with `make crossings`
+(doc/crossings.rst). The datasheet is doc/datasheet.md.
 
 The power-up bench (`make powerup`) raises supply, iref, range, wide and the
 trimmed code together from 0 over 20 edge periods and prints two figures
@@ -212,6 +234,12 @@ Verilog-A model into build/model, and `python3 -m hagladder.model build/model
 | tests/ | tests of the scripts and cells, with their cases, and the planted faults |
 
 ## 6. Known misses
+
+Dynamic range at the 2 MHz setting is 39.85 dB at tt on the extracted core,
+0.15 dB below its limit, and met at the other corners. It stands in
+signoff/pending with four recorded attempts (doc/failures/dynamic_range.rst).
+The 50 dB rejection and 45 dB supply rejection stretch rows are missed and
+printed.
 
 One test case fails and stays in as an expected failure, which does not fail
 CI: with Q 25 on every lossless integrator, splitter poles at 17 times the

@@ -188,13 +188,18 @@ of the extracted core, written to doc/sweeps/tuning.csv by the tuning sweep.
 
 ### 4.6 Distortion
 
-The THD of the Verilog-A model, against the amplitude of a tone near a third
-of the edge and against the frequency of a full-scale tone, is drawn by the
-same command into plots/thd_model.png from doc/sweeps/thd_model.csv. The
-model takes the parameters of its blocks from block benches of the
-transistors at each corner. That sweep has not been run yet, so the plot is
-not drawn and `make datasheet-plots` stops with the missing file's name. The
-THD rows of the table come from the transistors.
+The plot below gives the THD of the Verilog-A model against the amplitude of
+a tone and its frequency, at every corner and both settings. The model takes
+the parameters of its blocks from the model bench on the extracted core at
+each corner's trimmed code, and keeps the square law of every node. The
+points come from doc/sweeps/thd_model.csv (`make sweep-thd`, 2026-12-23 at
+14:07 UTC), 288 transients with none failed. At full scale the model's THD
+is 0.44 to 0.56% at a third of the edge, against the transistors' 0.46 to
+0.62% in the table, and it peaks at 1.76% at half the edge (ff_cold, 2 MHz),
+where the second harmonic falls near the edge. At half of full scale and
+below it is at most 0.88% at every frequency.
+
+![THD of the model](plots/thd_model.png)
 
 ## 5. Layout
 
@@ -258,6 +263,17 @@ The benches measure as follows.
 | step | quarter-scale step from the operating point | largest error from 10 edge periods after the step, share of the step |
 | powerup | power-up ramp over 20 edge periods | peak over the settled bias, settling time (printed, not judged) |
 
+The model bench measures the core before it runs the model. At the trim
+search's code it injects a current into each of the eight core nodes in turn
+(INT1 to INT5, S1, S3, S5) and inverts the node voltages into the node
+admittance matrix from fe/10 to fe. Each block's gm comes from its plain
+copies, each divided copy's ratio and each copy's lag from its own entry,
+the couplings between nodes from the reverse entries, and each node's
+capacitance, conductance and source middle node from its own entry. The
+Verilog-A model (model/, compiled by OpenVAF in the run folder) then runs at
+those parameters, and the bench prints its edge against the transistors'.
+The model is never trimmed itself.
+
 The function bench measures 8 periods of the pass tone after 100 edge
 periods and 15 us, by when the decoupled bias lines have settled. ngspice
 has no noise in transient analysis, so dynamic range is estimated from
@@ -265,14 +281,21 @@ has no noise in transient analysis, so dynamic range is estimated from
 
 ## 7. Known limits
 
-These items stand open in signoff/pending.
+This item stands open in signoff/pending.
 
 | Item | State |
 |---|---|
-| Dynamic range, 2 MHz | below 40 dB at tt on the extracted core and met at the other corners, after three recorded attempts (doc/failures/dynamic_range.rst) |
-| Model edge against transistors | the Verilog-A model, its block benches and the model bench are not built, so these rows are not run |
-| Crossings | the shortest bench of each block has not yet been run on the extracted core at slow and cold, fast and hot at low supply, and passives against transistors |
+| Dynamic range, 2 MHz | 39.85 dB at tt on the extracted core, 0.15 dB below the limit, and met at the other corners, after four recorded attempts (doc/failures/dynamic_range.rst) |
 
-The narrow width would raise the dynamic range at tt too, but the DAC runs
-out of range there, so tt runs with all units on. Flicker noise of the
-splitter units weighs more at the 2 MHz setting than at 20 MHz.
+The narrow width raises the dynamic range at tt to 42.0 dB, but the trim then
+ends on code 63 with the edge 2.9% low, so tt runs with all units on.
+Flicker noise of the splitter units weighs more at the 2 MHz setting than at
+20 MHz.
+
+The drawn fans divide 10 to 25% below their unit counts, most at the 2 MHz
+setting (doc/failures/model_divided_ratios.rst). Rejection meets its limit
+with them at every corner, and the 50 dB stretch row is missed at 2 MHz.
+
+The crossings of the specification's ranges (fast and hot at 1.62 V, and
+passives against transistors) were run once outside CI with ac, bias_dac and
+function, and every row held (doc/crossings.rst).
