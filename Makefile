@@ -13,8 +13,9 @@ CORE_LEAVES := $(filter-out bias tune_dac,$(CELLS))
 CORE_CONFIG := signoff/hagladder_core.toml
 BENCH   ?= ac
 CORNER  ?= tt
+SWEEP_JOBS ?= 4
 
-.PHONY: all netlists layout core-netlist plot typical sim blocks test pytest signoff readme drawings clean
+.PHONY: all netlists layout core-netlist plot typical sim blocks sweep-tuning sweep-mismatch test pytest signoff readme drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -81,6 +82,18 @@ sim: netlists layout core-netlist $(PYTHON)
 # extraction renumbers, so it runs on the schematic core
 blocks: netlists core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --at fe_mhz=2,20 --schematic
+
+# ------------------------------------------------------------------------------
+# Long sweeps, outside CI
+# ------------------------------------------------------------------------------
+
+# edge over every code at each corner, into doc/sweeps/tuning.csv
+sweep-tuning: netlists layout core-netlist $(PYTHON)
+	$(PYTHON) -m hagladder.sweeps tuning --jobs $(SWEEP_JOBS)
+
+# rejection over 100 mismatch samples at tt, into doc/sweeps/rejection_mismatch.csv
+sweep-mismatch: netlists layout core-netlist $(PYTHON)
+	$(PYTHON) -m hagladder.sweeps mismatch --jobs $(SWEEP_JOBS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

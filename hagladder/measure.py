@@ -33,6 +33,7 @@ POINTS_PER_CYCLE  = 10         # raw points a period of the highest tone
 RANGE_SLACK       = 1e-6       # relative, for sweep and window ends
 PERIOD_SLACK      = 1e-6       # relative, for whole periods in a window
 DB_FLOOR          = -300.0
+TUNING_CODES      = 64
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NUMBER_PATTERN = re.compile(NUMBER)
@@ -366,6 +367,36 @@ def powerup_figures(time, iout, t_ramp_s, t_end_s):
     return peak_ratio, 1e6 * (leaves - t_ramp_s)
 
 
+def code_edge_hz(frequency, h, fe_hz):
+    check_lowest(frequency, fe_hz)
+    return crossing_hz(frequency, relative_db(h), -3.0) / EDGE_RATIO_3DB
+
+
+def setting(value, what, highest):
+    number = round(value)
+    if number != value or not 0 <= number <= highest:
+        raise MeasureError(f"{what} is {value:g}, not a whole number from 0 to {highest}")
+    return number
+
+
+def tuning_figures(edges, fe_hz, code, wide):
+    """Reach, steps and non-rising codes of the edge over the code, in percent of fe."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != (TUNING_CODES,):
+        raise MeasureError(f"{edges.size} edges, one for each of {TUNING_CODES} codes needed")
+    steps = 100 * np.diff(edges) / fe_hz
+    return {
+        "trim_code":         setting(code, "the trimmed code", TUNING_CODES - 1),
+        "trim_wide":         setting(wide, "the trimmed width", 1),
+        "trim_edge_err_pct": edge_err_pct(edges[round(code)], fe_hz),
+        "reach_low_pct":     100 * edges[0] / fe_hz,
+        "reach_high_pct":    100 * edges[-1] / fe_hz,
+        "step_min_pct":      float(steps.min()),
+        "step_max_pct":      float(steps.max()),
+        "codes_not_rising":  int(np.count_nonzero(steps <= 0)),
+    }
+
+
 def power_mw(time, ivdd, vdd_v, t_start_s):
     if not time[0] <= t_start_s < time[-1]:
         raise MeasureError(
@@ -420,6 +451,16 @@ def step_bench(table, meta):
 def powerup_bench(table, meta):
     peak_ratio, settle_us = powerup_figures(table["time"], table["iout"], meta["t_ramp_s"], meta["t_end_s"])
     return {"powerup_peak_ratio": peak_ratio, "powerup_settle_us": settle_us}
+
+
+def tuning_bench(table, meta):
+    edges = []
+    for code in range(TUNING_CODES):
+        try:
+            edges.append(code_edge_hz(table["frequency"], table[f"h{code}"], meta["fe_hz"]))
+        except MeasureError as error:
+            raise MeasureError(f"code {code}: {error}") from None
+    return tuning_figures(edges, meta["fe_hz"], meta["code"], meta["wide"])
 
 
 def power_bench(table, meta):
@@ -618,6 +659,8 @@ BLOCK_META = ("fe_hz", "units") + tuple(sorted(
     | {f"{name}_{block}_{device}" for inputs in NODE_INPUTS.values() for block, device, _, kind in inputs
        if kind == "copy" for name in ("gsw", "cdg")}))
 
+TUNING_NAMES = ("frequency",) + tuple(f"h{code}" for code in range(TUNING_CODES))
+
 BENCHES = {
     "ac":       (ac_bench,       ("frequency", "h"),               ("fe_hz",)),
     "noise":    (noise_bench,    ("frequency", "inoise_spectrum"), ("fe_hz", "ib_a")),
@@ -628,6 +671,7 @@ BENCHES = {
     "step":     (step_bench,     ("time", "iout"),                 ("t_step_s", "t_settle_s", "step_a")),
     "powerup":  (powerup_bench,  ("time", "iout"),                 ("t_ramp_s", "t_end_s")),
     "power":    (power_bench,    ("time", "ivdd"),                 ("vdd_v", "t_start_s")),
+    "tuning":   (tuning_bench,   TUNING_NAMES,                     ("fe_hz", "code", "wide")),
     "blocks":   (blocks_bench,   ("frequency", "vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5",
                                   "vkd1", "vkd3", "vkd5"), BLOCK_META),
 }

@@ -296,6 +296,138 @@ def test_ac_fails_with_high_lowest_point():
 
 
 # ==============================================================================
+# Tuning curve
+# ==============================================================================
+
+TUNING_FE = 2e6
+
+
+def tuning_edges(fe=TUNING_FE):
+    """Edge as the square root of 12 + code, from half the target at code 0."""
+    return 0.5 * fe * np.sqrt((12 + np.arange(64)) / 12)
+
+
+def power_law(frequency, edge):
+    """Flat, then f^-3 from a corner placed so that -3 dB falls at 1.0884 times the edge."""
+    corner = 1.0884 * edge / 10 ** (3 / 60)
+    return np.minimum(1, (frequency / corner) ** -3) * np.exp(-1j * frequency / (20 * edge))
+
+
+def tuning_columns(edges, fe=TUNING_FE, order=1):
+    # Points 1.06 apart keep the corner out of the interval that holds -3 dB,
+    # so interpolation in log frequency is exact.
+    frequency = fe * 10 ** (np.arange(-96, 33) / 40)
+    codes = list(range(len(edges)))[::order]
+    return [("frequency", frequency)] + [(f"h{code}", power_law(frequency, edges[code])) for code in codes]
+
+
+def tuning_table(edges, fe=TUNING_FE):
+    return {name: np.asarray(values) for name, values in tuning_columns(edges, fe)}
+
+
+def tuning_meta(code=27, wide=1, fe=TUNING_FE):
+    return {"fe_hz": fe, "code": code, "wide": wide}
+
+
+def expected_tuning(edges, code, fe=TUNING_FE):
+    steps = 100 * np.diff(edges) / fe
+    return {
+        "trim_edge_err_pct": 100 * (edges[code] / fe - 1),
+        "reach_low_pct":     100 * edges[0] / fe,
+        "reach_high_pct":    100 * edges[-1] / fe,
+        "step_min_pct":      steps.min(),
+        "step_max_pct":      steps.max(),
+    }
+
+
+def test_tuning_known_curve():
+    edges = tuning_edges()
+    figures = measure.tuning_bench(tuning_table(edges), tuning_meta())
+
+    assert figures["trim_code"] == 27
+    assert figures["trim_wide"] == 1
+    assert figures["reach_low_pct"] == pytest.approx(50.0, abs=1e-9)
+    assert figures["reach_high_pct"] == pytest.approx(50 * math.sqrt(75 / 12), abs=1e-9)
+    assert figures["trim_edge_err_pct"] == pytest.approx(100 * (0.5 * math.sqrt(39 / 12) - 1), abs=1e-9)
+    assert figures["step_min_pct"] == pytest.approx(50 * (math.sqrt(75 / 12) - math.sqrt(74 / 12)), abs=1e-9)
+    assert figures["step_max_pct"] == pytest.approx(50 * (math.sqrt(13 / 12) - 1), abs=1e-9)
+    assert figures["codes_not_rising"] == 0
+
+
+def test_tuning_reads_codes_by_name(tmp_path):
+    edges = tuning_edges()
+    folder = run_folder(tmp_path / "run", "tuning", tuning_columns(edges, order=-1), tuning_meta(code=5, wide=0))
+    figures = measure.measure("tuning", folder)
+    assert figures["reach_low_pct"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["codes_not_rising"] == 0
+    assert figures["trim_wide"] == 0
+    for name, value in expected_tuning(edges, 5).items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_tuning_reversed_codes_fall():
+    edges = tuning_edges()[::-1]
+    figures = measure.tuning_bench(tuning_table(edges), tuning_meta())
+    assert figures["codes_not_rising"] == 63
+    assert figures["reach_low_pct"] > figures["reach_high_pct"]
+    assert figures["step_max_pct"] < 0
+    for name, value in expected_tuning(edges, 27).items():
+        assert figures[name] == pytest.approx(value, abs=1e-9), name
+
+
+@pytest.mark.parametrize("flat_codes", [[40], [1, 62], [63]])
+def test_tuning_counts_codes_that_do_not_rise(flat_codes):
+    edges = tuning_edges()
+    for code in flat_codes:
+        edges[code] = edges[code - 1] * (1 - 1e-3 * (code % 2))
+    figures = measure.tuning_bench(tuning_table(edges), tuning_meta())
+    assert figures["codes_not_rising"] == len(flat_codes)
+    assert figures["step_min_pct"] <= 0
+
+
+def test_tuning_names_a_code_with_no_edge():
+    table = tuning_table(tuning_edges())
+    table["h17"] = np.ones_like(table["frequency"])
+    with pytest.raises(MeasureError, match="code 17: response never falls below -3 dB"):
+        measure.tuning_bench(table, tuning_meta())
+
+
+@pytest.mark.parametrize("code, wide, message", [
+    (64, 1, "trimmed code is 64, not a whole number from 0 to 63"),
+    (27.5, 1, "trimmed code is 27.5"),
+    (-1, 1, "trimmed code is -1"),
+    (27, 2, "trimmed width is 2, not a whole number from 0 to 1"),
+])
+def test_tuning_rejects_a_setting_out_of_range(code, wide, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.tuning_bench(tuning_table(tuning_edges()), tuning_meta(code, wide))
+
+
+def test_tuning_needs_every_code(tmp_path):
+    columns = [column for column in tuning_columns(tuning_edges()) if column[0] != "h63"]
+    folder = run_folder(tmp_path / "run", "tuning", columns, tuning_meta())
+    with pytest.raises(MeasureError, match="tuning.txt: missing h63"):
+        measure.measure("tuning", folder)
+
+
+def test_tuning_missing_data_file(tmp_path):
+    folder = run_folder(tmp_path / "run", "tuning", tuning_columns(tuning_edges()), tuning_meta())
+    (folder / "tuning.txt").unlink()
+    check_failure(run_command("tuning", "--dir", folder), str(folder / "tuning.txt"), "cannot be read")
+
+
+def test_command_prints_tuning_figures(tmp_path):
+    folder = run_folder(tmp_path / "run", "tuning", tuning_columns(tuning_edges()), tuning_meta())
+    result = run_command("tuning", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["trim_code", "trim_wide", "trim_edge_err_pct", "reach_low_pct", "reach_high_pct",
+                             "step_min_pct", "step_max_pct", "codes_not_rising"]
+    assert figures["trim_code"] == "27"
+    assert float(figures["reach_high_pct"]) == pytest.approx(125.0, abs=1e-3)
+
+
+# ==============================================================================
 # Noise
 # ==============================================================================
 
@@ -733,6 +865,8 @@ CASE_ERRORS = {
     "power_wrong_scale": "scale is frequency, expected time",
     "powerup_no_ramp":   "meta.txt: missing t_ramp_s",
     "powerup_late_ramp": "t_ramp_s 6e-06 s is not between 0 and the end",
+    "tuning_missing_code": "tuning.txt: missing h63",
+    "tuning_no_wide":    "meta.txt: missing wide",
 }
 
 
