@@ -171,6 +171,20 @@ results table of section 2 from build/signoff/hagladder/spec/values.csv.
 `python3 -m hagladder.synth` prints the signal-flow graph with its signs, the
 capacitors, the unit counts and the loss ratios.
 
+Two long sweeps run outside CI, each through `signoff sim` on the extracted
+core with the schematic bias and DAC. `make sweep-tuning` runs
+benches/tuning.sp at every corner and both settings. After the trim search
+the bench holds the chosen width and steps the code from 0 to 63, and the
+edge at each code goes to doc/sweeps/tuning.csv. `make sweep-mismatch` runs
+the ac bench over 100 fixed-seed mismatch samples at tt at each setting, and
+each sample's code and rejection go to doc/sweeps/rejection_mismatch.csv.
+Both files are generated. Their '#' lines give the command, the date, the
+run time and the netlist, and end with a summary. A run that fails stays in
+the file as a row with its failure, and the target then exits non-zero.
+`SWEEP_JOBS` sets the cores for each sweep (4 by default). On an 8-core
+machine shared with other runs, the tuning sweep took 31 minutes and the
+mismatch sweep (202 runs on 3 cores) 42 minutes.
+
 ## 5. Files
 
 | Path | Contents |
@@ -181,7 +195,7 @@ capacitors, the unit counts and the loss ratios.
 | benches/ | ngspice decks, one per bench, with the shared fixture and trim search |
 | hagladder/ | synthesis script and measurement code |
 | signoff/ | sign-off configurations of the filter and the drawn core, locked limits and the pending list |
-| doc/ | design review, design failure notes and the layout picture |
+| doc/ | design review, design failure notes, the layout picture and the sweep results |
 | tests/ | tests of the scripts and cells, with their cases, and the planted faults |
 
 ## 6. Known misses
