@@ -17,9 +17,10 @@ BENCH   ?= ac
 CORNER  ?= tt
 RUN     ?= build/signoff/hagladder
 POWERUP ?= build/signoff/hagladder.sim.powerup
+SWEEP_JOBS ?= 4
 
 .PHONY: all netlists layout core-netlist plot model typical sim blocks powerup test pytest signoff readme \
-        datasheet datasheet-plots sweep-thd crossings drawings clean
+        datasheet datasheet-plots sweep-thd sweep-tuning sweep-mismatch crossings drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -121,6 +122,14 @@ crossings: netlists layout core-netlist $(PYTHON)
 	    $(SIGNOFF) sim crossings/hagladder_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# edge over every code at each corner, into doc/sweeps/tuning.csv
+sweep-tuning: netlists layout core-netlist $(PYTHON)
+	$(PYTHON) -m hagladder.sweeps tuning --jobs $(SWEEP_JOBS)
+
+# rejection over 100 mismatch samples at tt, into doc/sweeps/rejection_mismatch.csv
+sweep-mismatch: netlists layout core-netlist $(PYTHON)
+	$(PYTHON) -m hagladder.sweeps mismatch --jobs $(SWEEP_JOBS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
