@@ -292,6 +292,12 @@ ends on code 63 with the edge 2.9% low, so tt runs with all units on.
 Flicker noise of the splitter units weighs more at the 2 MHz setting than at
 20 MHz.
 
+At ss_hot, 2 MHz the trim ends on code 55, and code 63 reaches only 3.3%
+above the target edge, with steps of 0.33% near the top against 0.85% or
+more elsewhere (doc/sweeps/tuning.csv). A part slower than the ss_hot corner
+at 2 MHz would run out of trim. The bench's headroom there is 15 mV, so the
+sources are close to leaving saturation at the top codes.
+
 The drawn fans divide 10 to 25% below their unit counts, most at the 2 MHz
 setting (doc/failures/model_divided_ratios.rst). Rejection meets its limit
 with them at every corner, and the 50 dB stretch row is missed at 2 MHz.
