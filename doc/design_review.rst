@@ -153,8 +153,9 @@ taken and the run that covers it.
        (I_B/4) falls and both rows lose 3 to 6 dB there.
      - blocking
      - Every bench takes full scale as a quarter of the trimmed I_B, read
-       from the simulated output bias at the trimmed code (ib_ua). The
-       budgets are not yet re-derived at the lowest trimmed I_B.
+       from replicas of INT1's diode at the trimmed code (ib_ua), and the
+       width setting lets the fast corner trim to about twice the current
+       for the same gm.
      - noise and psr benches at every corner. The width setting raises the
        fast corner's I_B (ff_cold trims to 10.2 and 93.6 uA with wide low),
        and dynamic range at ff_cold is 40.2 and 41.4 dB. See D3 and D9.

@@ -115,16 +115,30 @@ def condition_value(text):
     return float(text) if NUMBER.fullmatch(str(text)) else str(text)
 
 
-def read_limits(path):
+def read_limits(path, configuration=None):
+    """Corners and rows of the limits file, and the configuration's own rows."""
     limits = read_toml(path)
     corners = [Corner(entry["name"], entry.get("process", ""), entry.get("vdd"), entry.get("temp"))
                for entry in limits.get("corner", [])]
     if not corners:
         raise TableError(f"{path}: no [[corner]] entries")
-    known = [corner.name for corner in corners]
 
+    rows = spec_rows(path, limits.get("spec", []), corners)
+    if not rows:
+        raise TableError(f"{path}: no [[spec]] rows")
+    if configuration is not None:
+        own = spec_rows(configuration, read_toml(configuration).get("spec", []), corners)
+        repeated = sorted({row.name for row in own} & {row.name for row in rows})
+        if repeated:
+            raise TableError(f"{configuration}: rows {', '.join(repeated)} repeat the limits file's")
+        rows += own
+    return corners, rows
+
+
+def spec_rows(path, entries, corners):
+    known = [corner.name for corner in corners]
     rows = []
-    for entry in limits.get("spec", []):
+    for entry in entries:
         at = {name: [condition_value(value) for value in (values if isinstance(values, list) else [values])]
               for name, values in entry.get("at", {}).items()}
         unknown = [name for name in entry.get("corners", []) if name not in known]
@@ -135,9 +149,7 @@ def read_limits(path):
         rows.append(Row(entry["name"], entry.get("unit", ""), entry.get("about", ""),
                         entry.get("min"), entry.get("max"), at, row_corners, samples,
                         entry.get("stretch", False), entry.get("figure", "").split(".")[0]))
-    if not rows:
-        raise TableError(f"{path}: no [[spec]] rows")
-    return corners, rows
+    return rows
 
 
 def typical(corners):
@@ -490,6 +502,10 @@ def source_text(values, layouts):
         return "Every figure is from the extracted layout."
     if kinds == ["configured"]:
         return "Every figure is from the netlists that the configuration names for its cells."
+    if sorted(kinds) == ["configured", "schematic"] and layouts:
+        return (f"The transistor figures are from the extracted layout of {', '.join(layouts)} and the "
+                f"schematic of the other cells, and the model rows from the Verilog-A model with "
+                f"parameters measured on them, as the Netlist column shows.")
     return "The figures come from " + " and ".join(NETLISTS[kind] for kind in kinds) + \
            " netlists, as the Netlist column shows."
 
@@ -574,7 +590,7 @@ def main(argv=None):
 
     try:
         args = parser.parse_args(argv)
-        corners, rows = read_limits(args.limits)
+        corners, rows = read_limits(args.limits, ROOT / args.config)
         values = read_values(args.values, [corner.name for corner in corners], rows)
         command = args.command or run_command(args.values, args.config)
         when = args.date or run_time(args.values)

@@ -375,3 +375,16 @@ def test_bad_values_leave_the_datasheet(tmp_path):
     assert result.returncode != 0
     assert "not a finite number" in result.stderr
     assert datasheet.read_bytes() == before
+
+
+def test_own_rows_of_the_configuration(tmp_path):
+    configuration = tmp_path / "own.toml"
+    configuration.write_text('[[spec]]\nname = "model_ripple_2m"\nfigure = "model.model_ripple_db"\n'
+                             'max = 1\nunit = "dB"\nat = { fe_mhz = 2 }\n')
+    _, rows = results_table.read_limits(LIMITS, configuration)
+    own = [row for row in rows if row.name == "model_ripple_2m"]
+    assert len(own) == 1 and own[0].maximum == 1 and own[0].bench == "model"
+
+    configuration.write_text('[[spec]]\nname = "ripple_2m"\nfigure = "ac.ripple_db"\nmax = 2\n')
+    with pytest.raises(results_table.TableError, match="repeat"):
+        results_table.read_limits(LIMITS, configuration)
