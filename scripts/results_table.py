@@ -483,12 +483,12 @@ def datasheet_text(corners, rows, values, layouts, command, configuration, when)
     measured = {value.row for value in values}
     model = any(row.bench == MODEL_BENCH and row.name in measured for row in rows)
     model_text = " The model rows compare the Verilog-A model with the same netlists." if model else ""
-    lead = (f"The figures below were made by `{command}` (configuration {configuration}) on {when}. "
+    opening = (f"The figures below were made by `{command}` (configuration {configuration}) on {when}. "
             f"{source_text(values, layouts)}{model_text} "
             f"Every row is given at each corner and setting that it is judged at, and a mismatch row "
             f"gives the worst of its samples. The worst figure is the one nearest to, or furthest past, "
             f"its limit, and a stretch row gates nothing.")
-    return "\n".join([wrap(lead), "", *datasheet_lines(corners, rows, values, layouts)])
+    return "\n".join([wrap(opening), "", *datasheet_lines(corners, rows, values, layouts)])
 
 
 def source_text(values, layouts):
@@ -512,12 +512,12 @@ def source_text(values, layouts):
 
 def section_text(corners, rows, values, layouts, command, configuration, when):
     tt = typical(corners)
-    lead = (f"The figures below were made by `{command}` (configuration {configuration}) on {when}. "
+    opening = (f"The figures below were made by `{command}` (configuration {configuration}) on {when}. "
             f"{source_text(values, layouts)} The {tt.name} columns give the typical corner "
             f"({tt.name}, {tt.vdd:g} V, {tt.temp:g} C). The worst figure is the one nearest to, or "
             f"furthest past, its limit over every corner, setting and mismatch sample of the run, and "
             f"a stretch row gates nothing.")
-    return "\n".join([wrap(lead), "", *table_lines(corners, rows, values, layouts)])
+    return "\n".join([wrap(opening), "", *table_lines(corners, rows, values, layouts)])
 
 
 def wrap(text, width=78):

@@ -155,10 +155,10 @@ def test_figures_keep_three_digits(value, unit, text):
 def test_section_names_run_and_netlist(tmp_path):
     readme = generate(tmp_path, CASES / "results_corners.csv")
     text = readme.read_text()
-    lead = " ".join(text.split(results_table.BEGIN)[1].split("|")[0].split())
-    assert lead.startswith("The figures below were made by `signoff run signoff/hagladder.toml` "
+    opening = " ".join(text.split(results_table.BEGIN)[1].split("|")[0].split())
+    assert opening.startswith("The figures below were made by `signoff run signoff/hagladder.toml` "
                            "(configuration tests/cases/results_schematic.toml) on 2026-01-05 at 14:20 UTC.")
-    assert "Every figure is from the schematic with estimated wire loads." in lead
+    assert "Every figure is from the schematic with estimated wire loads." in opening
     assert text.startswith("# filter\n\n## 2. Results\n\n" + results_table.BEGIN + "\n")
     assert text.endswith(results_table.END + "\n\nText after the table.\n")
     assert "| old | table |" not in text
@@ -187,9 +187,9 @@ def test_command_and_date_come_from_the_run_folder(tmp_path, folder, command):
     result = run_script(values, readme)
     assert result.returncode == 0, result.stderr
 
-    lead = " ".join(readme.read_text().split())
-    assert f"made by `{command}`" in lead
-    assert f"on {results_table.run_time(values)}." in lead
+    opening = " ".join(readme.read_text().split())
+    assert f"made by `{command}`" in opening
+    assert f"on {results_table.run_time(values)}." in opening
 
 
 # ==============================================================================
@@ -323,10 +323,10 @@ def test_datasheet_and_readme_name_one_run(tmp_path):
     assert readme.read_text() == plain
 
     text = datasheet.read_text()
-    lead = " ".join(text.split(results_table.DATASHEET_BEGIN)[1].split("|")[0].split())
+    opening = " ".join(text.split(results_table.DATASHEET_BEGIN)[1].split("|")[0].split())
     run = ("The figures below were made by `signoff run signoff/hagladder.toml` (configuration "
            "tests/cases/results_schematic.toml) on 2026-01-05 at 14:20 UTC.")
-    assert lead.startswith(run)
+    assert opening.startswith(run)
     assert run in " ".join(plain.split())
     assert text.endswith(results_table.DATASHEET_END + "\n\nText after the table.\n")
     assert "| old | table |" not in text
