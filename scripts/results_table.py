@@ -480,19 +480,25 @@ def datasheet_lines(corners, rows, values, layouts):
 
 
 def datasheet_text(corners, rows, values, layouts, command, configuration, when):
-    measured = {value.row for value in values}
-    model = any(row.bench == MODEL_BENCH and row.name in measured for row in rows)
-    model_text = " The model rows compare the Verilog-A model with the same netlists." if model else ""
     opening = (f"The figures below were made by `{command}` (configuration {configuration}) on {when}. "
-            f"{source_text(values, layouts)}{model_text} "
-            f"Every row is given at each corner and setting that it is judged at, and a mismatch row "
-            f"gives the worst of its samples. The worst figure is the one nearest to, or furthest past, "
-            f"its limit, and a stretch row gates nothing.")
+               f"{source_text(rows, values, layouts)} "
+               f"Every row is given at each corner and setting that it is judged at, and a mismatch row "
+               f"gives the worst of its samples. The worst figure is the one nearest to, or furthest past, "
+               f"its limit, and a stretch row gates nothing.")
     return "\n".join([wrap(opening), "", *datasheet_lines(corners, rows, values, layouts)])
 
 
-def source_text(values, layouts):
-    kinds = list(dict.fromkeys(value.netlist for value in values))
+def source_text(rows, values, layouts):
+    """Where the figures come from, the model rows apart."""
+    measured = {value.row for value in values}
+    model_rows = {row.name for row in rows if row.bench == MODEL_BENCH and row.name in measured}
+    kinds = list(dict.fromkeys(value.netlist for value in values if value.row not in model_rows))
+    model = " The model rows compare the Verilog-A model with the same netlists." if model_rows else ""
+    text = source_kinds_text(kinds, layouts)
+    return (text.replace("Every figure", "Every transistor figure", 1) if model_rows else text) + model
+
+
+def source_kinds_text(kinds, layouts):
     if kinds == ["schematic"] and not layouts:
         return "Every figure is from the schematic with estimated wire loads."
     if kinds == ["schematic"]:
@@ -502,10 +508,6 @@ def source_text(values, layouts):
         return "Every figure is from the extracted layout."
     if kinds == ["configured"]:
         return "Every figure is from the netlists that the configuration names for its cells."
-    if sorted(kinds) == ["configured", "schematic"] and layouts:
-        return (f"The transistor figures are from the extracted layout of {', '.join(layouts)} and the "
-                f"schematic of the other cells, and the model rows from the Verilog-A model with "
-                f"parameters measured on them, as the Netlist column shows.")
     return "The figures come from " + " and ".join(NETLISTS[kind] for kind in kinds) + \
            " netlists, as the Netlist column shows."
 
@@ -513,10 +515,10 @@ def source_text(values, layouts):
 def section_text(corners, rows, values, layouts, command, configuration, when):
     tt = typical(corners)
     opening = (f"The figures below were made by `{command}` (configuration {configuration}) on {when}. "
-            f"{source_text(values, layouts)} The {tt.name} columns give the typical corner "
-            f"({tt.name}, {tt.vdd:g} V, {tt.temp:g} C). The worst figure is the one nearest to, or "
-            f"furthest past, its limit over every corner, setting and mismatch sample of the run, and "
-            f"a stretch row gates nothing.")
+               f"{source_text(rows, values, layouts)} The {tt.name} columns give the typical corner "
+               f"({tt.name}, {tt.vdd:g} V, {tt.temp:g} C). The worst figure is the one nearest to, or "
+               f"furthest past, its limit over every corner, setting and mismatch sample of the run, and "
+               f"a stretch row gates nothing.")
     return "\n".join([wrap(opening), "", *table_lines(corners, rows, values, layouts)])
 
 

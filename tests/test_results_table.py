@@ -388,3 +388,14 @@ def test_own_rows_of_the_configuration(tmp_path):
     configuration.write_text('[[spec]]\nname = "ripple_2m"\nfigure = "ac.ripple_db"\nmax = 2\n')
     with pytest.raises(results_table.TableError, match="repeat"):
         results_table.read_limits(LIMITS, configuration)
+
+
+def test_source_text_names_the_model_rows_once():
+    rows = [results_table.Row("edge_2m", "%", "", -3, 3, {}, ["tt"], 0, False, "ac"),
+            results_table.Row("model_edge_2m", "%", "", None, 3, {}, ["tt"], 0, False, "model")]
+    values = [results_table.Value("edge_2m", "tt", (), None, 0.3, "schematic"),
+              results_table.Value("model_edge_2m", "tt", (), None, 0.1, "configured")]
+    text = results_table.source_text(rows, values, ["core"])
+    assert text.startswith("Every transistor figure is from the extracted layout of core")
+    assert text.count("Verilog-A model") == 1
+    assert "Verilog-A" not in results_table.source_text(rows[:1], values[:1], ["core"])
