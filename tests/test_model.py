@@ -21,13 +21,6 @@ EDGE_SLACK_PCT       = 0.1
 
 
 @pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("osdi")
-    model.compile_models(folder)
-    return folder
-
-
-@pytest.fixture(scope="module")
 def ideal():
     return model.ideal_parameters(GM, FE)
 

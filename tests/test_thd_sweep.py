@@ -11,13 +11,6 @@ from hagladder import model, thd_sweep
 FE = 2e6
 
 
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("osdi")
-    model.compile_models(folder)
-    return folder
-
-
 def ideal():
     return model.ideal_parameters(0.1e-3, FE, ratios="units")
 
