@@ -19,17 +19,9 @@ from hagladder import measure, model, synth
 # Constants
 # ==============================================================================
 
-# Node of each block in spice/core.sp, in the order of the admittance matrix
-NODES = {
-    "INT1": "iin",
-    "INT2": "n2",
-    "INT3": "n3",
-    "INT4": "n4",
-    "INT5": "n5",
-    "S1":   "s1",
-    "S3":   "s3",
-    "S5":   "s5",
-}
+# Node of each block in spice/core.sp, named as in the model's core, in the
+# order of the admittance matrix
+NODES = {block: node.split(".")[-1] for block, (_, node) in model.BLOCKS.items()}
 
 # MIM units on each integrator node, and the loss fan of each lossless one
 MIM_UNITS = {"INT1": 37, "INT2": 36, "INT3": 66, "INT4": 32, "INT5": 39}

@@ -6,7 +6,6 @@ import argparse
 import csv
 import datetime
 import math
-import subprocess
 import sys
 from pathlib import Path
 

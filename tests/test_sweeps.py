@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from hagladder import measure, sweeps
+from hagladder import sweeps
 from hagladder.measure import MeasureError
 
 FE_MHZ = 2
