@@ -113,15 +113,25 @@ sweep-thd: netlists layout core-netlist $(PYTHON)
 	done
 	$(PYTHON) -m hagladder.thd_sweep --source $(MODEL_RUNS)
 
-# each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+# every bench of the specification at the crossings of the ranges (doc/crossings.rst);
+# a bench's corners run one after another, because they share its run folder, and
+# benches may run side by side with make -j
 CROSSINGS := ff_hot_low ff_passives_high ss_passives_low ss_cold_high
+CROSSING_BENCHES := ac noise psr thd function bias_dac
+CROSSINGS_LOG := build/crossings
 
-crossings: netlists layout core-netlist $(PYTHON)
-	for bench in ac bias_dac function; do \
-	  for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim crossings/hagladder_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
-	  done; \
+crossings: $(CROSSING_BENCHES:%=$(CROSSINGS_LOG)/%.log)
+	cat $^ | grep -e ' fe_mhz=' > $(CROSSINGS_LOG)/figures.txt
+	@echo "crossing figures in $(CROSSINGS_LOG)/figures.txt"
+
+$(CROSSINGS_LOG)/%.log: netlists layout core-netlist $(PYTHON)
+	mkdir -p $(CROSSINGS_LOG)
+	rm -f $@.part
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/hagladder_crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 \
+	    || { tail -40 $@.part; exit 1; }; \
 	done
+	mv $@.part $@
 
 # edge over every code at each corner, into doc/sweeps/tuning.csv
 sweep-tuning: netlists layout core-netlist $(PYTHON)
