@@ -144,7 +144,7 @@ foreach sweep_code 20 63
     echo "bias_dac: compliance sweep failed at code $sweep_code"
     let {$results}.failed = {$results}.failed + 1
   else
-    let ideal = (12 + $sweep_code)*(10 - v(iref3))/10
+    let ideal = (24 + $sweep_code)*(10 - v(iref3))/20
     let error = abs(-i(vforce)*1e6/ideal - 1)*100
     let {$results}.compliance[$index] = maximum(error)
   end
@@ -166,7 +166,7 @@ else
   let main_worst = minimum(main_margin)
   let copy_worst = minimum(copy_margin)
   let fan_worst  = minimum(fan_margin)
-  let gain_error = (itune_ua[20]/(32*iref_ua[20]/10) - 1)*100
+  let gain_error = (itune_ua[20]/(44*iref_ua[20]/20) - 1)*100
   let dac_error  = maximum(compliance)
   let itune0     = itune_ua[0]
   let itune20ua  = itune_ua[20]

@@ -17,7 +17,7 @@ C {devices/iopin.sym} -600 -550 0 0 {name=p6 lab=vbpcs}
 C {devices/iopin.sym} -600 -520 0 0 {name=p7 lab=vbnc}
 C {devices/iopin.sym} -600 -490 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 -460 0 0 {name=p9 lab=vss}
-T {Master: four unit slices,} -60 -480 0 0 0.2 0.2 {}
+T {Master: 4 unit slices,} -60 -480 0 0 0.2 0.2 {}
 T {diode-connected at itune.} -60 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MM[3:0]
 L=2

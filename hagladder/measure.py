@@ -34,6 +34,7 @@ RANGE_SLACK       = 1e-6       # relative, for sweep and window ends
 PERIOD_SLACK      = 1e-6       # relative, for whole periods in a window
 DB_FLOOR          = -300.0
 TUNING_CODES      = 64
+DAC_CODES         = 64
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NUMBER_PATTERN = re.compile(NUMBER)
@@ -402,6 +403,30 @@ def tuning_figures(edges, fe_hz, code, wide):
     }
 
 
+def worst_signed(values):
+    """The value furthest from zero, with its sign; the first of equal ones."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def dac_figures(codes, currents):
+    """Worst differential and integral nonlinearity over every code, in mean steps."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.shape != (DAC_CODES,) or not np.array_equal(codes, np.arange(DAC_CODES)):
+        raise MeasureError(f"codes are not 0 to {DAC_CODES - 1} in order, one each")
+    step = (currents[-1] - currents[0]) / (DAC_CODES - 1)
+    if not step > 0:
+        raise MeasureError(f"the output does not rise from code 0 to code {DAC_CODES - 1}")
+    dnl = np.diff(currents) / step - 1
+    inl = (currents - currents[0]) / step - np.arange(DAC_CODES)
+    return {
+        "dnl_lsb": worst_signed(dnl),
+        "inl_lsb": worst_signed(inl),
+        "step_ua": 1e6 * step,
+    }
+
+
 def power_mw(time, ivdd, vdd_v, t_start_s):
     if not time[0] <= t_start_s < time[-1]:
         raise MeasureError(
@@ -470,6 +495,10 @@ def tuning_bench(table, meta):
 
 def power_bench(table, meta):
     return {"power_mw": power_mw(table["time"], table["ivdd"], **meta)}
+
+
+def dac_bench(table, meta):
+    return dac_figures(table["code"], table["itune"])
 
 
 # Sinks on each node: (source block, device, controlling voltage, kind). A
@@ -677,6 +706,7 @@ BENCHES = {
     "powerup":  (powerup_bench,  ("time", "iout"),                 ("t_ramp_s", "t_end_s")),
     "power":    (power_bench,    ("time", "ivdd"),                 ("vdd_v", "t_start_s")),
     "tuning":   (tuning_bench,   TUNING_NAMES,                     ("fe_hz", "code", "wide")),
+    "dac":      (dac_bench,      ("code", "itune"),                ()),
     "blocks":   (blocks_bench,   ("frequency", "vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5",
                                   "vkd1", "vkd3", "vkd5"), BLOCK_META),
 }
@@ -689,7 +719,7 @@ SUMMARIES = {"blocks": "noise_summary.txt"}
 def measure(bench, folder):
     figures_of, names, keys = BENCHES[bench]
     folder = Path(folder)
-    meta = read_meta(folder / "meta.txt", keys)
+    meta = read_meta(folder / "meta.txt", keys) if keys else {}
     data_path = folder / f"{bench}.txt"
     table = read_table(data_path, names)
 

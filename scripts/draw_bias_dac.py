@@ -100,31 +100,47 @@ def ruled(comment, name, words):
 # ----------------------------------------------------------------------------
 # tune_dac
 # ----------------------------------------------------------------------------
+# itune = (OFFSET_UNITS + code) x iref / REF_UNITS
+REF_UNITS    = 20
+OFFSET_UNITS = 24
+BITS         = 6
+UNIT_W       = 1      # um
+UNIT_L       = 20     # um
+CASC_W       = 2      # um of lvt cascode for each unit
+SWITCH_W     = 0.5    # um of switch for each unit
+
+
 def tune_dac(path):
     ports = ['iref', 'code5', 'code4', 'code3', 'code2', 'code1', 'code0', 'itune', 'vdd', 'vss']
     s = Sheet(ruled('*', 'tune_dac.sch', 'binary-weighted current steering, generated'))
     s.pins(-700, -940, ports)
-    cas_w = 4
-    s.notes(-360, -940, ['Units are long regular-Vt devices. Cascodes are wide lvt devices with their gates on iref too,',
-                         'so the threshold difference holds every unit at the same Vds (about 0.23 V) with no bias',
-                         'branch. Unselected bits steer to vdd, so iref and the units never see a code change.'])
-    s.fet(-300, -260, 'nfet_01v8_lvt', 'MCR', 10 * cas_w, 1, 'iref', 'iref', 'r', 'vss', 'cascode, 4 um per uA')
-    s.fet(-300, -100, 'nfet_01v8', 'MR[9:0]', 1, 4, 'r', 'iref', 'vss', 'vss', 'ten 1 x 4 um units, 0.19 V overdrive at 1 uA')
-    s.fet(100, -420, 'nfet_01v8', 'MSO', 12, 0.15, 'itune', 'vdd', 'oc', 'vss', 'held on, sized as the bit switches')
-    s.fet(100, -260, 'nfet_01v8_lvt', 'MCO', 12 * cas_w, 1, 'oc', 'iref', 'o', 'vss', 'cascode, 4 um per uA')
-    s.fet(100, -100, 'nfet_01v8', 'MO[11:0]', 1, 4, 'o', 'iref', 'vss', 'vss', 'fixed 12 units of 1 uA')
-    for k in range(6):
+    s.notes(-360, -960, ['Units of 0.5 uA are long regular-Vt devices in strong inversion, because a short or wide',
+                         'unit sits in weak inversion at this current, where its threshold mismatch is several',
+                         'percent of its current. Cascodes are wide lvt devices with their gates on iref too,',
+                         'so the threshold difference holds every unit at the same Vds with no bias branch.',
+                         'Unselected bits steer to vdd, so iref and the units never see a code change.'])
+    unit_why = 'W/L 1/20: 0.3 V overdrive at 0.5 uA, 20 um2 for matching and low flicker'
+    s.fet(-300, -260, 'nfet_01v8_lvt', 'MCR', REF_UNITS * CASC_W, 1, 'iref', 'iref', 'r', 'vss',
+          'cascode, weak inversion for the units\' Vds')
+    s.fet(-300, -100, 'nfet_01v8', 'MR[%d:0]' % (REF_UNITS - 1), UNIT_W, UNIT_L, 'r', 'iref', 'vss', 'vss',
+          'reference diode, %d units: %s' % (REF_UNITS, unit_why))
+    s.fet(100, -420, 'nfet_01v8', 'MSO', OFFSET_UNITS * SWITCH_W, 0.15, 'itune', 'vdd', 'oc', 'vss',
+          'held on, sized as the bit switches')
+    s.fet(100, -260, 'nfet_01v8_lvt', 'MCO', OFFSET_UNITS * CASC_W, 1, 'oc', 'iref', 'o', 'vss', 'cascode, as MCR')
+    s.fet(100, -100, 'nfet_01v8', 'MO[%d:0]' % (OFFSET_UNITS - 1), UNIT_W, UNIT_L, 'o', 'iref', 'vss', 'vss',
+          'offset of %d units, as MR' % OFFSET_UNITS)
+    for k in range(BITS):
         x = 500 + 450 * k
         n = 2 ** k
         s.fet(x + 150, -720, 'pfet_01v8', 'MIP%d' % k, 0.84, 0.15, 'codeb%d' % k, 'code%d' % k, 'vdd', 'vdd', 'minimum inverter')
         s.fet(x + 150, -580, 'nfet_01v8', 'MIN%d' % k, 0.42, 0.15, 'codeb%d' % k, 'code%d' % k, 'vss', 'vss', 'minimum inverter')
-        s.fet(x, -420, 'nfet_01v8', 'MS%d' % k, n, 0.15, 'itune', 'code%d' % k, 'c%d' % k, 'vss', 'to itune, 1 um per uA for a small drop')
-        s.fet(x + 250, -420, 'nfet_01v8', 'MT%d' % k, n, 0.15, 'vdd', 'codeb%d' % k, 'c%d' % k, 'vss', 'to vdd, as MS')
-        s.fet(x + 150, -260, 'nfet_01v8_lvt', 'MC%d' % k, n * cas_w, 1, 'c%d' % k, 'iref', 'u%d' % k, 'vss',
-              'cascode, 4 um per uA')
+        s.fet(x, -420, 'nfet_01v8', 'MS%d' % k, n * SWITCH_W, 0.15, 'itune', 'code%d' % k, 'c%d' % k, 'vss',
+              'to itune, 1 um per uA for a small drop')
+        s.fet(x + 250, -420, 'nfet_01v8', 'MT%d' % k, n * SWITCH_W, 0.15, 'vdd', 'codeb%d' % k, 'c%d' % k, 'vss', 'to vdd, as MS')
+        s.fet(x + 150, -260, 'nfet_01v8_lvt', 'MC%d' % k, n * CASC_W, 1, 'c%d' % k, 'iref', 'u%d' % k, 'vss', 'cascode, as MCR')
         name = 'MB%d' % k if n == 1 else 'MB%d[%d:0]' % (k, n - 1)
-        s.fet(x + 150, -100, 'nfet_01v8', name, 1, 4, 'u%d' % k, 'iref', 'vss', 'vss',
-              'bit %d, %d unit%s of 1 uA' % (k, n, '' if n == 1 else 's'))
+        s.fet(x + 150, -100, 'nfet_01v8', name, UNIT_W, UNIT_L, 'u%d' % k, 'iref', 'vss', 'vss',
+              'bit %d, %d unit%s as MR' % (k, n, '' if n == 1 else 's'))
     s.write(path + '.sch')
     symbol(path + '.sym', ruled('*', 'tune_dac.sym', 'symbol of the tuning current DAC'), ports)
 
@@ -132,13 +148,18 @@ def tune_dac(path):
 # ----------------------------------------------------------------------------
 # bias
 # ----------------------------------------------------------------------------
+# Slices of the master at itune. I_B per itune is the core's slices for I_B over these.
+MASTER_SLICES = 4
+
+
 def bias(path):
     ports = ['itune', 'range', 'vbp', 'vbps', 'vbpc', 'vbpcs', 'vbnc', 'vdd', 'vss']
     s = Sheet(ruled('*', 'bias.sch', 'PMOS master and bias lines, generated'))
     s.pins(-600, -700, ports)
-    s.notes(-60, -480, ['Master: four unit slices,', 'diode-connected at itune.'])
-    s.fet(0, -150, 'pfet_01v8_lvt', 'MM[3:0]', 8, 2, 'mb[3:0]', 'itune', 'vdd', 'vdd', 'main, 0.25 V overdrive at 8 uA')
-    s.fet(0, 0, 'pfet_01v8_lvt', 'MC[3:0]', 4, 0.5, 'itune', 'vbpc', 'mb[3:0]', 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
+    last = MASTER_SLICES - 1
+    s.notes(-60, -480, ['Master: %d unit slices,' % MASTER_SLICES, 'diode-connected at itune.'])
+    s.fet(0, -150, 'pfet_01v8_lvt', 'MM[%d:0]' % last, 8, 2, 'mb[%d:0]' % last, 'itune', 'vdd', 'vdd', 'main, 0.25 V overdrive at 8 uA')
+    s.fet(0, 0, 'pfet_01v8_lvt', 'MC[%d:0]' % last, 4, 0.5, 'itune', 'vbpc', 'mb[%d:0]' % last, 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
     s.notes(-60, 120, ['No DC current flows from itune to vbp. Supply ripple reaches the sources through',
                        'whatever part of vbp does not follow vdd, so vbp and vbps carry 200 pF each to vdd',
                        'against about 0.5 pF of wire to ground, and the pass gate puts a corner near 300 kHz',

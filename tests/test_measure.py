@@ -428,6 +428,86 @@ def test_command_prints_tuning_figures(tmp_path):
 
 
 # ==============================================================================
+# Tuning DAC
+# ==============================================================================
+
+DAC_STEP = 0.5e-6
+
+
+def dac_staircase(planted=()):
+    """Output of an ideal DAC of 24 + code units, each planted (code, extra) adding
+    extra steps of current from that code up."""
+    currents = DAC_STEP * (24 + np.arange(64, dtype=float))
+    for code, extra in planted:
+        currents[code:] += extra * DAC_STEP
+    return currents
+
+
+def dac_table(currents):
+    return {"code": np.arange(len(currents), dtype=float), "itune": np.asarray(currents)}
+
+
+def test_dac_ideal_staircase():
+    figures = measure.dac_bench(dac_table(dac_staircase()), {})
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["step_ua"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_dac_planted_wide_step():
+    # a step 0.63 of a unit wide at code 20: the mean step is 1.01 units
+    figures = measure.dac_bench(dac_table(dac_staircase([(20, 0.63)])), {})
+    step = 1 + 0.63 / 63
+    assert figures["step_ua"] == pytest.approx(0.5 * step, rel=1e-9)
+    assert figures["dnl_lsb"] == pytest.approx(1.63 / step - 1, rel=1e-9)
+    assert figures["inl_lsb"] == pytest.approx(43 * 0.63 / 63.63, rel=1e-9)
+
+
+@pytest.mark.parametrize("planted, worst", [
+    ([(16, 0.3), (48, -0.4)], -0.4),
+    ([(16, -0.4), (48, 0.3)], -0.4),
+    ([(16, 0.5), (48, -0.3)], 0.5),
+    ([(16, -0.3), (48, 0.5)], 0.5),
+])
+def test_dac_keeps_the_sign_of_the_worst_step(planted, worst):
+    figures = measure.dac_bench(dac_table(dac_staircase(planted)), {})
+    step = 1 + sum(extra for _, extra in planted) / 63
+    assert figures["dnl_lsb"] == pytest.approx((1 + worst) / step - 1, rel=1e-9)
+
+
+def test_dac_reads_its_record(tmp_path):
+    currents = dac_staircase([(8, 0.2)])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_table(folder / "dac.txt", [("code", np.arange(64)), ("itune", currents)])
+    result = run_command("dac", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["dnl_lsb", "inl_lsb", "step_ua"]
+    assert float(figures["dnl_lsb"]) == pytest.approx(1.2 / (1 + 0.2 / 63) - 1, rel=1e-5)
+
+
+@pytest.mark.parametrize("codes", [63, 65])
+def test_dac_needs_64_codes(codes):
+    currents = dac_staircase()
+    currents = currents[:codes] if codes < 64 else np.append(currents, currents[-1] + DAC_STEP)
+    with pytest.raises(MeasureError, match="codes are not 0 to 63"):
+        measure.dac_bench(dac_table(currents), {})
+
+
+def test_dac_needs_codes_in_order():
+    table = dac_table(dac_staircase())
+    table["code"][[3, 4]] = table["code"][[4, 3]]
+    with pytest.raises(MeasureError, match="codes are not 0 to 63"):
+        measure.dac_bench(table, {})
+
+
+def test_dac_output_that_falls_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.dac_bench(dac_table(dac_staircase()[::-1]), {})
+
+
+# ==============================================================================
 # Noise
 # ==============================================================================
 
@@ -867,6 +947,8 @@ CASE_ERRORS = {
     "powerup_late_ramp": "t_ramp_s 6e-06 s is not between 0 and the end",
     "tuning_missing_code": "tuning.txt: missing h63",
     "tuning_no_wide":    "meta.txt: missing wide",
+    "dac_garbled":       "line 12 holds '4.1e-O6'",
+    "dac_short":         "codes are not 0 to 63",
 }
 
 
