@@ -12,6 +12,7 @@ CELLS   := lossy_int lossless_int splitter output_source bias tune_dac
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CORE_LEAVES := $(filter-out bias tune_dac,$(CELLS))
 CORE_CONFIG := signoff/hagladder_core.toml
+DAC_CONFIG  := signoff/hagladder_dac.toml
 MODELS  := lossy_int lossless_int splitter
 BENCH   ?= ac
 CORNER  ?= tt
@@ -19,7 +20,7 @@ RUN     ?= build/signoff/hagladder
 POWERUP ?= build/signoff/hagladder.sim.powerup
 SWEEP_JOBS ?= 4
 
-.PHONY: all netlists layout core-netlist plot model typical sim blocks powerup test pytest signoff readme \
+.PHONY: all netlists layout dac-layout core-netlist plot plot-dac model typical sim blocks powerup test pytest signoff readme \
         datasheet datasheet-plots sweep-thd sweep-tuning sweep-mismatch crossings drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
@@ -53,10 +54,23 @@ drawings: $(PYTHON)
 # Drawn core
 # ------------------------------------------------------------------------------
 
-layout: build/layout/core.mag
+layout: build/layout/core.mag build/layout/tune_dac.mag
 
 build/layout/core.mag: scripts/draw_layout.py spice/core.sp $(CORE_LEAVES:%=build/xschem/%.spice)
 	python3 scripts/draw_layout.py
+
+# ------------------------------------------------------------------------------
+# Drawn DAC
+# ------------------------------------------------------------------------------
+
+dac-layout: build/layout/tune_dac.mag
+
+# The core's script empties build/layout, so the DAC is drawn after the core.
+build/layout/tune_dac.mag: scripts/draw_dac.py scripts/draw_layout.py build/xschem/tune_dac.spice build/layout/core.mag
+	python3 scripts/draw_dac.py
+
+plot-dac: dac-layout
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/tune_dac.gds -rd png=doc/layout_dac.png
 
 # picture of the layout for the documents, committed
 plot: layout
@@ -144,6 +158,7 @@ signoff: netlists layout core-netlist $(PYTHON)
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(DAC_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # ------------------------------------------------------------------------------

@@ -21,11 +21,13 @@ cwout iout vss 30f
 .ends core_wires
 
 * ------------------------------------------------------------------------------
-* Bias lines and DAC
+* Bias lines and the lines between blocks
 * ------------------------------------------------------------------------------
 * Each bias line runs about 400 um along the core at 0.2 fF/um to substrate.
+* iref has no load here, because it is the DAC's own gate line and comes
+* with the DAC's extracted layout. itune runs between the DAC and the bias
+* master, outside both layouts, so its load stays.
 .subckt top_wires iref itune range vbp vbps vbpc vbpcs vbnc vss
-cwref   iref  vss 20f
 cwtune  itune vss 20f
 cwrange range vss 80f
 cwbp    vbp   vss 80f
