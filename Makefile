@@ -20,7 +20,7 @@ RUN     ?= build/signoff/hagladder
 POWERUP ?= build/signoff/hagladder.sim.powerup
 SWEEP_JOBS ?= 4
 
-.PHONY: all netlists layout dac-layout core-netlist plot plot-dac model typical sim blocks powerup test pytest signoff readme \
+.PHONY: all netlists layout dac-layout core-netlist plot plot-dac model typical sim blocks powerup code-step test pytest signoff readme \
         datasheet datasheet-plots sweep-thd sweep-tuning sweep-mismatch crossings drawings clean
 
 # measurement scripts run from the sign-off tool, so the environment leads PATH
@@ -172,6 +172,10 @@ readme: $(PYTHON)
 # the power-up bench has no row, so it takes its settings here
 powerup: netlists layout core-netlist $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 --at fe_mhz=2,20
+
+# the code-step bench has no row either
+code-step: netlists layout core-netlist $(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) code_step --corner $(CORNER) --samples 0 --at fe_mhz=2,20
 
 # matplotlib stays out of CI, which needs no plots
 $(VENV)/.matplotlib: $(PYTHON)

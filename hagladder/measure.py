@@ -35,6 +35,9 @@ PERIOD_SLACK      = 1e-6       # relative, for whole periods in a window
 DB_FLOOR          = -300.0
 TUNING_CODES      = 64
 DAC_CODES         = 64
+CODE_STEP_BAND    = 0.01       # settling band after a code step
+FINAL_SHARE       = 0.05       # end of each interval that gives the final value
+SETTLED_SHARE     = 1 / 3      # end of each interval that must lie inside the band
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 NUMBER_PATTERN = re.compile(NUMBER)
@@ -427,6 +430,44 @@ def dac_figures(codes, currents):
     }
 
 
+def last_outside_s(time, values, start, stop, band):
+    """Time after start at which the values last lie outside band of their final
+    value, the mean over the interval's last FINAL_SHARE."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"interval {start:.6g} to {stop:.6g} s is not inside the record")
+    final = window_mean(time, values, stop - FINAL_SHARE * (stop - start), stop)
+    times, inside = window(time, values, start, stop)
+    outside = np.nonzero(np.abs(inside - final) > band(final))[0]
+    if outside.size == 0:
+        return 0.0, final
+    settle = times[outside[-1] + 1] - start if outside[-1] + 1 < times.size else stop - start
+    if settle > (1 - SETTLED_SHARE) * (stop - start):
+        raise MeasureError(f"the signal has not settled within {1 - SETTLED_SHARE:.3g} of {start:.6g} to {stop:.6g} s")
+    return settle, final
+
+
+def code_step_figures(time, iout, vbp, t_down_s, t_up_s, t_end_s):
+    """Settling of the output bias within 1% of its value, and of vbp within 1% of
+    its step, after the step down and after the step back up."""
+    if not 0 < t_down_s < t_up_s < t_end_s:
+        raise MeasureError("the steps are not in the order down, up, end")
+    figures = {}
+    finals = []
+    for name, previous, start, stop in (("down", 0.0, t_down_s, t_up_s), ("up", t_down_s, t_up_s, t_end_s)):
+        settle, final = last_outside_s(time, iout, start, stop, lambda value: CODE_STEP_BAND * abs(value))
+        vbp_before = window_mean(time, vbp, start - FINAL_SHARE * (start - previous), start)
+        vbp_after = window_mean(time, vbp, stop - FINAL_SHARE * (stop - start), stop)
+        vbp_band = CODE_STEP_BAND * abs(vbp_after - vbp_before)
+        vbp_settle, _ = last_outside_s(time, vbp, start, stop, lambda value: vbp_band)
+        figures[f"settle_{name}_us"] = 1e6 * settle
+        figures[f"vbp_settle_{name}_us"] = 1e6 * vbp_settle
+        finals.append(final)
+    figures["settle_us"] = max(figures["settle_down_us"], figures["settle_up_us"])
+    figures["vbp_settle_us"] = max(figures["vbp_settle_down_us"], figures["vbp_settle_up_us"])
+    figures["iout_step_ratio"] = finals[0] / finals[1]
+    return figures
+
+
 def power_mw(time, ivdd, vdd_v, t_start_s):
     if not time[0] <= t_start_s < time[-1]:
         raise MeasureError(
@@ -495,6 +536,10 @@ def tuning_bench(table, meta):
 
 def power_bench(table, meta):
     return {"power_mw": power_mw(table["time"], table["ivdd"], **meta)}
+
+
+def code_step_bench(table, meta):
+    return code_step_figures(table["time"], table["iout"], table["vbp"], **meta)
 
 
 def dac_bench(table, meta):
@@ -707,6 +752,7 @@ BENCHES = {
     "power":    (power_bench,    ("time", "ivdd"),                 ("vdd_v", "t_start_s")),
     "tuning":   (tuning_bench,   TUNING_NAMES,                     ("fe_hz", "code", "wide")),
     "dac":      (dac_bench,      ("code", "itune"),                ()),
+    "code_step": (code_step_bench, ("time", "iout", "vbp"),        ("t_down_s", "t_up_s", "t_end_s")),
     "blocks":   (blocks_bench,   ("frequency", "vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5",
                                   "vkd1", "vkd3", "vkd5"), BLOCK_META),
 }

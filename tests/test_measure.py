@@ -508,6 +508,63 @@ def test_dac_output_that_falls_fails():
 
 
 # ==============================================================================
+# Code step
+# ==============================================================================
+
+STEP_META = {"t_down_s": 2e-6, "t_up_s": 32e-6, "t_end_s": 62e-6}
+
+
+def code_step_record(tau_down, tau_up, tau_vbp=0.5e-6, high=56e-6, low=40e-6, end=62e-6):
+    """Output bias and vbp stepping exponentially between two codes."""
+    time = np.arange(0, end + 0.5e-9, 1e-9)
+    down, up = STEP_META["t_down_s"], STEP_META["t_up_s"]
+    iout = np.full_like(time, high)
+    vbp = np.full_like(time, 1.0)
+    after_down = (time > down) & (time <= up)
+    after_up = time > up
+    iout[after_down] = low + (high - low) * np.exp(-(time[after_down] - down) / tau_down)
+    iout[after_up] = high + (low - high) * np.exp(-(time[after_up] - up) / tau_up)
+    vbp[after_down] = 1.1 - 0.1 * np.exp(-(time[after_down] - down) / tau_vbp)
+    vbp[after_up] = 1.0 + 0.1 * np.exp(-(time[after_up] - up) / tau_vbp)
+    return {"time": time, "iout": iout, "vbp": vbp}
+
+
+@pytest.mark.parametrize("tau_down, tau_up", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_code_step_exponential(tau_down, tau_up):
+    figures = measure.code_step_bench(code_step_record(tau_down, tau_up), STEP_META)
+    down = tau_down * math.log(16 / 0.40)
+    up = tau_up * math.log(16 / 0.56)
+    assert figures["settle_down_us"] == pytest.approx(1e6 * down, abs=5e-3)
+    assert figures["settle_up_us"] == pytest.approx(1e6 * up, abs=5e-3)
+    assert figures["settle_us"] == pytest.approx(1e6 * max(down, up), abs=5e-3)
+    assert figures["vbp_settle_us"] == pytest.approx(0.5 * math.log(100), abs=5e-3)
+    assert figures["iout_step_ratio"] == pytest.approx(40 / 56, rel=1e-6)
+
+
+def test_code_step_not_settled_fails():
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure.code_step_bench(code_step_record(1e-6, 10e-6), STEP_META)
+
+
+def test_code_step_order_of_steps():
+    with pytest.raises(MeasureError, match="order down, up, end"):
+        measure.code_step_bench(code_step_record(1e-6, 1e-6), STEP_META | {"t_up_s": 1e-6})
+
+
+def test_code_step_short_record_fails():
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.code_step_bench(code_step_record(1e-6, 1e-6, end=50e-6), STEP_META)
+
+
+def test_code_step_needs_vbp(tmp_path):
+    record = code_step_record(1e-6, 1e-6)
+    folder = run_folder(tmp_path / "run", "code_step",
+                        [("time", record["time"][::50]), ("iout", record["iout"][::50])], STEP_META)
+    with pytest.raises(MeasureError, match="missing vbp"):
+        measure.measure("code_step", folder)
+
+
+# ==============================================================================
 # Noise
 # ==============================================================================
 

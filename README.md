@@ -42,8 +42,8 @@ one. vbp and vbps carry 200 pF each, and vbpc and vbpcs 45 pF each, of MOS
 capacitance to vdd, so that supply ripple moves every source's gate with
 its source.
 
-The tuning DAC sinks (12 + code) x iref / 10 from the bias master, so I_B
-goes as 12 + code and the edge spans 2.5 times over the code. Every bench
+The tuning DAC sinks (24 + code) x iref / 20 from the bias master, so I_B
+goes as 24 + code and the edge spans 1.9 times over the code. Every bench
 finds its own code by a 6-bit successive approximation on the -3 dB edge,
 ending on the nearer of two neighbouring codes. Where the wide code is 12 or
 less, a corner faster than typical, the search runs again with wide low,
@@ -65,6 +65,16 @@ below them. The array holds each node's units in runs along its rows,
 mirrored about the centre, with node trunks on metal4 at both sides.
 
 ![Layout of the core](doc/layout_core.png)
+
+The tuning DAC is drawn by scripts/draw_dac.py from its own netlist with the
+same rows, channels and generators. Its 107 units of 0.5 uA (the reference
+diode's 20, the offset's 24 and the bits' 63) are long regular-Vt devices,
+1 x 20 um at about 0.3 V of overdrive, because a short or wide unit would sit
+in weak inversion at this current. Each group's units share one centroid in
+an array of 5 by 23 places inside a ring of dummies, with the cascodes,
+switches and code inverters in rows above. The drawn DAC covers 53,708 um2.
+
+![Layout of the tuning DAC](doc/layout_dac.png)
 
 The Verilog-A model in model/ describes each block by the equation of its
 node, for OpenVAF. A unit's copy current follows the square law f(v) =
@@ -140,6 +150,10 @@ Every row that is not met, and every part not yet built, stands in
 The drawn core passes `signoff run signoff/hagladder_core.toml` (SIGNOFF
 PASS): no violation in KLayout's deck or Magic's full rules, an LVS match of
 758 devices and 10 ports, and the planted layout fault caught by LVS. The
+drawn DAC passes `signoff run signoff/hagladder_dac.toml` (SIGNOFF PASS):
+no violation in either deck, an LVS match, and a differential nonlinearity
+within 0.12 LSB over 20 mismatch samples at each of the four corners on the
+extracted DAC, against 0.5 LSB. The
 single-bench runs by which the extracted core's ripple and trim range were
 closed are in doc/failures/ripple_extracted.rst and
 doc/failures/trim_range_extracted.rst.
@@ -182,7 +196,7 @@ The top level `hagladder` (spice/hagladder.sp) has these pins.
 | iin | in | signal current, full scale a peak of I_B / 4 |
 | iout | out | I_B plus the inverted, filtered signal, into a diode load |
 | iref | in | 10 uA reference current |
-| code5..code0 | in | edge trim, I_B proportional to 12 + code |
+| code5..code0 | in | edge trim, I_B proportional to 24 + code |
 | range | in | high for the 20 MHz edge, low for 2 MHz |
 | wide | in | high for all units, low for about half of them at a corner faster than typical, set by the trim search with the code |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -200,7 +214,7 @@ Two commands do the whole set-up and run on a fresh machine:
 
 ```
 make        # netlists the cells and runs the whole filter at tt, printing its response figures
-make test   # pytest, then signoff run on signoff/hagladder_core.toml and signoff/hagladder.toml
+make test   # pytest, then signoff run on signoff/hagladder_core.toml, hagladder_dac.toml and hagladder.toml
 ```
 
 `.ci/run` installs what it uses and calls `make test`. While working,
@@ -208,9 +222,10 @@ make test   # pytest, then signoff run on signoff/hagladder_core.toml and signof
 `make blocks` prints each splitter node's pole and each lossless
 integrator's Q in the trimmed filter, and `make drawings` redraws the
 generated schematics from scripts/draw_cells.py and scripts/draw_bias_dac.py.
-`make layout` draws the core into build/layout (about 4 s), `make
-core-netlist` joins its LVS netlist in build/core, and `make plot` redraws
-doc/layout_core.png. After a whole sign-off run, `make readme` rewrites the
+`make layout` draws the core and the DAC into build/layout (about 6 s),
+`make dac-layout` the DAC alone after the core, `make
+core-netlist` joins the core's LVS netlist in build/core, and `make plot` and
+`make plot-dac` redraw doc/layout_core.png and doc/layout_dac.png. After a whole sign-off run, `make readme` rewrites the
 results table of section 2 and the specification table of doc/datasheet.md
 from build/signoff/hagladder/spec/values.csv (`RUN=folder` names another
 run). `make powerup` runs the power-up bench at tt, and `make
