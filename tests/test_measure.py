@@ -428,6 +428,143 @@ def test_command_prints_tuning_figures(tmp_path):
 
 
 # ==============================================================================
+# Tuning DAC
+# ==============================================================================
+
+DAC_STEP = 0.5e-6
+
+
+def dac_staircase(planted=()):
+    """Output of an ideal DAC of 24 + code units, each planted (code, extra) adding
+    extra steps of current from that code up."""
+    currents = DAC_STEP * (24 + np.arange(64, dtype=float))
+    for code, extra in planted:
+        currents[code:] += extra * DAC_STEP
+    return currents
+
+
+def dac_table(currents):
+    return {"code": np.arange(len(currents), dtype=float), "itune": np.asarray(currents)}
+
+
+def test_dac_ideal_staircase():
+    figures = measure.dac_bench(dac_table(dac_staircase()), {})
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["step_ua"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_dac_planted_wide_step():
+    # a step 0.63 of a unit wide at code 20: the mean step is 1.01 units
+    figures = measure.dac_bench(dac_table(dac_staircase([(20, 0.63)])), {})
+    step = 1 + 0.63 / 63
+    assert figures["step_ua"] == pytest.approx(0.5 * step, rel=1e-9)
+    assert figures["dnl_lsb"] == pytest.approx(1.63 / step - 1, rel=1e-9)
+    assert figures["inl_lsb"] == pytest.approx(43 * 0.63 / 63.63, rel=1e-9)
+
+
+@pytest.mark.parametrize("planted, worst", [
+    ([(16, 0.3), (48, -0.4)], -0.4),
+    ([(16, -0.4), (48, 0.3)], -0.4),
+    ([(16, 0.5), (48, -0.3)], 0.5),
+    ([(16, -0.3), (48, 0.5)], 0.5),
+])
+def test_dac_keeps_the_sign_of_the_worst_step(planted, worst):
+    figures = measure.dac_bench(dac_table(dac_staircase(planted)), {})
+    step = 1 + sum(extra for _, extra in planted) / 63
+    assert figures["dnl_lsb"] == pytest.approx((1 + worst) / step - 1, rel=1e-9)
+
+
+def test_dac_reads_its_record(tmp_path):
+    currents = dac_staircase([(8, 0.2)])
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_table(folder / "dac.txt", [("code", np.arange(64)), ("itune", currents)])
+    result = run_command("dac", "--dir", folder)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["dnl_lsb", "inl_lsb", "step_ua"]
+    assert float(figures["dnl_lsb"]) == pytest.approx(1.2 / (1 + 0.2 / 63) - 1, rel=1e-5)
+
+
+@pytest.mark.parametrize("codes", [63, 65])
+def test_dac_needs_64_codes(codes):
+    currents = dac_staircase()
+    currents = currents[:codes] if codes < 64 else np.append(currents, currents[-1] + DAC_STEP)
+    with pytest.raises(MeasureError, match="codes are not 0 to 63"):
+        measure.dac_bench(dac_table(currents), {})
+
+
+def test_dac_needs_codes_in_order():
+    table = dac_table(dac_staircase())
+    table["code"][[3, 4]] = table["code"][[4, 3]]
+    with pytest.raises(MeasureError, match="codes are not 0 to 63"):
+        measure.dac_bench(table, {})
+
+
+def test_dac_output_that_falls_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.dac_bench(dac_table(dac_staircase()[::-1]), {})
+
+
+# ==============================================================================
+# Code step
+# ==============================================================================
+
+STEP_META = {"t_down_s": 2e-6, "t_up_s": 32e-6, "t_end_s": 62e-6}
+
+
+def code_step_record(tau_down, tau_up, tau_vbp=0.5e-6, high=56e-6, low=40e-6, end=62e-6):
+    """Output bias and vbp stepping exponentially between two codes."""
+    time = np.arange(0, end + 0.5e-9, 1e-9)
+    down, up = STEP_META["t_down_s"], STEP_META["t_up_s"]
+    iout = np.full_like(time, high)
+    vbp = np.full_like(time, 1.0)
+    after_down = (time > down) & (time <= up)
+    after_up = time > up
+    iout[after_down] = low + (high - low) * np.exp(-(time[after_down] - down) / tau_down)
+    iout[after_up] = high + (low - high) * np.exp(-(time[after_up] - up) / tau_up)
+    vbp[after_down] = 1.1 - 0.1 * np.exp(-(time[after_down] - down) / tau_vbp)
+    vbp[after_up] = 1.0 + 0.1 * np.exp(-(time[after_up] - up) / tau_vbp)
+    return {"time": time, "iout": iout, "vbp": vbp}
+
+
+@pytest.mark.parametrize("tau_down, tau_up", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
+def test_code_step_exponential(tau_down, tau_up):
+    figures = measure.code_step_bench(code_step_record(tau_down, tau_up), STEP_META)
+    down = tau_down * math.log(16 / 0.40)
+    up = tau_up * math.log(16 / 0.56)
+    assert figures["settle_down_us"] == pytest.approx(1e6 * down, abs=5e-3)
+    assert figures["settle_up_us"] == pytest.approx(1e6 * up, abs=5e-3)
+    assert figures["settle_us"] == pytest.approx(1e6 * max(down, up), abs=5e-3)
+    assert figures["vbp_settle_us"] == pytest.approx(0.5 * math.log(100), abs=5e-3)
+    assert figures["iout_step_ratio"] == pytest.approx(40 / 56, rel=1e-6)
+
+
+def test_code_step_not_settled_fails():
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure.code_step_bench(code_step_record(1e-6, 10e-6), STEP_META)
+
+
+def test_code_step_order_of_steps():
+    with pytest.raises(MeasureError, match="order down, up, end"):
+        measure.code_step_bench(code_step_record(1e-6, 1e-6), STEP_META | {"t_up_s": 1e-6})
+
+
+def test_code_step_short_record_fails():
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.code_step_bench(code_step_record(1e-6, 1e-6, end=50e-6), STEP_META)
+
+
+def test_code_step_needs_vbp(tmp_path):
+    record = code_step_record(1e-6, 1e-6)
+    folder = run_folder(tmp_path / "run", "code_step",
+                        [("time", record["time"][::50]), ("iout", record["iout"][::50])], STEP_META)
+    with pytest.raises(MeasureError, match="missing vbp"):
+        measure.measure("code_step", folder)
+
+
+# ==============================================================================
 # Noise
 # ==============================================================================
 
@@ -867,6 +1004,8 @@ CASE_ERRORS = {
     "powerup_late_ramp": "t_ramp_s 6e-06 s is not between 0 and the end",
     "tuning_missing_code": "tuning.txt: missing h63",
     "tuning_no_wide":    "meta.txt: missing wide",
+    "dac_garbled":       "line 12 holds '4.1e-O6'",
+    "dac_short":         "codes are not 0 to 63",
 }
 
 
