@@ -22,14 +22,20 @@ hsense isense 0 vload 1
 .control
 .include trim.ctl
 
-* transconductance of each sink: the always-on half unit of a copy with its
+* transconductance of each sink: the always-on unit of a copy with its
 * switch, or a whole fan device
 echo "fe_hz = $fe_hz" > meta.txt
-* units: half units on, the always-on pair and two for each full unit
-let range_on = floor(v(range)/$vdd_v + 0.5)
-let wide_on = floor(v(wide)/$vdd_v + 0.5)
-let units = 1 + wide_on + 2*(5*range_on + 4*range_on*wide_on)
+* units: widths on, in units of the 0.4 unit A; the splitters' nine
+* range units are on at 20 MHz at every width level
+let width_hi = floor(v(width1)/$vdd_v + 0.5)
+let width_lo = floor(v(width0)/$vdd_v + 0.5)
+let on_a = 1 - width_lo*(1 - width_hi)
+let on_q = 1 - (1 - width_lo)*(1 - width_hi)
+let on_p = width_lo*width_hi
+let units = on_a + on_p + 1.5*on_q + 2.5*$range_on*(5 + 2*width_lo + 4*width_hi)
+let splitter_units = on_a + on_p + 1.5*on_q + 2.5*$range_on*9
 echo "units = $&units" >> meta.txt
+echo "splitter_units = $&splitter_units" >> meta.txt
 let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "gm_int1_o1 = $&value" >> meta.txt
 let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]

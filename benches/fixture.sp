@@ -2,12 +2,14 @@
 * fixture.sp   testbench fixture around hagladder
 * ==============================================================================
 * Supply, range, width and code come up together from vstart over tramp; benches
-* without a power-up ramp leave vstart at vdd. The code pins take the trim
-* search's code through alterparam. The input source is the bench's own and
-* drives node iin.
+* without a power-up ramp leave vstart at vdd. The width and code pins take the
+* trim search's width level (0 to 3) and code through alterparam. The input
+* source is the bench's own and drives node iin.
 
 .param code=32 vqin=0.7 vstart={vdd} tramp=1u
-.param rng={fe_mhz > 10 ? 1 : 0} wid=1
+.param rng={fe_mhz > 10 ? 1 : 0} width=2
+.param w1={floor(width/2)}
+.param w0={width-2*floor(width/2)}
 .param b5={floor(code/32)}
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)}
@@ -20,7 +22,8 @@
 * ------------------------------------------------------------------------------
 vsupply vdd   0 dc {vdd}        pwl(0 {vstart}        {tramp} {vdd})
 vrange  rng_s 0 dc {vdd*rng}    pwl(0 {vstart*rng}    {tramp} {vdd*rng})
-vwide   wid_s 0 dc {vdd*wid}    pwl(0 {vstart*wid}    {tramp} {vdd*wid})
+vwidth1 w1_s  0 dc {vdd*w1}     pwl(0 {vstart*w1}     {tramp} {vdd*w1})
+vwidth0 w0_s  0 dc {vdd*w0}     pwl(0 {vstart*w0}     {tramp} {vdd*w0})
 vcode5  c5_s  0 dc {vdd*b5}     pwl(0 {vstart*b5}     {tramp} {vdd*b5})
 vcode4  c4_s  0 dc {vdd*b4}     pwl(0 {vstart*b4}     {tramp} {vdd*b4})
 vcode3  c3_s  0 dc {vdd*b3}     pwl(0 {vstart*b3}     {tramp} {vdd*b3})
@@ -28,7 +31,8 @@ vcode2  c2_s  0 dc {vdd*b2}     pwl(0 {vstart*b2}     {tramp} {vdd*b2})
 vcode1  c1_s  0 dc {vdd*b1}     pwl(0 {vstart*b1}     {tramp} {vdd*b1})
 vcode0  c0_s  0 dc {vdd*b0}     pwl(0 {vstart*b0}     {tramp} {vdd*b0})
 rrange  rng_s range 1k
-rwide   wid_s wide  1k
+rwidth1 w1_s  width1 1k
+rwidth0 w0_s  width0 1k
 rcode5  c5_s  code5 1k
 rcode4  c4_s  code4 1k
 rcode3  c3_s  code3 1k
@@ -50,7 +54,7 @@ rgm   iin vq 200k
 cgm   iin vq 0.1p
 vq    vq  0  dc {vqin}
 
-xdut  iin iout iref code5 code4 code3 code2 code1 code0 range wide vdd 0 hagladder
+xdut  iin iout iref code5 code4 code3 code2 code1 code0 range width1 width0 vdd 0 hagladder
 
 vload iout out 0
 xload out out 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
@@ -59,18 +63,20 @@ xload out out 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1.5 ad=8.12 as=8.12 pd=56.58 ps
 * Bias sense replicas
 * ------------------------------------------------------------------------------
 * Device probes do not reach into an extracted core, so the bench copies node
-* voltages onto replicas of its own. The two half units and one full unit of
-* INT1's diode, each with its switch, read I_B from INT1's node, and one
-* always-on source slice (nsrc = 2) at each node's voltage reads that node's
-* headroom. The copies are buffered, so nothing loads the filter.
+* voltages onto replicas of its own. One replica of each size of INT1's diode
+* units (0.4, 0.6 and one unit), each with its switch, reads I_B from
+* INT1's node, and one always-on source slice (nsrc = 2) at each node's
+* voltage reads that node's headroom. The copies are buffered, so nothing
+* loads the filter.
 eibg  ib_g   0 iin 0 1
 eibd  ib_dd  0 iin 0 1
 vibs  ib_dd  ib_d 0
+vibq  ib_dd  ib_q 0
 vibf  ib_dd  ib_f 0
-xibh1 ib_d ib_g ib_s1 0 sky130_fd_pr__nfet_01v8_lvt w=1.4  l=1.5  ad=0.406 as=0.406 pd=3.38 ps=3.38
-xibh2 ib_d ib_g ib_s2 0 sky130_fd_pr__nfet_01v8_lvt w=1.4  l=1.5  ad=0.406 as=0.406 pd=3.38 ps=3.38
-xibw1 ib_s1 vdd 0     0 sky130_fd_pr__nfet_01v8     w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xibw2 ib_s2 vdd 0     0 sky130_fd_pr__nfet_01v8     w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xibs  ib_d ib_g ib_s1 0 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=1.5  ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xibsw ib_s1 vdd 0     0 sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xibq  ib_q ib_g ib_s2 0 sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1.5  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xibqw ib_s2 vdd 0     0 sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 xibm  ib_f ib_g ib_s3 0 sky130_fd_pr__nfet_01v8_lvt w=2.8  l=1.5  ad=0.812 as=0.812 pd=6.18 ps=6.18
 xibw3 ib_s3 vdd 0     0 sky130_fd_pr__nfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 

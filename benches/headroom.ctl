@@ -13,4 +13,3 @@ foreach node xhiin xhn2 xhn3 xhn4 xhn5 xhs1 xhs3 xhs5 xhout
     end
   end
 end
-echo "headroom_v = $&headroom"

@@ -64,6 +64,6 @@ set wr_vecnames
 wrdata tuning.txt $columns
 echo "fe_hz = $fe_hz" > meta.txt
 echo "code = $code" >> meta.txt
-echo "wide = $wide" >> meta.txt
+echo "width = $level" >> meta.txt
 .endc
 .end

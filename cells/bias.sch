@@ -17,9 +17,10 @@ C {devices/iopin.sym} -600 -550 0 0 {name=p6 lab=vbpcs}
 C {devices/iopin.sym} -600 -520 0 0 {name=p7 lab=vbnc}
 C {devices/iopin.sym} -600 -490 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 -460 0 0 {name=p9 lab=vss}
-T {Master: four unit slices,} -60 -480 0 0 0.2 0.2 {}
-T {diode-connected at itune.} -60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MM[3:0]
+T {Master: two unit slices,} -60 -480 0 0 0.2 0.2 {}
+T {diode-connected at itune,} -60 -460 0 0 0.2 0.2 {}
+T {so I_B is 0.625 itune at 2 MHz.} -60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MM[1:0]
 L=2
 W=8
 nf=1
@@ -30,12 +31,12 @@ nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l1 sig_type=std_logic lab=mb[3:0]}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l1 sig_type=std_logic lab=mb[1:0]}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {main, 0.25 V overdrive at 8 uA} -60 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MC[3:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MC[1:0]
 L=0.5
 W=4
 nf=1
@@ -48,7 +49,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=mb[3:0]}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=mb[1:0]}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {cascode, 0.18 V overdrive, as in a slice} -60 45 0 0 0.2 0.2 {}
 T {No DC current flows from itune to vbp. Supply ripple reaches the sources through} -60 120 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1 nsrc=2"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 200 -60 200 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 220 -60 220 -60 -20 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=x dir=inout}
 L 4 -80 0 -60 0 {}
 T {x} -55 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,17 @@ T {vbpcs} -55 94 0 0 0.2 0.2 {}
 B 5 -62.5 117.5 -57.5 122.5 {name=range dir=inout}
 L 4 -80 120 -60 120 {}
 T {range} -55 114 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=wide dir=inout}
+B 5 -62.5 137.5 -57.5 142.5 {name=width1 dir=inout}
 L 4 -80 140 -60 140 {}
-T {wide} -55 134 0 0 0.2 0.2 {}
-B 5 -62.5 157.5 -57.5 162.5 {name=vdd dir=inout}
+T {width1} -55 134 0 0 0.2 0.2 {}
+B 5 -62.5 157.5 -57.5 162.5 {name=width0 dir=inout}
 L 4 -80 160 -60 160 {}
-T {vdd} -55 154 0 0 0.2 0.2 {}
-B 5 -62.5 177.5 -57.5 182.5 {name=vss dir=inout}
+T {width0} -55 154 0 0 0.2 0.2 {}
+B 5 -62.5 177.5 -57.5 182.5 {name=vdd dir=inout}
 L 4 -80 180 -60 180 {}
-T {vss} -55 174 0 0 0.2 0.2 {}
-T {@symname} -55 205 0 0 0.25 0.25 {}
+T {vdd} -55 174 0 0 0.2 0.2 {}
+B 5 -62.5 197.5 -57.5 202.5 {name=vss dir=inout}
+L 4 -80 200 -60 200 {}
+T {vss} -55 194 0 0 0.2 0.2 {}
+T {@symname} -55 225 0 0 0.25 0.25 {}
 T {@name} -55 -35 0 0 0.25 0.25 {}

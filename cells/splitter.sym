@@ -7,7 +7,7 @@ template="name=x1 nsrc=2 w2=1 m1=1 m2=1 m3=1 m4=1 ntot=10"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 320 -60 320 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 340 -60 340 -60 -20 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=x dir=inout}
 L 4 -80 0 -60 0 {}
 T {x} -55 -6 0 0 0.2 0.2 {}
@@ -47,14 +47,17 @@ T {vbnc} -55 214 0 0 0.2 0.2 {}
 B 5 -62.5 237.5 -57.5 242.5 {name=range dir=inout}
 L 4 -80 240 -60 240 {}
 T {range} -55 234 0 0 0.2 0.2 {}
-B 5 -62.5 257.5 -57.5 262.5 {name=wide dir=inout}
+B 5 -62.5 257.5 -57.5 262.5 {name=width1 dir=inout}
 L 4 -80 260 -60 260 {}
-T {wide} -55 254 0 0 0.2 0.2 {}
-B 5 -62.5 277.5 -57.5 282.5 {name=vdd dir=inout}
+T {width1} -55 254 0 0 0.2 0.2 {}
+B 5 -62.5 277.5 -57.5 282.5 {name=width0 dir=inout}
 L 4 -80 280 -60 280 {}
-T {vdd} -55 274 0 0 0.2 0.2 {}
-B 5 -62.5 297.5 -57.5 302.5 {name=vss dir=inout}
+T {width0} -55 274 0 0 0.2 0.2 {}
+B 5 -62.5 297.5 -57.5 302.5 {name=vdd dir=inout}
 L 4 -80 300 -60 300 {}
-T {vss} -55 294 0 0 0.2 0.2 {}
-T {@symname} -55 325 0 0 0.25 0.25 {}
+T {vdd} -55 294 0 0 0.2 0.2 {}
+B 5 -62.5 317.5 -57.5 322.5 {name=vss dir=inout}
+L 4 -80 320 -60 320 {}
+T {vss} -55 314 0 0 0.2 0.2 {}
+T {@symname} -55 345 0 0 0.25 0.25 {}
 T {@name} -55 -35 0 0 0.25 0.25 {}

@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -320 -260 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -280 -230 0 1 {name=l3 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} -280 -260 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} -360 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR[9:0]
+C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=MR[19:0]
 L=4
 W=1
 nf=1
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} -280 -130 0 1 {name=l5 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -280 -70 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {ten 1 x 4 um units, 0.19 V overdrive at 1 uA} -360 -55 0 0 0.2 0.2 {}
+T {twenty 1 x 4 um units of 0.5 uA} -360 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -420 0 0 {name=MSO
 L=0.15
 W=12
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 80 -260 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l15 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {cascode, 4 um per uA} 40 -215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MO[11:0]
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MO[23:0]
 L=4
 W=1
 nf=1
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 120 -130 0 1 {name=l17 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {fixed 12 units of 1 uA} 40 -55 0 0 0.2 0.2 {}
+T {fixed 24 units, so a step is at most 2% of the edge} 40 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 650 -720 0 0 {name=MIP0
 L=0.15
 W=0.84
@@ -135,12 +135,12 @@ C {devices/lab_pin.sym} 670 -580 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {minimum inverter} 590 -535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -420 0 0 {name=MS0
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.145 as=0.145
+pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -151,12 +151,12 @@ C {devices/lab_pin.sym} 520 -420 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {to itune, 1 um per uA for a small drop} 440 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -420 0 0 {name=MT0
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.145 as=0.145
+pd=1.58 ps=1.58
+nrd=0.58 nrs=0.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -167,12 +167,12 @@ C {devices/lab_pin.sym} 770 -420 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 690 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 -260 0 0 {name=MC0
 L=1
-W=4
+W=2
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 670 -130 0 1 {name=l41 sig_type=std_logic lab=u0}
 C {devices/lab_pin.sym} 630 -100 0 0 {name=l42 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 670 -70 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 670 -100 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {bit 0, 1 unit of 1 uA} 590 -55 0 0 0.2 0.2 {}
+T {bit 0, 1 unit of 0.5 uA} 590 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -720 0 0 {name=MIP1
 L=0.15
 W=0.84
@@ -231,12 +231,12 @@ C {devices/lab_pin.sym} 1120 -580 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {minimum inverter} 1040 -535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 950 -420 0 0 {name=MS1
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -247,12 +247,12 @@ C {devices/lab_pin.sym} 970 -420 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {to itune, 1 um per uA for a small drop} 890 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -420 0 0 {name=MT1
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -263,12 +263,12 @@ C {devices/lab_pin.sym} 1220 -420 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 1140 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -260 0 0 {name=MC1
 L=1
-W=8
+W=4
 nf=1
 mult=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
-nrd=0.0362 nrs=0.0362
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} 1120 -130 0 1 {name=l65 sig_type=std_logic lab=u1}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l66 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1120 -70 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -100 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {bit 1, 2 units of 1 uA} 1040 -55 0 0 0.2 0.2 {}
+T {bit 1, 2 units of 0.5 uA} 1040 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 -720 0 0 {name=MIP2
 L=0.15
 W=0.84
@@ -327,12 +327,12 @@ C {devices/lab_pin.sym} 1570 -580 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {minimum inverter} 1490 -535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=MS2
 L=0.15
-W=4
+W=2
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -343,12 +343,12 @@ C {devices/lab_pin.sym} 1420 -420 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {to itune, 1 um per uA for a small drop} 1340 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 -420 0 0 {name=MT2
 L=0.15
-W=4
+W=2
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -359,12 +359,12 @@ C {devices/lab_pin.sym} 1670 -420 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 1590 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1550 -260 0 0 {name=MC2
 L=1
-W=16
+W=8
 nf=1
 mult=1
-ad=4.64 as=4.64
-pd=32.58 ps=32.58
-nrd=0.0181 nrs=0.0181
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 1570 -130 0 1 {name=l89 sig_type=std_logic lab=u2}
 C {devices/lab_pin.sym} 1530 -100 0 0 {name=l90 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1570 -70 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1570 -100 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {bit 2, 4 units of 1 uA} 1490 -55 0 0 0.2 0.2 {}
+T {bit 2, 4 units of 0.5 uA} 1490 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -720 0 0 {name=MIP3
 L=0.15
 W=0.84
@@ -423,12 +423,12 @@ C {devices/lab_pin.sym} 2020 -580 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {minimum inverter} 1940 -535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1850 -420 0 0 {name=MS3
 L=0.15
-W=8
+W=4
 nf=1
 mult=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
-nrd=0.0362 nrs=0.0362
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -439,12 +439,12 @@ C {devices/lab_pin.sym} 1870 -420 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {to itune, 1 um per uA for a small drop} 1790 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -420 0 0 {name=MT3
 L=0.15
-W=8
+W=4
 nf=1
 mult=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
-nrd=0.0362 nrs=0.0362
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -455,12 +455,12 @@ C {devices/lab_pin.sym} 2120 -420 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 2040 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -260 0 0 {name=MC3
 L=1
-W=32
+W=16
 nf=1
 mult=1
-ad=9.28 as=9.28
-pd=64.58 ps=64.58
-nrd=0.0091 nrs=0.0091
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -484,7 +484,7 @@ C {devices/lab_pin.sym} 2020 -130 0 1 {name=l113 sig_type=std_logic lab=u3}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l114 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -100 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {bit 3, 8 units of 1 uA} 1940 -55 0 0 0.2 0.2 {}
+T {bit 3, 8 units of 0.5 uA} 1940 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2450 -720 0 0 {name=MIP4
 L=0.15
 W=0.84
@@ -519,12 +519,12 @@ C {devices/lab_pin.sym} 2470 -580 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {minimum inverter} 2390 -535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -420 0 0 {name=MS4
 L=0.15
-W=16
+W=8
 nf=1
 mult=1
-ad=4.64 as=4.64
-pd=32.58 ps=32.58
-nrd=0.0181 nrs=0.0181
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -535,12 +535,12 @@ C {devices/lab_pin.sym} 2320 -420 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {to itune, 1 um per uA for a small drop} 2240 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2550 -420 0 0 {name=MT4
 L=0.15
-W=16
+W=8
 nf=1
 mult=1
-ad=4.64 as=4.64
-pd=32.58 ps=32.58
-nrd=0.0181 nrs=0.0181
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -551,12 +551,12 @@ C {devices/lab_pin.sym} 2570 -420 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 2490 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2450 -260 0 0 {name=MC4
 L=1
-W=64
+W=32
 nf=1
 mult=1
-ad=18.56 as=18.56
-pd=128.58 ps=128.58
-nrd=0.0045 nrs=0.0045
+ad=9.28 as=9.28
+pd=64.58 ps=64.58
+nrd=0.0091 nrs=0.0091
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -580,7 +580,7 @@ C {devices/lab_pin.sym} 2470 -130 0 1 {name=l137 sig_type=std_logic lab=u4}
 C {devices/lab_pin.sym} 2430 -100 0 0 {name=l138 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2470 -70 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2470 -100 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {bit 4, 16 units of 1 uA} 2390 -55 0 0 0.2 0.2 {}
+T {bit 4, 16 units of 0.5 uA} 2390 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -720 0 0 {name=MIP5
 L=0.15
 W=0.84
@@ -615,12 +615,12 @@ C {devices/lab_pin.sym} 2920 -580 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {minimum inverter} 2840 -535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2750 -420 0 0 {name=MS5
 L=0.15
-W=32
+W=16
 nf=1
 mult=1
-ad=9.28 as=9.28
-pd=64.58 ps=64.58
-nrd=0.0091 nrs=0.0091
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -631,12 +631,12 @@ C {devices/lab_pin.sym} 2770 -420 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {to itune, 1 um per uA for a small drop} 2690 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -420 0 0 {name=MT5
 L=0.15
-W=32
+W=16
 nf=1
 mult=1
-ad=9.28 as=9.28
-pd=64.58 ps=64.58
-nrd=0.0091 nrs=0.0091
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
+nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -647,12 +647,12 @@ C {devices/lab_pin.sym} 3020 -420 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {to vdd, as MS} 2940 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 -260 0 0 {name=MC5
 L=1
-W=128
+W=64
 nf=1
 mult=1
-ad=37.12 as=37.12
-pd=256.58 ps=256.58
-nrd=0.0023 nrs=0.0023
+ad=18.56 as=18.56
+pd=128.58 ps=128.58
+nrd=0.0045 nrs=0.0045
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -676,5 +676,5 @@ C {devices/lab_pin.sym} 2920 -130 0 1 {name=l161 sig_type=std_logic lab=u5}
 C {devices/lab_pin.sym} 2880 -100 0 0 {name=l162 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2920 -70 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 -100 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {bit 5, 32 units of 1 uA} 2840 -55 0 0 0.2 0.2 {}
+T {bit 5, 32 units of 0.5 uA} 2840 -55 0 0 0.2 0.2 {}
 T {Generated by scripts/draw_bias_dac.py.} -700 -1040 0 0 0.3 0.3 {}

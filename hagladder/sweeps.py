@@ -34,7 +34,7 @@ SIM_ROOT         = Path("build/signoff")
 LOG_FOLDER       = Path("build/sweeps")
 CSV_FOLDER       = Path("doc/sweeps")
 
-TUNING_COLUMNS   = ("corner", "fe_mhz", "wide", "code", "edge_hz", "edge_err_pct", "status")
+TUNING_COLUMNS   = ("corner", "fe_mhz", "width", "code", "edge_hz", "edge_err_pct", "status")
 MISMATCH_COLUMNS = ("fe_mhz", "sample", "code", "rej_db", "status")
 
 NUMBER         = measure.NUMBER
@@ -115,16 +115,16 @@ def failure_status(folder, error):
 
 def tuning_rows(runs, corner, fe_mhz):
     """One row per code. A run with no usable data gives its failure on every code."""
-    rows = [{"corner": corner, "fe_mhz": fe_mhz, "wide": "", "code": code,
+    rows = [{"corner": corner, "fe_mhz": fe_mhz, "width": "", "code": code,
              "edge_hz": "", "edge_err_pct": "", "status": ""} for code in range(measure.TUNING_CODES)]
     fe_hz = fe_mhz * 1e6
     folder = None
     try:
         folder = find_run(runs, corner, fe_mhz)
-        meta = measure.read_meta(folder / "meta.txt", ("fe_hz", "code", "wide"))
+        meta = measure.read_meta(folder / "meta.txt", ("fe_hz", "code", "width"))
         if not math.isclose(meta["fe_hz"], fe_hz, rel_tol=1e-9):
             raise MeasureError(f"meta.txt: fe_hz is {meta['fe_hz']:g}, the run is at {fe_hz:g}")
-        wide = measure.setting(meta["wide"], "the trimmed width", 1)
+        width = measure.setting(meta["width"], "the trimmed width", measure.WIDTH_LEVELS - 1)
         code = measure.setting(meta["code"], "the trimmed code", measure.TUNING_CODES - 1)
         table = measure.read_table(folder / "tuning.txt", measure.TUNING_NAMES)
     except MeasureError as error:
@@ -132,7 +132,7 @@ def tuning_rows(runs, corner, fe_mhz):
         return [row | {"status": status} for row in rows], None, folder
 
     for row in rows:
-        row["wide"] = wide
+        row["width"] = width
         try:
             with np.errstate(divide="raise", over="raise", invalid="raise"):
                 edge = measure.code_edge_hz(table["frequency"], table[f"h{row['code']}"], fe_hz)
@@ -211,8 +211,8 @@ def tuning_summary(rows, fe_mhz, code):
     failed = len(rows) - len(edges)
     if failed:
         return f"{failed} of {len(rows)} codes failed"
-    figures = measure.tuning_figures(edges, fe_mhz * 1e6, code, rows[0]["wide"])
-    return (f"trimmed code {figures['trim_code']}, wide {figures['trim_wide']}, "
+    figures = measure.tuning_figures(edges, fe_mhz * 1e6, code, rows[0]["width"])
+    return (f"trimmed code {figures['trim_code']}, width {figures['trim_width']}, "
             f"edge {figures['trim_edge_err_pct']:+.2f}% there, "
             f"reach {figures['reach_low_pct']:.1f}% to {figures['reach_high_pct']:.1f}% of the target, "
             f"steps {figures['step_min_pct']:.3f}% to {figures['step_max_pct']:.3f}%, "

@@ -108,23 +108,24 @@ def tune_dac(path):
     s.notes(-360, -940, ['Units are long regular-Vt devices. Cascodes are wide lvt devices with their gates on iref too,',
                          'so the threshold difference holds every unit at the same Vds (about 0.23 V) with no bias',
                          'branch. Unselected bits steer to vdd, so iref and the units never see a code change.'])
-    s.fet(-300, -260, 'nfet_01v8_lvt', 'MCR', 10 * cas_w, 1, 'iref', 'iref', 'r', 'vss', 'cascode, 4 um per uA')
-    s.fet(-300, -100, 'nfet_01v8', 'MR[9:0]', 1, 4, 'r', 'iref', 'vss', 'vss', 'ten 1 x 4 um units, 0.19 V overdrive at 1 uA')
+    s.fet(-300, -260, 'nfet_01v8_lvt', 'MCR', 20 * cas_w / 2, 1, 'iref', 'iref', 'r', 'vss', 'cascode, 4 um per uA')
+    s.fet(-300, -100, 'nfet_01v8', 'MR[19:0]', 1, 4, 'r', 'iref', 'vss', 'vss', 'twenty 1 x 4 um units of 0.5 uA')
     s.fet(100, -420, 'nfet_01v8', 'MSO', 12, 0.15, 'itune', 'vdd', 'oc', 'vss', 'held on, sized as the bit switches')
-    s.fet(100, -260, 'nfet_01v8_lvt', 'MCO', 12 * cas_w, 1, 'oc', 'iref', 'o', 'vss', 'cascode, 4 um per uA')
-    s.fet(100, -100, 'nfet_01v8', 'MO[11:0]', 1, 4, 'o', 'iref', 'vss', 'vss', 'fixed 12 units of 1 uA')
+    s.fet(100, -260, 'nfet_01v8_lvt', 'MCO', 24 * cas_w / 2, 1, 'oc', 'iref', 'o', 'vss', 'cascode, 4 um per uA')
+    s.fet(100, -100, 'nfet_01v8', 'MO[23:0]', 1, 4, 'o', 'iref', 'vss', 'vss', 'fixed 24 units, so a step is at most 2% of the edge')
     for k in range(6):
         x = 500 + 450 * k
         n = 2 ** k
         s.fet(x + 150, -720, 'pfet_01v8', 'MIP%d' % k, 0.84, 0.15, 'codeb%d' % k, 'code%d' % k, 'vdd', 'vdd', 'minimum inverter')
         s.fet(x + 150, -580, 'nfet_01v8', 'MIN%d' % k, 0.42, 0.15, 'codeb%d' % k, 'code%d' % k, 'vss', 'vss', 'minimum inverter')
-        s.fet(x, -420, 'nfet_01v8', 'MS%d' % k, n, 0.15, 'itune', 'code%d' % k, 'c%d' % k, 'vss', 'to itune, 1 um per uA for a small drop')
-        s.fet(x + 250, -420, 'nfet_01v8', 'MT%d' % k, n, 0.15, 'vdd', 'codeb%d' % k, 'c%d' % k, 'vss', 'to vdd, as MS')
-        s.fet(x + 150, -260, 'nfet_01v8_lvt', 'MC%d' % k, n * cas_w, 1, 'c%d' % k, 'iref', 'u%d' % k, 'vss',
+        switch = max(n / 2, 0.5)
+        s.fet(x, -420, 'nfet_01v8', 'MS%d' % k, switch, 0.15, 'itune', 'code%d' % k, 'c%d' % k, 'vss', 'to itune, 1 um per uA for a small drop')
+        s.fet(x + 250, -420, 'nfet_01v8', 'MT%d' % k, switch, 0.15, 'vdd', 'codeb%d' % k, 'c%d' % k, 'vss', 'to vdd, as MS')
+        s.fet(x + 150, -260, 'nfet_01v8_lvt', 'MC%d' % k, n * cas_w / 2, 1, 'c%d' % k, 'iref', 'u%d' % k, 'vss',
               'cascode, 4 um per uA')
         name = 'MB%d' % k if n == 1 else 'MB%d[%d:0]' % (k, n - 1)
         s.fet(x + 150, -100, 'nfet_01v8', name, 1, 4, 'u%d' % k, 'iref', 'vss', 'vss',
-              'bit %d, %d unit%s of 1 uA' % (k, n, '' if n == 1 else 's'))
+              'bit %d, %d unit%s of 0.5 uA' % (k, n, '' if n == 1 else 's'))
     s.write(path + '.sch')
     symbol(path + '.sym', ruled('*', 'tune_dac.sym', 'symbol of the tuning current DAC'), ports)
 
@@ -136,9 +137,9 @@ def bias(path):
     ports = ['itune', 'range', 'vbp', 'vbps', 'vbpc', 'vbpcs', 'vbnc', 'vdd', 'vss']
     s = Sheet(ruled('*', 'bias.sch', 'PMOS master and bias lines, generated'))
     s.pins(-600, -700, ports)
-    s.notes(-60, -480, ['Master: four unit slices,', 'diode-connected at itune.'])
-    s.fet(0, -150, 'pfet_01v8_lvt', 'MM[3:0]', 8, 2, 'mb[3:0]', 'itune', 'vdd', 'vdd', 'main, 0.25 V overdrive at 8 uA')
-    s.fet(0, 0, 'pfet_01v8_lvt', 'MC[3:0]', 4, 0.5, 'itune', 'vbpc', 'mb[3:0]', 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
+    s.notes(-60, -480, ['Master: two unit slices,', 'diode-connected at itune,', 'so I_B is 0.625 itune at 2 MHz.'])
+    s.fet(0, -150, 'pfet_01v8_lvt', 'MM[1:0]', 8, 2, 'mb[1:0]', 'itune', 'vdd', 'vdd', 'main, 0.25 V overdrive at 8 uA')
+    s.fet(0, 0, 'pfet_01v8_lvt', 'MC[1:0]', 4, 0.5, 'itune', 'vbpc', 'mb[1:0]', 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
     s.notes(-60, 120, ['No DC current flows from itune to vbp. Supply ripple reaches the sources through',
                        'whatever part of vbp does not follow vdd, so vbp and vbps carry 200 pF each to vdd',
                        'against about 0.5 pF of wire to ground, and the pass gate puts a corner near 300 kHz',

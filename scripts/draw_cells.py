@@ -29,6 +29,11 @@ INTEGRATOR_UNIT = ("2.8", "1.5", "0.2 V overdrive at 10 uA; long for flicker, 22
 SPLITTER_UNIT = ("1.41", "0.75", "0.2 V overdrive at 10 uA; short for a node pole at 25x the edge, long enough for flicker")
 LOSS_UNIT = ("1.12", "1.5", "0.4 of a unit, so the divided loss wastes little current")
 LOSS_RANGE_W = "1.4"   # range units of the loss copy, 1.25 times wider: the 20 MHz setting lags more
+# The 0.4 and 0.6 parts of the loss copy are sized by simulation, not by width.
+# At 0.42 um the narrow-width effect makes a plain fraction draw about 10% too
+# much, so both parts are trimmed to hold the 0.385 loss ratio of the 2 MHz
+# setting at every width level. A longer part would break the row's implant.
+LOSS_PARTS = (("0.42", "1.5"), ("0.7", "1.5"))
 SWITCH_UNIT = ("2.5", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
 HOLD_UNIT = ("0.42", "0.15")
 DIVIDER_FAN_W = 33.1   # common-gate fan of a full copy, all units together
@@ -93,33 +98,55 @@ class Sheet:
         self.lines.append(f"T {{{note}}} {x} {y} 0 0 0.3 0.3 {{}}")
 
 
-def half(width):
-    return "{" + width.strip("{}") + "/2}"
+def part(width, fraction):
+    """A fraction of a unit's width, on the layout grid."""
+    return f"{round(float(width) * fraction / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".")
 
 
-def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None):
-    """Ten NMOS units on one gate, switched in four groups.
+def scaled(width, scale):
+    return f"{{{width}*{scale}}}" if scale else width
 
-    The always-on unit is two halves, one of them off when wide is low; five
-    units follow range, four follow range and wide. Wide low leaves 0.5 of
-    a unit at 2 MHz and 5.5 at 20 MHz, so a fast corner trims to twice the
-    current for the same gm.
+
+def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None, scale=None, parts=None, steps=True):
+    """One NMOS device as switched unit groups on one gate.
+
+    width1 and width0 pick one of four widths for each setting: 0.4, 0.6,
+    1.0 or 1.4 units at 2 MHz, and 5.4, 7.6, 10 or 12.4 at 20 MHz. Without
+    steps the nine range units are always on at 20 MHz, which a splitter uses:
+    its width sets only its pole and noise, and fewer units keep its node small.
     """
     width, length, _ = unit
     full = range_width or width
     low = prefix.lower()
     switch, switch_length, _ = SWITCH_UNIT
-    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sa", "vss", note)
-    sheet.device(NMOS, f"M{prefix}H", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sh", "vss", "half unit, on with wide")
-    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", full, length, drain, gate, f"{low}_sb", "vss", "on with range", bus=5)
-    sheet.device(NMOS, f"M{prefix}W", "nfet_01v8_lvt", full, length, drain, gate, f"{low}_sw", "vss", "on with range and wide", bus=4)
-    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", half(switch), switch_length, f"{low}_sa", "vdd", "vss", "vss",
-                 "dummy switch, always on, matches the rest")
-    sheet.device(NMOS_SWITCH, f"S{prefix}H", "nfet_01v8", half(switch), switch_length, f"{low}_sh", "wide", "vss", "vss", "half switch")
+    (little, little_length), (big, big_length) = parts or ((part(width, 0.4), length), (part(width, 0.6), length))
+    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", scaled(little, scale), little_length, drain, gate, f"{low}_sa", "vss", note)
+    sheet.device(NMOS, f"M{prefix}P", "nfet_01v8_lvt", scaled(little, scale), little_length, drain, gate, f"{low}_sp", "vss",
+                 "0.4 unit, on at level 3 only")
+    sheet.device(NMOS, f"M{prefix}Q", "nfet_01v8_lvt", scaled(big, scale), big_length, drain, gate, f"{low}_sq", "vss",
+                 "0.6 unit, on at every level but 0")
+    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", scaled(full, scale), length, drain, gate, f"{low}_sb", "vss",
+                 "on with range", bus=5 if steps else 9)
+    if steps:
+        sheet.device(NMOS, f"M{prefix}E", "nfet_01v8_lvt", scaled(full, scale), length, drain, gate, f"{low}_se", "vss",
+                     "on with range and width0", bus=2)
+        sheet.device(NMOS, f"M{prefix}W", "nfet_01v8_lvt", scaled(full, scale), length, drain, gate, f"{low}_sw", "vss",
+                     "on with range and width1, ten units at 20 MHz with width1 alone", bus=4)
+    small_switch, large_switch = part(switch, 0.4), part(switch, 0.6)
+    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", small_switch, switch_length, f"{low}_sa", "ena", "vss", "vss",
+                 "switch in proportion to its unit")
+    sheet.device(NMOS_SWITCH, f"S{prefix}P", "nfet_01v8", small_switch, switch_length, f"{low}_sp", "enp", "vss", "vss",
+                 "switch in proportion to its unit")
+    sheet.device(NMOS_SWITCH, f"S{prefix}Q", "nfet_01v8", large_switch, switch_length, f"{low}_sq", "enq", "vss", "vss",
+                 "switch in proportion to its unit")
     sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", switch, switch_length, f"{low}_sb", "range", "vss", "vss",
-                 SWITCH_UNIT[2], bus=5)
-    sheet.device(NMOS_SWITCH, f"S{prefix}W", "nfet_01v8", switch, switch_length, f"{low}_sw", "rw", "vss", "vss", "as the five", bus=4)
-    for group, control in (("H", "wideb"), ("", "rangeb"), ("W", "rwb")):
+                 SWITCH_UNIT[2], bus=5 if steps else 9)
+    holds = [("A", "enab"), ("P", "enpb"), ("Q", "enqb"), ("", "rangeb")]
+    if steps:
+        sheet.device(NMOS_SWITCH, f"S{prefix}E", "nfet_01v8", switch, switch_length, f"{low}_se", "rw0", "vss", "vss", "as the range units", bus=2)
+        sheet.device(NMOS_SWITCH, f"S{prefix}W", "nfet_01v8", switch, switch_length, f"{low}_sw", "rw1", "vss", "vss", "as the range units", bus=4)
+        holds += [("E", "rw0b"), ("W", "rw1b")]
+    for group, control in holds:
         sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, drain, control, f"{low}_s{(group or 'b').lower()}", "vss",
                      "off units' sources held at their own drain, so no unit conducts backwards")
 
@@ -144,16 +171,37 @@ def inverter(sheet):
     sheet.device(NMOS_SWITCH, "MIN", "nfet_01v8", "0.5", "0.15", "rangeb", "range", "vss", "vss", "rangeb for the hold switches")
 
 
-def width_gate(sheet):
-    """rw = range and wide, with its complement, for the four wide units."""
-    sheet.device(PMOS_SWITCH, "MGPA", "pfet_01v8", "1", "0.15", "rwb", "range", "vdd", "vdd", "nand")
-    sheet.device(PMOS_SWITCH, "MGPB", "pfet_01v8", "1", "0.15", "rwb", "wide", "vdd", "vdd", "nand")
-    sheet.device(NMOS_SWITCH, "MGNA", "nfet_01v8", "1", "0.15", "rwb", "range", "gn", "vss", "nand")
-    sheet.device(NMOS_SWITCH, "MGNB", "nfet_01v8", "1", "0.15", "gn", "wide", "vss", "vss", "nand")
-    sheet.device(PMOS_SWITCH, "MWP", "pfet_01v8", "1", "0.15", "rw", "rwb", "vdd", "vdd", "rw for the wide units' switches")
-    sheet.device(NMOS_SWITCH, "MWN", "nfet_01v8", "0.5", "0.15", "rw", "rwb", "vss", "vss", "rw for the wide units' switches")
-    sheet.device(PMOS_SWITCH, "MVP", "pfet_01v8", "1", "0.15", "wideb", "wide", "vdd", "vdd", "wideb for the half unit's hold")
-    sheet.device(NMOS_SWITCH, "MVN", "nfet_01v8", "0.5", "0.15", "wideb", "wide", "vss", "vss", "wideb for the half unit's hold")
+def nand(sheet, name, output, first, second):
+    sheet.device(PMOS_SWITCH, f"M{name}PA", "pfet_01v8", "1", "0.15", output, first, "vdd", "vdd", "nand")
+    sheet.device(PMOS_SWITCH, f"M{name}PB", "pfet_01v8", "1", "0.15", output, second, "vdd", "vdd", "nand")
+    sheet.device(NMOS_SWITCH, f"M{name}NA", "nfet_01v8", "1", "0.15", output, first, f"{name.lower()}n", "vss", "nand")
+    sheet.device(NMOS_SWITCH, f"M{name}NB", "nfet_01v8", "1", "0.15", f"{name.lower()}n", second, "vss", "vss", "nand")
+
+
+def not_gate(sheet, name, output, input, note):
+    sheet.device(PMOS_SWITCH, f"M{name}P", "pfet_01v8", "1", "0.15", output, input, "vdd", "vdd", note)
+    sheet.device(NMOS_SWITCH, f"M{name}N", "nfet_01v8", "0.5", "0.15", output, input, "vss", "vss", note)
+
+
+def width_gate(sheet, steps=True):
+    """Controls of the width groups and their complements for the holds.
+
+    Level 0 (width1 width0 = 00) has the 0.4 unit A, level 1 the 0.6 unit Q
+    alone, level 2 both and level 3 all three.
+    """
+    not_gate(sheet, "V0", "width0b", "width0", "width0b")
+    not_gate(sheet, "V1", "width1b", "width1", "width1b")
+    nand(sheet, "GA", "ena", "width0", "width1b")
+    not_gate(sheet, "WA", "enab", "ena", "enab for the 0.4 unit's hold")
+    nand(sheet, "GQ", "enq", "width0b", "width1b")
+    not_gate(sheet, "WQ", "enqb", "enq", "enqb for the 0.6 unit's hold")
+    nand(sheet, "GP", "enpb", "width0", "width1")
+    not_gate(sheet, "WP", "enp", "enpb", "enp for the level 3 unit")
+    if steps:
+        nand(sheet, "G0", "rw0b", "range", "width0")
+        not_gate(sheet, "W0", "rw0", "rw0b", "rw0 for the two range and width0 units")
+        nand(sheet, "G1", "rw1b", "range", "width1")
+        not_gate(sheet, "W1", "rw1", "rw1b", "rw1 for the four range and width1 units")
 
 
 def divider_fan(sheet, common, outputs, total, share=1):
@@ -201,7 +249,7 @@ def schematic(name, ports, sheet, note):
 # ------------------------------------------------------------------------------
 
 def lossy_int():
-    ports = ["x", "o1", "vbp", "vbps", "vbpc", "vbpcs", "range", "wide", "vdd", "vss"]
+    ports = ["x", "o1", "vbp", "vbps", "vbpc", "vbpcs", "range", "width1", "width0", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", INTEGRATOR_UNIT, "x", "x", "diode: the termination, gm of the state")
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
@@ -213,12 +261,12 @@ def lossy_int():
 
 
 def lossless_int():
-    ports = ["x", "o1", "o2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
     unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x",
-               range_width=LOSS_RANGE_W)
+               range_width=LOSS_RANGE_W, parts=LOSS_PARTS)
     divider_fan(sheet, "ld", [("x", "1")], "nfan", share=0.4)
     source_array(sheet)
     inverter(sheet)
@@ -228,16 +276,16 @@ def lossless_int():
 
 
 def splitter():
-    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
     sheet = Sheet()
-    unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2])
-    unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out")
-    unit_array(sheet, "O2", (f"{{{SPLITTER_UNIT[0]}*w2}}",) + SPLITTER_UNIT[1:], "o2", "x", "plain copy out, w2 times wide")
-    unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs")
+    unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2], steps=False)
+    unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out", steps=False)
+    unit_array(sheet, "O2", SPLITTER_UNIT, "o2", "x", "plain copy out, w2 times wide", scale="w2", steps=False)
+    unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs", steps=False)
     divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot")
     source_array(sheet)
     inverter(sheet)
-    width_gate(sheet)
+    width_gate(sheet, steps=False)
     symbol("splitter", ports, {"nsrc": "2", "w2": "1", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10"})
     schematic("splitter", ports, sheet, "Splitter: diode node with plain and divided k copies.")
 

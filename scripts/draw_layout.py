@@ -362,7 +362,7 @@ DEVICE_GAP    = 0.5    # diffusion to diffusion in a row
 GROUP_GAP     = 1.2    # between devices of different threshold or well
 ROW_CLEARANCE = 0.6    # device to the first track of a channel
 
-BIAS_ORDER = ["range", "wide", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
+BIAS_ORDER = ["range", "width1", "width0", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
 TOP_NETS = set(BIAS_ORDER)
 
 
@@ -609,7 +609,7 @@ class Row:
 # Blocks
 # ------------------------------------------------------------------------------
 
-UNIT = re.compile(r"^xm(\w+?)(a|h|w?\[\d+\])$")
+UNIT = re.compile(r"^xm(\w+?)(a|p|q|[ew]?\[\d+\])$")
 
 
 def row_places(counts, limit=6):

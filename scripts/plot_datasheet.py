@@ -39,7 +39,7 @@ CORNER_COLOURS = {
     "ff_cold": "tab:green",
 }
 
-TUNING_HEADER = ["corner", "fe_mhz", "wide", "code", "edge_hz", "edge_err_pct", "status"]
+TUNING_HEADER = ["corner", "fe_mhz", "width", "code", "edge_hz", "edge_err_pct", "status"]
 THD_HEADER    = ["corner", "fe_mhz", "amplitude_share", "frequency_share", "thd_pct", "status"]
 
 
@@ -373,7 +373,7 @@ def failed_note(count):
 
 def read_tuning(path, limits):
     sweep = read_sweep(path, TUNING_HEADER,
-                       [("wide", True), ("code", True), ("edge_hz", False), ("edge_err_pct", False)],
+                       [("width", True), ("code", True), ("edge_hz", False), ("edge_err_pct", False)],
                        limits, words=("extracted",))
     seen = set()
     for row in sweep.rows:
@@ -382,8 +382,8 @@ def read_tuning(path, limits):
             raise PlotError(f"{path}: line {row['line']} repeats code {row['code']} at "
                             f"{row['corner']} {setting_name(row['fe_mhz'])}")
         seen.add(key)
-        if not 0 <= row["code"] <= 63 or row["wide"] not in (0, 1):
-            raise PlotError(f"{path}: line {row['line']} has code {row['code']} or wide {row['wide']} "
+        if not 0 <= row["code"] <= 63 or row["width"] not in (0, 1, 2, 3):
+            raise PlotError(f"{path}: line {row['line']} has code {row['code']} or width {row['width']} "
                             f"out of range")
         if row["edge_hz"] <= 0:
             raise PlotError(f"{path}: line {row['line']} gives an edge of {row['edge_hz']:g} Hz")
@@ -400,10 +400,10 @@ def tuning_curves(sweep, limits):
         for setting in limits.settings:
             rows = sorted((row for row in sweep.rows if row["corner"] == corner and row["fe_mhz"] == setting),
                           key=lambda row: row["code"])
-            widths = sorted({row["wide"] for row in rows})
+            widths = sorted({row["width"] for row in rows})
             if len(widths) > 1:
-                raise PlotError(f"{sweep.path}: {corner} {setting_name(setting)} mixes wide 0 and 1")
-            note = (f"wide {widths[0]}" if widths else "no code ran") + \
+                raise PlotError(f"{sweep.path}: {corner} {setting_name(setting)} mixes width levels")
+            note = (f"width {widths[0]}" if widths else "no code ran") + \
                 failed_note(failed_count(sweep, corner, setting))
             curves.append(Curve(corner, setting, np.array([row["code"] for row in rows], dtype=float),
                                 np.array([row["edge_err_pct"] for row in rows]), note))

@@ -6,28 +6,28 @@
 * are parked on vdd, because the cells are shared and a copy cannot be left
 * floating on a live gate.
 
-.subckt core iin iout vbp vbps vbpc vbpcs vbnc range wide vdd vss
+.subckt core iin iout vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss
 + n2fan=5 n3fan=5 n4fan=5
 
 * ------------------------------------------------------------------------------
 * Integrators
 * ------------------------------------------------------------------------------
 * nsrc: DC that the node's sources supply, in units of I_B
-xint1 iin s1        vbp vbps vbpc vbpcs      range wide vdd vss lossy_int    nsrc={2+3/53}
-xint2 n2 iin n3     vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.44/n2fan} nfan={n2fan}
-xint3 n3 s3 vdd    vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.44/n3fan} nfan={n3fan}
-xint4 n4 n3 n5     vbp vbps vbpc vbpcs vbnc range wide vdd vss lossless_int nsrc={2+0.44/n4fan} nfan={n4fan}
-xint5 n5 s5        vbp vbps vbpc vbpcs      range wide vdd vss lossy_int    nsrc={2+8/53}
+xint1 iin s1        vbp vbps vbpc vbpcs      range width1 width0 vdd vss lossy_int    nsrc={2+3/53}
+xint2 n2 iin n3     vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss lossless_int nsrc={2+0.44/n2fan} nfan={n2fan}
+xint3 n3 s3 vdd    vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss lossless_int nsrc={2+0.44/n3fan} nfan={n3fan}
+xint4 n4 n3 n5     vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss lossless_int nsrc={2+0.44/n4fan} nfan={n4fan}
+xint5 n5 s5        vbp vbps vbpc vbpcs      range width1 width0 vdd vss lossy_int    nsrc={2+8/53}
 
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
 *         x  o1 o2  k1 k2  k3  k4
-xs1       s1 n2 vdd s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
+xs1       s1 n2 vdd s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
 + nsrc={2+3/53}      m1=1 m2=1 m3=1 m4=1 ntot=30
-xs3       s3 n2 n4  s1 iin  s5  n5  vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
+xs3       s3 n2 n4  s1 iin  s5  n5  vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
 + nsrc={2+1/30+1/11} m1=3 m2=3 m3=8 m4=8 ntot=53
-xs5       s5 n4 outc s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
+xs5       s5 n4 outc s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
 + nsrc={2+8/53} w2=2 m1=1 m2=1 m3=1 m4=1 ntot=11
 
 * ------------------------------------------------------------------------------

@@ -24,10 +24,12 @@ cwout iout vss 30f
 * Bias lines and DAC
 * ------------------------------------------------------------------------------
 * Each bias line runs about 400 um along the core at 0.2 fF/um to substrate.
-.subckt top_wires iref itune range vbp vbps vbpc vbpcs vbnc vss
+.subckt top_wires iref itune range width1 width0 vbp vbps vbpc vbpcs vbnc vss
 cwref   iref  vss 20f
 cwtune  itune vss 20f
 cwrange range vss 80f
+cwwid1  width1 vss 80f
+cwwid0  width0 vss 80f
 cwbp    vbp   vss 80f
 cwbps   vbps  vss 80f
 cwbpc   vbpc  vss 80f

@@ -73,7 +73,7 @@ def test_core_is_read_from_its_netlists(tmp_path):
         subprocess.run([str(ROOT / "scripts/netlist_cell.sh"), leaf, str(tmp_path)], check=True, cwd=ROOT)
     paths = [tmp_path / f"{leaf}.spice" for leaf in draw_layout.LEAVES] + [ROOT / "spice/core.sp"]
     core, blocks, capacitors = draw_layout.flatten(draw_layout.read_subcircuits(paths))
-    assert core.ports == ["iin", "iout", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
+    assert core.ports == ["iin", "iout", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
     assert [name for name, *_ in blocks] == ["xint1", "xint2", "xint3", "xint4", "xint5", "xs1", "xs3", "xs5", "xout"]
     devices = {name: devices for name, _, devices in blocks}
     # a main source wider than a tap allows is drawn as parallel fingers

@@ -325,8 +325,8 @@ def tuning_table(edges, fe=TUNING_FE):
     return {name: np.asarray(values) for name, values in tuning_columns(edges, fe)}
 
 
-def tuning_meta(code=27, wide=1, fe=TUNING_FE):
-    return {"fe_hz": fe, "code": code, "wide": wide}
+def tuning_meta(code=27, width=2, fe=TUNING_FE):
+    return {"fe_hz": fe, "code": code, "width": width}
 
 
 def expected_tuning(edges, code, fe=TUNING_FE):
@@ -345,7 +345,7 @@ def test_tuning_known_curve():
     figures = measure.tuning_bench(tuning_table(edges), tuning_meta())
 
     assert figures["trim_code"] == 27
-    assert figures["trim_wide"] == 1
+    assert figures["trim_width"] == 2
     assert figures["reach_low_pct"] == pytest.approx(50.0, abs=1e-9)
     assert figures["reach_high_pct"] == pytest.approx(50 * math.sqrt(75 / 12), abs=1e-9)
     assert figures["trim_edge_err_pct"] == pytest.approx(100 * (0.5 * math.sqrt(39 / 12) - 1), abs=1e-9)
@@ -356,11 +356,11 @@ def test_tuning_known_curve():
 
 def test_tuning_reads_codes_by_name(tmp_path):
     edges = tuning_edges()
-    folder = run_folder(tmp_path / "run", "tuning", tuning_columns(edges, order=-1), tuning_meta(code=5, wide=0))
+    folder = run_folder(tmp_path / "run", "tuning", tuning_columns(edges, order=-1), tuning_meta(code=5, width=0))
     figures = measure.measure("tuning", folder)
     assert figures["reach_low_pct"] == pytest.approx(50.0, abs=1e-6)
     assert figures["codes_not_rising"] == 0
-    assert figures["trim_wide"] == 0
+    assert figures["trim_width"] == 0
     for name, value in expected_tuning(edges, 5).items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
 
@@ -392,15 +392,16 @@ def test_tuning_names_a_code_with_no_edge():
         measure.tuning_bench(table, tuning_meta())
 
 
-@pytest.mark.parametrize("code, wide, message", [
+@pytest.mark.parametrize("code, width, message", [
     (64, 1, "trimmed code is 64, not a whole number from 0 to 63"),
     (27.5, 1, "trimmed code is 27.5"),
     (-1, 1, "trimmed code is -1"),
-    (27, 2, "trimmed width is 2, not a whole number from 0 to 1"),
+    (27, 4, "trimmed width is 4, not a whole number from 0 to 3"),
+    (27, 1.5, "trimmed width is 1.5"),
 ])
-def test_tuning_rejects_a_setting_out_of_range(code, wide, message):
+def test_tuning_rejects_a_setting_out_of_range(code, width, message):
     with pytest.raises(MeasureError, match=message):
-        measure.tuning_bench(tuning_table(tuning_edges()), tuning_meta(code, wide))
+        measure.tuning_bench(tuning_table(tuning_edges()), tuning_meta(code, width))
 
 
 def test_tuning_needs_every_code(tmp_path):
@@ -421,7 +422,7 @@ def test_command_prints_tuning_figures(tmp_path):
     result = run_command("tuning", "--dir", folder)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["trim_code", "trim_wide", "trim_edge_err_pct", "reach_low_pct", "reach_high_pct",
+    assert list(figures) == ["trim_code", "trim_width", "trim_edge_err_pct", "reach_low_pct", "reach_high_pct",
                              "step_min_pct", "step_max_pct", "codes_not_rising"]
     assert figures["trim_code"] == "27"
     assert float(figures["reach_high_pct"]) == pytest.approx(125.0, abs=1e-3)
@@ -866,7 +867,7 @@ CASE_ERRORS = {
     "powerup_no_ramp":   "meta.txt: missing t_ramp_s",
     "powerup_late_ramp": "t_ramp_s 6e-06 s is not between 0 and the end",
     "tuning_missing_code": "tuning.txt: missing h63",
-    "tuning_no_wide":    "meta.txt: missing wide",
+    "tuning_no_width":   "meta.txt: missing width",
 }
 
 
@@ -889,8 +890,8 @@ BLOCK_VECTORS = ("vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5", "vkd1",
 
 
 def blocks_meta(fe=FE):
-    meta = {"fe_hz": fe, "units": 10.0}
-    for key in measure.BLOCK_META[2:]:
+    meta = {"fe_hz": fe, "units": 10.0, "splitter_units": 10.0}
+    for key in measure.BLOCK_META[3:]:
         meta[key] = {"gm": 7e-5, "gmb": 1.5e-5, "gsw": 4e-3, "cdg": -6e-15}[key.split("_")[0]]
     return meta
 
@@ -922,6 +923,15 @@ def test_node_admittance_counts_the_range_units():
     meta["units"] = 1.0
     got = measure.node_admittance(table, meta, "s3")
     assert not np.allclose(got, wanted(2 * np.pi * table["frequency"]), rtol=0.1)
+
+
+def test_splitter_copies_count_the_splitter_units():
+    wanted = lambda omega: 7e-4 + 1j * omega * 3e-13
+    table, meta = node_case("n2", wanted)
+    meta["units"] = 1.0
+    assert np.allclose(measure.node_admittance(table, meta, "n2"), wanted(2 * np.pi * table["frequency"]), rtol=1e-9)
+    meta["splitter_units"] = 5.0
+    assert not np.allclose(measure.node_admittance(table, meta, "n2"), wanted(2 * np.pi * table["frequency"]), rtol=0.1)
 
 
 def fixed_admittances(monkeypatch, poles, quality, fe=FE):

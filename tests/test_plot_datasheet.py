@@ -293,12 +293,12 @@ def test_tuning_curves_sorted_by_code():
     typical = curve(curves, "tt", 2.0)
     assert list(typical.x) == [0, 32, 63]
     assert list(typical.y) == pytest.approx([-44.0, 7.2318, 40.0])
-    assert typical.note == "wide 1"
-    assert curve(curves, "ff_cold", 20.0).note == "wide 0"
+    assert typical.note == "width 1"
+    assert curve(curves, "ff_cold", 20.0).note == "width 0"
 
     failed = curve(curves, "ss_hot", 20.0)
     assert list(failed.x) == [0, 32]
-    assert failed.note == "wide 1, 1 failed"
+    assert failed.note == "width 1, 1 failed"
     assert len(sweep_.failed) == 1
 
 

@@ -28,7 +28,7 @@ def power_law(frequency, edge):
     return np.minimum(1, (frequency / corner) ** -3)
 
 
-def write_tuning_run(folder, fe_mhz=FE_MHZ, code=27, wide=1, edges=None):
+def write_tuning_run(folder, fe_mhz=FE_MHZ, code=27, width=2, edges=None):
     edges = edges_for(fe_mhz) if edges is None else edges
     frequency = fe_mhz * 1e6 * 10 ** (np.arange(-96, 33) / 40)
     names = ["frequency"] + [f"h{index}" for index in range(64)]
@@ -36,13 +36,13 @@ def write_tuning_run(folder, fe_mhz=FE_MHZ, code=27, wide=1, edges=None):
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
     folder.mkdir(parents=True)
     (folder / "tuning.txt").write_text("\n".join(lines) + "\n")
-    (folder / "meta.txt").write_text(f"fe_hz = {fe_mhz * 1e6:g}\ncode = {code}\nwide = {wide}\n")
+    (folder / "meta.txt").write_text(f"fe_hz = {fe_mhz * 1e6:g}\ncode = {code}\nwidth = {width}\n")
     return folder
 
 
 def write_ac_run(folder, code=22, rejection=48.7):
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(f"No. of Data Rows : 1\ncode = {code}\nwide = 1\nheadroom_v = 0.13\n")
+    (folder / "run.log").write_text(f"No. of Data Rows : 1\ncode = {code}\nwidth = 2\nheadroom_v = 0.13\n")
     (folder / "post.log").write_text(f"edge_err_pct = 0.35\nrej_db = {rejection}\ndc_gain_db = -2.2\n")
     return folder
 
@@ -108,7 +108,7 @@ def test_tuning_rows_known_curve(tmp_path):
     assert code == 27
     assert folder == tmp_path / "tt_fe_mhz_2.0"
     assert [row["code"] for row in rows] == list(range(64))
-    assert all(row["status"] == "ok" and row["wide"] == 1 and row["corner"] == "tt" for row in rows)
+    assert all(row["status"] == "ok" and row["width"] == 2 and row["corner"] == "tt" for row in rows)
     edges = [float(row["edge_hz"]) for row in rows]
     assert np.allclose(edges, edges_for(2), rtol=1e-5, atol=0)
     assert float(rows[0]["edge_err_pct"]) == pytest.approx(-50.0, abs=1e-4)
@@ -136,9 +136,9 @@ def test_tuning_rows_keep_a_code_that_failed(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda folder: (folder / "tuning.txt").unlink(), "failed: tuning.txt: cannot be read"),
-    (lambda folder: (folder / "meta.txt").write_text("fe_hz = 2e7\ncode = 27\nwide = 1\n"),
+    (lambda folder: (folder / "meta.txt").write_text("fe_hz = 2e7\ncode = 27\nwidth = 2\n"),
      "failed: meta.txt: fe_hz is 2e+07, the run is at 2e+06"),
-    (lambda folder: (folder / "meta.txt").write_text("fe_hz = 2e6\ncode = 70\nwide = 1\n"),
+    (lambda folder: (folder / "meta.txt").write_text("fe_hz = 2e6\ncode = 70\nwidth = 2\n"),
      "failed: the trimmed code is 70"),
     (lambda folder: (folder / "tuning.txt").write_text("frequency h0\n1 2\n3 x\n"), "holds 'x'"),
 ])
@@ -162,7 +162,7 @@ def test_tuning_summary_of_a_known_curve(tmp_path):
     write_tuning_run(tmp_path / "tt_fe_mhz_2", code=12)
     rows, code, _ = sweeps.tuning_rows(tmp_path, "tt", 2)
     assert sweeps.tuning_summary(rows, 2, code) == (
-        "trimmed code 12, wide 1, edge -29.29% there, reach 50.0% to 125.0% of the target, "
+        "trimmed code 12, width 2, edge -29.29% there, reach 50.0% to 125.0% of the target, "
         "steps 0.836% to 2.042%, 0 codes not rising")
 
 
@@ -335,5 +335,5 @@ def test_tuning_sweep_runs_every_corner(tmp_path, monkeypatch):
     assert statuses[("tt", "2")] == "ok"
     assert statuses[("ss_cold", "2")].startswith("failed: no run folder for ss_cold, 2 MHz")
     assert statuses[("ff_cold", "20")].startswith("failed: no run folder for ff_cold, 20 MHz")
-    assert any(line.startswith("# tt, 2 MHz: trimmed code 27, wide 1") for line in comments)
+    assert any(line.startswith("# tt, 2 MHz: trimmed code 27, width 2") for line in comments)
     assert any(line.startswith("# ss_cold, 2 MHz: failed: no run folder") for line in comments)
