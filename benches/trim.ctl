@@ -35,6 +35,8 @@ else
 end
 set phase = 1
 set trials = 0
+set saved_level = -1
+set saved_code = 0
 set step = 1
 set code_lo = 0
 set bit = 32
@@ -110,7 +112,9 @@ while 1 = 1
     continue
   end
 
-  * code 8 past the target: the level is too wide
+  * code 8 past the target: the level is too wide. After a widening for
+  * headroom, the narrower level's code is kept, because its headroom is then
+  * the best that the code window allows.
   if $phase = 2
     set phase = 3
     if edge_error > 0
@@ -121,6 +125,11 @@ while 1 = 1
           set direction = -1
           set phase = 1
         end
+      end
+      if $saved_level >= 0
+        set level = $saved_level
+        set code = $saved_code
+        break
       end
     end
     continue
@@ -169,6 +178,8 @@ while 1 = 1
   if $headroom_now < 0.1
     if $level < 3
       if $direction >= 0
+        set saved_level = $level
+        set saved_code = $code
         let next = $level + 1
         set level = "$&next"
         set direction = 1

@@ -312,7 +312,7 @@ def test_tuning_curves_sorted_by_code():
     (lambda text: text.replace("\ntt,2,1,0,", "\nhot,2,1,0,"), "names corner 'hot'"),
     (lambda text: text.replace("\ntt,2,1,0,", "\ntt,5,1,0,"), "is at 5 MHz"),
     (lambda text: text.replace("\ntt,2,1,0,", "\ntt,2,1,32,"), "repeats code 32"),
-    (lambda text: text.replace("\ntt,2,1,0,", "\ntt,2,2,0,"), "out of range"),
+    (lambda text: text.replace("\ntt,2,1,0,", "\ntt,2,4,0,"), "out of range"),
     (lambda text: text.replace("\ntt,2,1,0,1.12e+06,-44.0000,ok", "\ntt,2,1,0,1.12e+06,ok"), "has 6 fields"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ff_cold")),
      "no row at ff_cold 2 MHz, ff_cold 20 MHz"),

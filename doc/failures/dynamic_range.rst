@@ -60,14 +60,28 @@ benches/trim.ctl, ``signoff sim signoff/hagladder.toml noise --corner tt
 2.87% low, so tt keeps no trim reach for mismatch, supply or the DAC's own
 spread, against a 3% edge limit. The threshold stays at code 12.
 
+Attempt 5: the width as a coarse trim
+-------------------------------------
+
+Every NMOS device now has four width levels at each setting (0.4, 0.6, 1.0
+and 1.4 units at 2 MHz, 5.4, 7.6, 10 and 12.4 at 20 MHz), the DAC gives
+I_B in proportion to 24 + code, and the search sets the width before the
+code, at 2 MHz the narrowest level that lands inside codes 8 to 48 with
+0.1 V of headroom. On the extracted core (``signoff sim
+signoff/hagladder.toml noise --corner C --samples 0 --at fe_mhz=F``) tt
+gives 42.05 dB at 2 MHz (level 1, code 38, I_B 18.1 uA against 10.6 uA
+before) and 40.73 dB at 20 MHz (level 2, code 10). ff_cold, 2 MHz gives
+41.05 dB at level 0. ss_hot, 2 MHz falls to 40.66 dB, because the headroom
+guard moves it from level 2 to level 3 and its current from about 19 to
+12.5 uA. A level between 1.0 and 1.4 units would keep more current there.
+
 Result
 ------
 
-Dynamic range is met on the schematic with under 1 dB of margin at tt and
-ff_cold, 2 MHz. On the extracted core the 2 MHz setting gives 39.85 dB at tt
-and 40.2 to 42.5 dB at the other corners (``signoff run
+Before attempt 5, dynamic range was met on the schematic with under 1 dB
+of margin at tt and ff_cold, 2 MHz. On the extracted core the 2 MHz setting
+gave 39.85 dB at tt and 40.2 to 42.5 dB at the other corners (``signoff run
 signoff/hagladder.toml``), and the 20 MHz setting meets the row at every
-corner. The tt figure stays 0.15 dB short. Closing it at tt needs a third
-width between half a unit and a whole one, which would cost the fast
-corners the margin that attempt 3 gave them, or more current per unit than
-the DAC's reach at tt allows.
+corner. The tt figure stayed 0.15 dB short, and closing it needed a width
+between half a unit and a whole one, which attempt 5 provides. After attempt
+5 the 41 dB aim at 2 MHz holds at tt and ff_cold and misses at ss_hot.

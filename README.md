@@ -30,10 +30,13 @@ the next node. S1, INT3, INT4 and S5 hold their states inverted, so that
 every link of the graph is such a sink and the second harmonics of
 neighbouring nodes alternate in sign. The lossy integrators terminate the
 ladder with their diodes. A lossless integrator has no diode, and its loss is
-its own loss copy divided by its fan. Every NMOS device is ten units on one
-gate: an always-on pair of half units, five units switched by range and four
-by range and wide, each group switched at its sources, so gates stay on
-their nodes. An off unit's source is held at its own drain. The PMOS sources
+its own loss copy divided by its fan. Every NMOS device is a set of unit
+groups on one gate, each switched at its sources, so gates stay on their
+nodes. Parts of 0.4 and 0.6 of a unit, decoded from width1 and width0, give
+0.4, 0.6, 1.0 or 1.4 units at 2 MHz. Five range units, two more on with
+range and width0 and four on with range and width1 give 5.4, 7.6, 10 or
+12.4 units at 20 MHz in the integrators. The splitters keep nine range
+units at every level, because their width sets only their pole and noise. An off unit's source is held at its own drain. The PMOS sources
 are switched at their gates from the switched lines vbps and vbpcs, with no
 switch in any source. The output node is built like a core node: a cascoded
 source of 3 I_B, from which S5's double copy sinks through a common-gate
@@ -42,13 +45,17 @@ one. vbp and vbps carry 200 pF each, and vbpc and vbpcs 45 pF each, of MOS
 capacitance to vdd, so that supply ripple moves every source's gate with
 its source.
 
-The tuning DAC sinks (12 + code) x iref / 10 from the bias master, so I_B
-goes as 12 + code and the edge spans 2.5 times over the code. Every bench
-finds its own code by a 6-bit successive approximation on the -3 dB edge,
-ending on the nearer of two neighbouring codes. Where the wide code is 12 or
-less, a corner faster than typical, the search runs again with wide low,
-which leaves half a unit at 2 MHz and 5.5 units at 20 MHz and so trims to
-about twice the current for the same gm, for dynamic range.
+The tuning DAC sinks (24 + code) x iref / 20 from the bias master, whose
+two slices give I_B = 0.625 itune at 2 MHz, so I_B goes as 24 + code and no
+code step exceeds 2% of the edge. The width level is a coarse trim and the
+code a fine one. Every bench sets the width level first and then finds its
+code by a 6-bit successive approximation on the -3 dB edge, ending on the
+nearer of two neighbouring codes. A level is kept when codes 8 and 48
+bracket the target and the landed code leaves 0.1 V of source headroom. At
+2 MHz the search starts at the narrowest level and widens, because dynamic
+range rises with current at a fixed edge. At 20 MHz it starts at level 2
+(ten units), which holds power at tt, and moves only where that level
+fails.
 
 The core is drawn by scripts/draw_layout.py, which reads every size, count
 and net from spice/core.sp and the leaf netlists and draws the devices with
@@ -154,7 +161,7 @@ the command and the date of its run, and none runs in CI. The crossings of
 the specification's ranges were run once with `make crossings`
 (doc/crossings.rst). The datasheet is doc/datasheet.md.
 
-The power-up bench (`make powerup`) raises supply, iref, range, wide and the
+The power-up bench (`make powerup`) raises supply, iref, range, the width pins and the
 trimmed code together from 0 over 20 edge periods and prints two figures
 that no row limits. powerup_peak_ratio is the peak output current up to the
 end of the record over the settled output bias at its end.
@@ -182,9 +189,9 @@ The top level `hagladder` (spice/hagladder.sp) has these pins.
 | iin | in | signal current, full scale a peak of I_B / 4 |
 | iout | out | I_B plus the inverted, filtered signal, into a diode load |
 | iref | in | 10 uA reference current |
-| code5..code0 | in | edge trim, I_B proportional to 12 + code |
+| code5..code0 | in | fine edge trim, I_B proportional to 24 + code |
 | range | in | high for the 20 MHz edge, low for 2 MHz |
-| wide | in | high for all units, low for about half of them at a corner faster than typical, set by the trim search with the code |
+| width1, width0 | in | coarse trim, width level 0 to 3 (0.4, 0.6, 1.0, 1.4 units at 2 MHz; 5.4, 7.6, 10, 12.4 at 20 MHz), set by the trim search before the code |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## 4. Use

@@ -21,7 +21,7 @@ from 0.034 to 0.15, made by dividing one shared copy between common-gate
 devices.
 
 ```
-                 code5..code0              range, wide
+                 code5..code0              range, width1..0
                       |                         |
    iref --> tune_dac --itune--> bias --vbp, vbps, vbpc, vbpcs, vbnc--+
                                                                      |
@@ -45,10 +45,10 @@ switched in series with their sources, so that every gate stays on its node
 and the overdrive is the same at both settings. The PMOS source units are
 switched at their gates from the switched bias lines vbps and vbpcs, so no
 switch sits in series with a source. The 6-bit code sets the integrator
-bias I_B in proportion to 12 + code, which moves the edge over 2.5 times. At
-a corner faster than typical the wide bit turns off about half of the units,
-so that the trim reaches the same edge with about twice the current and the
-dynamic range rises. The output node is built like a core node, with a
+bias I_B in proportion to 24 + code. Two width pins choose one of four
+unit counts for each setting as a coarse trim, so that every corner lands
+inside codes 8 to 48 with 0.1 V of source headroom, at the most current
+that the edge allows at 2 MHz. The output node is built like a core node, with a
 cascoded PMOS source from which a double copy of S5's state sinks through a
 common-gate device, so that no uncascoded drain sees vdd and the load takes
 I_B plus the filtered signal.
@@ -63,13 +63,13 @@ pins.
 | iin | input | signal current, full scale a peak of I_B / 4 |
 | iout | output | I_B plus the filtered signal, into a diode-connected NMOS load |
 | iref | input | 10 uA reference current for the tuning DAC |
-| code5..code0 | input | edge trim, I_B in proportion to 12 + code |
+| code5..code0 | input | fine edge trim, I_B in proportion to 24 + code |
 | range | input | high for the 20 MHz edge, low for 2 MHz |
-| wide | input | high for all units, low for about half of them at a corner faster than typical |
+| width1, width0 | input | coarse trim, width level 0 to 3: 0.4, 0.6, 1.0 or 1.4 units at 2 MHz, 5.4, 7.6, 10 or 12.4 at 20 MHz |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 
-The code and the wide bit are set together by a trim search at each corner
+The width level and the code are set by a trim search at each corner
 (section 6).
 
 ## 3. Specification
@@ -161,7 +161,7 @@ of each curve.
 
 ### 4.4 Power-up
 
-The plot below gives the output current while vdd, iref, range, wide and the
+The plot below gives the output current while vdd, iref, range, the width pins and the
 trimmed code rise together from zero over 20 edge periods, at tt. The output
 overshoots its settled bias during the ramp. Each panel prints the peak over
 the settled bias and the time after the ramp at which the output last leaves
@@ -182,7 +182,7 @@ ff_cold were not run.
 ### 4.5 Tuning
 
 The plot below gives the passband edge against the tuning code at each
-corner, with the wide bit at the value that the trim search chose there.
+corner, with the width level that the trim search chose there.
 The shaded band is the edge limit after trim. Every code is one AC analysis
 of the extracted core, written to doc/sweeps/tuning.csv by the tuning sweep.
 
@@ -234,7 +234,7 @@ these conditions to every bench.
 | Source | signal current into iin, with 200 kOhm and 0.1 pF to the input's quiescent voltage |
 | Load | diode-connected nfet_01v8, W = 28 um, L = 1.5 um, sensed by a 0 V source |
 | Reference | 10 uA into iref, with a 1 MOhm shunt |
-| Controls | code5..code0, range and wide from the supply level through 1 kOhm each |
+| Controls | code5..code0, range, width1 and width0 from the supply level through 1 kOhm each |
 | Full scale | a peak of I_B / 4, with I_B read from replicas of INT1's diode at the trimmed code |
 
 The corners of the table are these, with the kit's resistor and capacitor
@@ -248,10 +248,11 @@ corners high at the slow corners and low at the fast one.
 | ff_cold | ff | 1.98 V | -40 C | low |
 
 Rejection is also run over 30 fixed-seed mismatch samples at tt. Every bench
-first trims the filter by a 6-bit successive approximation on the -3 dB
-frequency, taking the edge as that frequency over 1.0884 (the ratio of the
-ideal response) and ending on the nearer of two neighbouring codes. Where
-the code with wide high is 12 or less, the search runs again with wide low.
+first sets the width level and then trims the code by a 6-bit successive
+approximation on the -3 dB frequency, taking the edge as that frequency over
+1.0884 (the ratio of the ideal response) and ending on the nearer of two
+neighbouring codes. A level is kept when codes 8 and 48 bracket the target
+and the landed code leaves 0.1 V of source headroom.
 The benches measure as follows.
 
 | Bench | Stimulus | Figure |
