@@ -71,7 +71,9 @@ code, at 2 MHz the narrowest level that lands inside codes 8 to 48 with
 signoff/hagladder.toml noise --corner C --samples 0 --at fe_mhz=F``) tt
 gives 42.05 dB at 2 MHz (level 1, code 38, I_B 18.1 uA against 10.6 uA
 before) and 40.73 dB at 20 MHz (level 2, code 10). ff_cold, 2 MHz gives
-41.05 dB at level 0. ss_hot, 2 MHz falls to 40.66 dB, because the headroom
+41.05 dB at level 0, ss_cold, 2 MHz 40.59 dB at level 2 (42.06 dB at level
+1, where its ripple is 1.03 dB), and the 20 MHz setting 40.73 to 42.18 dB at
+every corner. ss_hot, 2 MHz falls to 40.66 dB, because the headroom
 guard moves it from level 2 to level 3 and its current from about 19 to
 12.5 uA. A level between 1.0 and 1.4 units would keep more current there.
 
@@ -84,4 +86,5 @@ gave 39.85 dB at tt and 40.2 to 42.5 dB at the other corners (``signoff run
 signoff/hagladder.toml``), and the 20 MHz setting meets the row at every
 corner. The tt figure stayed 0.15 dB short, and closing it needed a width
 between half a unit and a whole one, which attempt 5 provides. After attempt
-5 the 41 dB aim at 2 MHz holds at tt and ff_cold and misses at ss_hot.
+5 the 40 dB row holds at every corner and both settings, and the 41 dB aim
+at 2 MHz holds at tt and ff_cold and misses at ss_hot and ss_cold.

@@ -29,6 +29,9 @@ against 1 dB. The fix is a loss part whose ratio holds over corners, at a
 width clear of the narrow-width bins. At ss_cold the PMOS source headroom is
 0.094 to 0.096 V at every width level, because the node voltage there is
 set by the cold threshold more than by the current, so widening does not
-reach 0.1 V. The search therefore keeps the narrowest level that holds the
-code window when a wider one would leave it, and the headroom row waits on
-PMOS sources or a cascode bias with less vdsat at ss_cold.
+reach 0.1 V. Widening for that headroom first ran ss_cold to level 3 and
+codes 1 and 3. The search now keeps the last level that held the code
+window when a wider one would leave it, which gives level 2 with codes 11
+and 8. Keeping level 1 instead gave 42.06 dB of dynamic range at 2 MHz but
+1.03 dB of ripple, so level 2 stays. The headroom row waits on PMOS sources
+or a cascode bias with less vdsat at ss_cold.
