@@ -259,11 +259,11 @@ mismatch sweep (202 runs on 3 cores) 42 minutes.
 ## 6. Known misses
 
 With the width trim, single-bench runs on the extracted core give 40.59 to
-42.06 dB of dynamic range at 2 MHz and 40.73 to 42.18 dB at 20 MHz
+42.05 dB of dynamic range at 2 MHz and 40.73 to 42.18 dB at 20 MHz
 (doc/failures/dynamic_range.rst). The ripple at ff_cold, 2 MHz (1.005 dB)
 and the source headroom at ss_cold (0.094 V) stand in signoff/pending
-(doc/failures/trim_width.rst). The 50 dB rejection and 45 dB supply rejection stretch rows are missed and
-printed.
+(doc/failures/trim_width.rst). The 50 dB rejection and 45 dB supply
+rejection stretch rows are missed and printed.
 
 One test case fails and stays in as an expected failure, which does not fail
 CI: with Q 25 on every lossless integrator, splitter poles at 17 times the
