@@ -17,7 +17,8 @@ hagladder code_step: bias settling after a code step
 * ------------------------------------------------------------------------------
 vsupply vdd   0 dc {vdd}
 vrange  rng_s 0 dc {vdd*rng}
-vwide   wid_s 0 dc {vdd}
+vwidth1 w1_s  0 dc {vdd}
+vwidth0 w0_s  0 dc 0
 vcode5  c5_s  0 dc {vdd} pwl(0 {vdd} {t_down} {vdd} {t_down+t_edge} 0     {t_up} 0     {t_up+t_edge} {vdd})
 vcode4  c4_s  0 dc 0     pwl(0 0     {t_down} 0     {t_down+t_edge} {vdd} {t_up} {vdd} {t_up+t_edge} 0)
 vcode3  c3_s  0 dc 0
@@ -25,7 +26,8 @@ vcode2  c2_s  0 dc 0
 vcode1  c1_s  0 dc 0
 vcode0  c0_s  0 dc 0
 rrange  rng_s range 1k
-rwide   wid_s wide  1k
+rwidth1 w1_s  width1 1k
+rwidth0 w0_s  width0 1k
 rcode5  c5_s  code5 1k
 rcode4  c4_s  code4 1k
 rcode3  c3_s  code3 1k
@@ -43,7 +45,7 @@ rgm   iin vq 200k
 cgm   iin vq 0.1p
 vq    vq  0  dc 0.7
 
-xdut  iin iout iref code5 code4 code3 code2 code1 code0 range wide vdd 0 hagladder
+xdut  iin iout iref code5 code4 code3 code2 code1 code0 range width1 width0 vdd 0 hagladder
 
 vload iout out 0
 xload out out 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1.5 ad=8.12 as=8.12 pd=56.58 ps=56.58

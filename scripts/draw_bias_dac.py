@@ -148,8 +148,9 @@ def tune_dac(path):
 # ----------------------------------------------------------------------------
 # bias
 # ----------------------------------------------------------------------------
-# Slices of the master at itune. I_B per itune is the core's slices for I_B over these.
-MASTER_SLICES = 4
+# Slices of the master at itune. I_B per itune is the core's slices for I_B over
+# these, so two slices give I_B = 0.625 itune at 2 MHz and 6.25 itune at 20 MHz.
+MASTER_SLICES = 2
 
 
 def bias(path):

@@ -27,9 +27,11 @@ cwout iout vss 30f
 * iref has no load here, because it is the DAC's own gate line and comes
 * with the DAC's extracted layout. itune runs between the DAC and the bias
 * master, outside both layouts, so its load stays.
-.subckt top_wires iref itune range vbp vbps vbpc vbpcs vbnc vss
+.subckt top_wires iref itune range width1 width0 vbp vbps vbpc vbpcs vbnc vss
 cwtune  itune vss 20f
 cwrange range vss 80f
+cwwid1  width1 vss 80f
+cwwid0  width0 vss 80f
 cwbp    vbp   vss 80f
 cwbps   vbps  vss 80f
 cwbpc   vbpc  vss 80f

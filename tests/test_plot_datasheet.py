@@ -293,12 +293,12 @@ def test_tuning_curves_sorted_by_code():
     typical = curve(curves, "tt", 2.0)
     assert list(typical.x) == [0, 32, 63]
     assert list(typical.y) == pytest.approx([-44.0, 7.2318, 40.0])
-    assert typical.note == "wide 1"
-    assert curve(curves, "ff_cold", 20.0).note == "wide 0"
+    assert typical.note == "width 1"
+    assert curve(curves, "ff_cold", 20.0).note == "width 0"
 
     failed = curve(curves, "ss_hot", 20.0)
     assert list(failed.x) == [0, 32]
-    assert failed.note == "wide 1, 1 failed"
+    assert failed.note == "width 1, 1 failed"
     assert len(sweep_.failed) == 1
 
 
@@ -312,7 +312,7 @@ def test_tuning_curves_sorted_by_code():
     (lambda text: text.replace("\ntt,2,1,0,", "\nhot,2,1,0,"), "names corner 'hot'"),
     (lambda text: text.replace("\ntt,2,1,0,", "\ntt,5,1,0,"), "is at 5 MHz"),
     (lambda text: text.replace("\ntt,2,1,0,", "\ntt,2,1,32,"), "repeats code 32"),
-    (lambda text: text.replace("\ntt,2,1,0,", "\ntt,2,2,0,"), "out of range"),
+    (lambda text: text.replace("\ntt,2,1,0,", "\ntt,2,4,0,"), "out of range"),
     (lambda text: text.replace("\ntt,2,1,0,1.12e+06,-44.0000,ok", "\ntt,2,1,0,1.12e+06,ok"), "has 6 fields"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ff_cold")),
      "no row at ff_cold 2 MHz, ff_cold 20 MHz"),
