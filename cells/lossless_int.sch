@@ -202,108 +202,156 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l130 sig_type=std_logic lab=rwb}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l131 sig_type=std_logic lab=l_sw}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {off units' sources held at their own drain, so no unit conducts backwards} 1660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MF1 L=1 W=\{1*13.24/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{1*13.24/nfan*0.29\} as=\{1*13.24/nfan*0.29\} pd=\{2*(1*13.24/nfan+0.29)\} ps=\{2*(1*13.24/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MF1 L=1 W=\{13.24/nfan\} nf=1 mult=\{1\} model=nfet_01v8_lvt spiceprefix=X ad=\{13.24/nfan*0.29\} as=\{13.24/nfan*0.29\} pd=\{2*(13.24/nfan+0.29)\} ps=\{2*(13.24/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l133 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l134 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l135 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {1 of nfan fan units, 13.24 um in all} 1660 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=MFR L=1 W=\{(nfan-1)*13.24/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{(nfan-1)*13.24/nfan*0.29\} as=\{(nfan-1)*13.24/nfan*0.29\} pd=\{2*((nfan-1)*13.24/nfan+0.29)\} ps=\{2*((nfan-1)*13.24/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l137 sig_type=std_logic lab=vdd}
+T {1 fingers of 1/nfan of 13.24 um} 1660 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=MFR L=1 W=\{13.24/nfan\} nf=1 mult=\{nfan-1\} model=nfet_01v8_lvt spiceprefix=X ad=\{13.24/nfan*0.29\} as=\{13.24/nfan*0.29\} pd=\{2*(13.24/nfan+0.29)\} ps=\{2*(13.24/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l137 sig_type=std_logic lab=rest}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l138 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l139 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {rest of the copy, drawn from vdd} 1660 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MPMA L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {the other fingers, drained at the rest node} 1660 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=FRP L=2 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*0.29\} as=\{5*0.29\} pd=\{2*(5+0.29)\} ps=\{2*(5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l142 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l143 sig_type=std_logic lab=pm_a}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l143 sig_type=std_logic lab=rg}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {0.25 V overdrive at nsrc x 10 uA; long for flicker and gds} 1660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=MPM[8:0] L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 770 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l146 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l147 sig_type=std_logic lab=pm_b}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {switched at the gate by vbps, no switch in the source} 1660 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=MPCA L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 970 0 1 {name=l149 sig_type=std_logic lab=pm_a}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l150 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=l151 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1620 1000 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {cascode, 0.18 V overdrive; narrow to keep the node's drain load small} 1660 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MPC[8:0] L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l153 sig_type=std_logic lab=pm_b}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l154 sig_type=std_logic lab=vbpcs}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l155 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {switched with its main by vbpcs} 1660 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=TPC L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {half a source slice on vbp; no cascode, so rg may sit a Vgs above the nodes} 1660 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=FRR L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{8*0.29\} as=\{8*0.29\} pd=\{2*(8+0.29)\} ps=\{2*(8+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l145 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l146 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l147 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {follower replica at half a unit's current, the followers' density} 1660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=FRD L=1.5 W=\{2.8/2\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{2.8/2*0.29\} as=\{2.8/2*0.29\} pd=\{2*(2.8/2+0.29)\} ps=\{2*(2.8/2+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l149 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l150 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l151 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {half unit at half a unit's current: the node voltage} 1660 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=FRS L=0.15 W=\{2.5/2\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{2.5/2*0.29\} as=\{2.5/2*0.29\} pd=\{2*(2.5/2+0.29)\} ps=\{2*(2.5/2+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=l153 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l154 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {dummy switch of the half unit, as on the node} 1660 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1400 0 0 {name=FRA L=0.5 W=\{16*0.4*(nfan-1)/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*0.4*(nfan-1)/nfan*0.29\} as=\{16*0.4*(nfan-1)/nfan*0.29\} pd=\{2*(16*0.4*(nfan-1)/nfan+0.29)\} ps=\{2*(16*0.4*(nfan-1)/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 1370 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 1400 0 0 {name=l158 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 1620 1430 0 1 {name=l159 sig_type=std_logic lab=pm_b}
-C {devices/lab_pin.sym} 1620 1400 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 1660 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l158 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 1620 1430 0 1 {name=l159 sig_type=std_logic lab=rest}
+C {devices/lab_pin.sym} 1620 1400 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {follower of the always-on units' rest current} 1660 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=FR[8:0] L=0.5 W=\{16*0.5*(nfan-1)/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*0.5*(nfan-1)/nfan*0.29\} as=\{16*0.5*(nfan-1)/nfan*0.29\} pd=\{2*(16*0.5*(nfan-1)/nfan+0.29)\} ps=\{2*(16*0.5*(nfan-1)/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l161 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l162 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l163 sig_type=std_logic lab=rangeb}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {rangeb for the hold switches} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 170 0 1 {name=l165 sig_type=std_logic lab=rangeb}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l166 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2020 230 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 200 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {rangeb for the hold switches} 2060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MGPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 370 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l170 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2020 430 0 1 {name=l171 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 2020 400 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {nand} 2060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MGPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l162 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l163 sig_type=std_logic lab=rest}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {followers of the range units' rest current} 2060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=FRG L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l165 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l166 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l167 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=l168 sig_type=std_logic lab=vdd}
+T {passes rg to the range followers; gates only, so minimum size} 2060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=FRH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l169 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l170 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {holds the range followers off at vss} 2060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MPMA L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l174 sig_type=std_logic lab=wide}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l175 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l174 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l175 sig_type=std_logic lab=pm_a}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {nand} 2060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MGNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l177 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l178 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l179 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {nand} 2060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MGNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 970 0 1 {name=l181 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l182 sig_type=std_logic lab=wide}
-C {devices/lab_pin.sym} 2020 1030 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 1000 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {nand} 2060 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MWP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l185 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l186 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l187 sig_type=std_logic lab=rw}
+T {0.25 V overdrive at nsrc x 10 uA; long for flicker and gds} 2060 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=MPM[8:0] L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l178 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l179 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 2020 800 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {switched at the gate by vbps, no switch in the source} 2060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MPCA L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 970 0 1 {name=l181 sig_type=std_logic lab=pm_a}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l182 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2020 1030 0 1 {name=l183 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2020 1000 0 1 {name=l184 sig_type=std_logic lab=vdd}
+T {cascode, 0.18 V overdrive; narrow to keep the node's drain load small} 2060 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MPC[8:0] L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l185 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l186 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l187 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {rw for the wide units' switches} 2060 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MWN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1370 0 1 {name=l189 sig_type=std_logic lab=rw}
-C {devices/lab_pin.sym} 1980 1400 0 0 {name=l190 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 2020 1430 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 1400 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {rw for the wide units' switches} 2060 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MVP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {switched with its main by vbpcs} 2060 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=TPC L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1370 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l190 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 2020 1430 0 1 {name=l191 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 2020 1400 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 2060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l194 sig_type=std_logic lab=wide}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l195 sig_type=std_logic lab=wideb}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l194 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l195 sig_type=std_logic lab=rangeb}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l196 sig_type=std_logic lab=vdd}
-T {wideb for the half unit's hold} 2460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MVN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 170 0 1 {name=l197 sig_type=std_logic lab=wideb}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l198 sig_type=std_logic lab=wide}
+T {rangeb for the hold switches} 2460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l197 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l198 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l199 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {wideb for the half unit's hold} 2460 190 0 0 0.2 0.2 {}
+T {rangeb for the hold switches} 2460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=MGPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 370 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l202 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 2420 430 0 1 {name=l203 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 2420 400 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {nand} 2460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MGPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l206 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l207 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {nand} 2460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MGNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l209 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l210 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l211 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {nand} 2460 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MGNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l213 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l214 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {nand} 2460 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MWP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l218 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l219 sig_type=std_logic lab=rw}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {rw for the wide units' switches} 2460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MWN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1370 0 1 {name=l221 sig_type=std_logic lab=rw}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=l222 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 1400 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {rw for the wide units' switches} 2460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MVP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l226 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l227 sig_type=std_logic lab=wideb}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l228 sig_type=std_logic lab=vdd}
+T {wideb for the half unit's hold} 2860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MVN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 170 0 1 {name=l229 sig_type=std_logic lab=wideb}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=l230 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 2820 230 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 200 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {wideb for the half unit's hold} 2860 190 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=x}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=o1}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=o2}

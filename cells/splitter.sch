@@ -268,126 +268,174 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l174 sig_type=std_logic lab=rwb}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l175 sig_type=std_logic lab=k_sw}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {off units' sources held at their own drain, so no unit conducts backwards} 2060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 800 0 0 {name=MF1 L=1 W=\{m1*33.1/ntot\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{m1*33.1/ntot*0.29\} as=\{m1*33.1/ntot*0.29\} pd=\{2*(m1*33.1/ntot+0.29)\} ps=\{2*(m1*33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 800 0 0 {name=MF1 L=1 W=\{33.1/ntot\} nf=1 mult=\{m1\} model=nfet_01v8_lvt spiceprefix=X ad=\{33.1/ntot*0.29\} as=\{33.1/ntot*0.29\} pd=\{2*(33.1/ntot+0.29)\} ps=\{2*(33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 770 0 1 {name=l177 sig_type=std_logic lab=k1}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l178 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2020 830 0 1 {name=l179 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2020 800 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {m1 of ntot fan units, 33.1 um in all} 2060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=MF2 L=1 W=\{m2*33.1/ntot\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{m2*33.1/ntot*0.29\} as=\{m2*33.1/ntot*0.29\} pd=\{2*(m2*33.1/ntot+0.29)\} ps=\{2*(m2*33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {m1 fingers of 1/ntot of 33.1 um} 2060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=MF2 L=1 W=\{33.1/ntot\} nf=1 mult=\{m2\} model=nfet_01v8_lvt spiceprefix=X ad=\{33.1/ntot*0.29\} as=\{33.1/ntot*0.29\} pd=\{2*(33.1/ntot+0.29)\} ps=\{2*(33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=l181 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l182 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l183 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {m2 of ntot fan units, 33.1 um in all} 2060 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=MF3 L=1 W=\{m3*33.1/ntot\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{m3*33.1/ntot*0.29\} as=\{m3*33.1/ntot*0.29\} pd=\{2*(m3*33.1/ntot+0.29)\} ps=\{2*(m3*33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {m2 fingers of 1/ntot of 33.1 um} 2060 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=MF3 L=1 W=\{33.1/ntot\} nf=1 mult=\{m3\} model=nfet_01v8_lvt spiceprefix=X ad=\{33.1/ntot*0.29\} as=\{33.1/ntot*0.29\} pd=\{2*(33.1/ntot+0.29)\} ps=\{2*(33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l185 sig_type=std_logic lab=k3}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l186 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l187 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {m3 of ntot fan units, 33.1 um in all} 2060 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1400 0 0 {name=MF4 L=1 W=\{m4*33.1/ntot\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{m4*33.1/ntot*0.29\} as=\{m4*33.1/ntot*0.29\} pd=\{2*(m4*33.1/ntot+0.29)\} ps=\{2*(m4*33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {m3 fingers of 1/ntot of 33.1 um} 2060 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1400 0 0 {name=MF4 L=1 W=\{33.1/ntot\} nf=1 mult=\{m4\} model=nfet_01v8_lvt spiceprefix=X ad=\{33.1/ntot*0.29\} as=\{33.1/ntot*0.29\} pd=\{2*(33.1/ntot+0.29)\} ps=\{2*(33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 1370 0 1 {name=l189 sig_type=std_logic lab=k4}
 C {devices/lab_pin.sym} 1980 1400 0 0 {name=l190 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2020 1430 0 1 {name=l191 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2020 1400 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {m4 of ntot fan units, 33.1 um in all} 2060 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=MFR L=1 W=\{(ntot-m1-m2-m3-m4)*33.1/ntot\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{(ntot-m1-m2-m3-m4)*33.1/ntot*0.29\} as=\{(ntot-m1-m2-m3-m4)*33.1/ntot*0.29\} pd=\{2*((ntot-m1-m2-m3-m4)*33.1/ntot+0.29)\} ps=\{2*((ntot-m1-m2-m3-m4)*33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l193 sig_type=std_logic lab=vdd}
+T {m4 fingers of 1/ntot of 33.1 um} 2060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=MFR L=1 W=\{33.1/ntot\} nf=1 mult=\{ntot-m1-m2-m3-m4\} model=nfet_01v8_lvt spiceprefix=X ad=\{33.1/ntot*0.29\} as=\{33.1/ntot*0.29\} pd=\{2*(33.1/ntot+0.29)\} ps=\{2*(33.1/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l193 sig_type=std_logic lab=rest}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l194 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l195 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {rest of the copy, drawn from vdd} 2460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=MPMA L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {the other fingers, drained at the rest node} 2460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=FRP L=2 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*0.29\} as=\{5*0.29\} pd=\{2*(5+0.29)\} ps=\{2*(5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 170 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l198 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l199 sig_type=std_logic lab=pm_a}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l199 sig_type=std_logic lab=rg}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {0.25 V overdrive at nsrc x 10 uA; long for flicker and gds} 2460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=MPM[8:0] L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 370 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l202 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 2420 430 0 1 {name=l203 sig_type=std_logic lab=pm_b}
-C {devices/lab_pin.sym} 2420 400 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {switched at the gate by vbps, no switch in the source} 2460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 600 0 0 {name=MPCA L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 570 0 1 {name=l205 sig_type=std_logic lab=pm_a}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l206 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l207 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 2420 600 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {cascode, 0.18 V overdrive; narrow to keep the node's drain load small} 2460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 800 0 0 {name=MPC[8:0] L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l209 sig_type=std_logic lab=pm_b}
-C {devices/lab_pin.sym} 2380 800 0 0 {name=l210 sig_type=std_logic lab=vbpcs}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l211 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {switched with its main by vbpcs} 2460 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=TPC L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {half a source slice on vbp; no cascode, so rg may sit a Vgs above the nodes} 2460 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 400 0 0 {name=FRR L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{8*0.29\} as=\{8*0.29\} pd=\{2*(8+0.29)\} ps=\{2*(8+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 370 0 1 {name=l201 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l202 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 2420 430 0 1 {name=l203 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 2420 400 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {follower replica at half a unit's current, the followers' density} 2460 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=FRD L=0.75 W=\{1.41/2\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{1.41/2*0.29\} as=\{1.41/2*0.29\} pd=\{2*(1.41/2+0.29)\} ps=\{2*(1.41/2+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l205 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l206 sig_type=std_logic lab=rr}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l207 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {half unit at half a unit's current: the node voltage} 2460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=FRS L=0.15 W=\{2.5/2\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{2.5/2*0.29\} as=\{2.5/2*0.29\} pd=\{2*(2.5/2+0.29)\} ps=\{2*(2.5/2+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l209 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {dummy switch of the half unit, as on the node} 2460 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1000 0 0 {name=FRA L=0.5 W=\{16*mrest/ntot\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*mrest/ntot*0.29\} as=\{16*mrest/ntot*0.29\} pd=\{2*(16*mrest/ntot+0.29)\} ps=\{2*(16*mrest/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 970 0 1 {name=l213 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l214 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2420 1030 0 1 {name=l215 sig_type=std_logic lab=pm_b}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 2460 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l214 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l215 sig_type=std_logic lab=rest}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {follower of the always-on units' rest current} 2460 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=FR[8:0] L=0.5 W=\{16*mrest/ntot\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*mrest/ntot*0.29\} as=\{16*mrest/ntot*0.29\} pd=\{2*(16*mrest/ntot+0.29)\} ps=\{2*(16*mrest/ntot+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l217 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l218 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2420 1230 0 1 {name=l219 sig_type=std_logic lab=rangeb}
-C {devices/lab_pin.sym} 2420 1200 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {rangeb for the hold switches} 2460 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1370 0 1 {name=l221 sig_type=std_logic lab=rangeb}
-C {devices/lab_pin.sym} 2380 1400 0 0 {name=l222 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2420 1430 0 1 {name=l223 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 1400 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {rangeb for the hold switches} 2460 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MGPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 -30 0 1 {name=l225 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l226 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l227 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 2820 0 0 1 {name=l228 sig_type=std_logic lab=vdd}
-T {nand} 2860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MGPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l218 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l219 sig_type=std_logic lab=rest}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l220 sig_type=std_logic lab=vss}
+T {followers of the range units' rest current} 2460 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=FRG L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1370 0 1 {name=l221 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=l222 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=l223 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 2420 1400 0 1 {name=l224 sig_type=std_logic lab=vdd}
+T {passes rg to the range followers; gates only, so minimum size} 2460 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=FRH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l225 sig_type=std_logic lab=rgs}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l226 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {holds the range followers off at vss} 2860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 200 0 0 {name=MPMA L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=l229 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 200 0 0 {name=l230 sig_type=std_logic lab=wide}
-C {devices/lab_pin.sym} 2820 230 0 1 {name=l231 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=l230 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2820 230 0 1 {name=l231 sig_type=std_logic lab=pm_a}
 C {devices/lab_pin.sym} 2820 200 0 1 {name=l232 sig_type=std_logic lab=vdd}
-T {nand} 2860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MGNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 370 0 1 {name=l233 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 2780 400 0 0 {name=l234 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2820 430 0 1 {name=l235 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 2820 400 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {nand} 2860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MGNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 570 0 1 {name=l237 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} 2780 600 0 0 {name=l238 sig_type=std_logic lab=wide}
-C {devices/lab_pin.sym} 2820 630 0 1 {name=l239 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 600 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {nand} 2860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 800 0 0 {name=MWP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 770 0 1 {name=l241 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 800 0 0 {name=l242 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 2820 830 0 1 {name=l243 sig_type=std_logic lab=rw}
+T {0.25 V overdrive at nsrc x 10 uA; long for flicker and gds} 2860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 400 0 0 {name=MPM[8:0] L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 370 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l234 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 2820 430 0 1 {name=l235 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 2820 400 0 1 {name=l236 sig_type=std_logic lab=vdd}
+T {switched at the gate by vbps, no switch in the source} 2860 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 600 0 0 {name=MPCA L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l237 sig_type=std_logic lab=pm_a}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l238 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l239 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l240 sig_type=std_logic lab=vdd}
+T {cascode, 0.18 V overdrive; narrow to keep the node's drain load small} 2860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 800 0 0 {name=MPC[8:0] L=0.5 W=\{5*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{5*nsrc*0.29\} as=\{5*nsrc*0.29\} pd=\{2*(5*nsrc+0.29)\} ps=\{2*(5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 770 0 1 {name=l241 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l242 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=l243 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2820 800 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {rw for the wide units' switches} 2860 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1000 0 0 {name=MWN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 970 0 1 {name=l245 sig_type=std_logic lab=rw}
-C {devices/lab_pin.sym} 2780 1000 0 0 {name=l246 sig_type=std_logic lab=rwb}
-C {devices/lab_pin.sym} 2820 1030 0 1 {name=l247 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 1000 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {rw for the wide units' switches} 2860 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MVP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {switched with its main by vbpcs} 2860 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1000 0 0 {name=TPC L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 970 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 1000 0 0 {name=l246 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 2820 1030 0 1 {name=l247 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 2820 1000 0 1 {name=l248 sig_type=std_logic lab=vdd}
+T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 2860 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2820 1170 0 1 {name=l249 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l250 sig_type=std_logic lab=wide}
-C {devices/lab_pin.sym} 2820 1230 0 1 {name=l251 sig_type=std_logic lab=wideb}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l250 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=l251 sig_type=std_logic lab=rangeb}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {wideb for the half unit's hold} 2860 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MVN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 1370 0 1 {name=l253 sig_type=std_logic lab=wideb}
-C {devices/lab_pin.sym} 2780 1400 0 0 {name=l254 sig_type=std_logic lab=wide}
+T {rangeb for the hold switches} 2860 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 1370 0 1 {name=l253 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 2780 1400 0 0 {name=l254 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 2820 1430 0 1 {name=l255 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 1400 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {wideb for the half unit's hold} 2860 1390 0 0 0.2 0.2 {}
+T {rangeb for the hold switches} 2860 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MGPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 -30 0 1 {name=l257 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l258 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=l259 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=l260 sig_type=std_logic lab=vdd}
+T {nand} 3260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 200 0 0 {name=MGPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 170 0 1 {name=l261 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3180 200 0 0 {name=l262 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 3220 230 0 1 {name=l263 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 3220 200 0 1 {name=l264 sig_type=std_logic lab=vdd}
+T {nand} 3260 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MGNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 370 0 1 {name=l265 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=l266 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 3220 430 0 1 {name=l267 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 3220 400 0 1 {name=l268 sig_type=std_logic lab=vss}
+T {nand} 3260 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MGNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 570 0 1 {name=l269 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=l270 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 3220 630 0 1 {name=l271 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 600 0 1 {name=l272 sig_type=std_logic lab=vss}
+T {nand} 3260 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 800 0 0 {name=MWP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 770 0 1 {name=l273 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3180 800 0 0 {name=l274 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 3220 830 0 1 {name=l275 sig_type=std_logic lab=rw}
+C {devices/lab_pin.sym} 3220 800 0 1 {name=l276 sig_type=std_logic lab=vdd}
+T {rw for the wide units' switches} 3260 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1000 0 0 {name=MWN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 970 0 1 {name=l277 sig_type=std_logic lab=rw}
+C {devices/lab_pin.sym} 3180 1000 0 0 {name=l278 sig_type=std_logic lab=rwb}
+C {devices/lab_pin.sym} 3220 1030 0 1 {name=l279 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 1000 0 1 {name=l280 sig_type=std_logic lab=vss}
+T {rw for the wide units' switches} 3260 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MVP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 1170 0 1 {name=l281 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3180 1200 0 0 {name=l282 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 3220 1230 0 1 {name=l283 sig_type=std_logic lab=wideb}
+C {devices/lab_pin.sym} 3220 1200 0 1 {name=l284 sig_type=std_logic lab=vdd}
+T {wideb for the half unit's hold} 3260 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1400 0 0 {name=MVN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 1370 0 1 {name=l285 sig_type=std_logic lab=wideb}
+C {devices/lab_pin.sym} 3180 1400 0 0 {name=l286 sig_type=std_logic lab=wide}
+C {devices/lab_pin.sym} 3220 1430 0 1 {name=l287 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 1400 0 1 {name=l288 sig_type=std_logic lab=vss}
+T {wideb for the half unit's hold} 3260 1390 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=x}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=o1}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=o2}
@@ -395,13 +443,14 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=k1}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=k2}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=k3}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=k4}
-C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=vbp}
-C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vbps}
-C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vbpc}
-C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vbpcs}
-C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=vbnc}
-C {devices/iopin.sym} -300 480 0 0 {name=p13 lab=range}
-C {devices/iopin.sym} -300 520 0 0 {name=p14 lab=wide}
-C {devices/iopin.sym} -300 560 0 0 {name=p15 lab=vdd}
-C {devices/iopin.sym} -300 600 0 0 {name=p16 lab=vss}
+C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=rest}
+C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vbp}
+C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vbps}
+C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vbpc}
+C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=vbpcs}
+C {devices/iopin.sym} -300 480 0 0 {name=p13 lab=vbnc}
+C {devices/iopin.sym} -300 520 0 0 {name=p14 lab=range}
+C {devices/iopin.sym} -300 560 0 0 {name=p15 lab=wide}
+C {devices/iopin.sym} -300 600 0 0 {name=p16 lab=vdd}
+C {devices/iopin.sym} -300 640 0 0 {name=p17 lab=vss}
 T {Splitter: diode node with plain and divided k copies. Generated by scripts/draw_cells.py.} -300 -80 0 0 0.3 0.3 {}

@@ -33,6 +33,8 @@ SWITCH_UNIT = ("2.5", "0.15", "range switch in the source, 2 mV drop; gate never
 HOLD_UNIT = ("0.42", "0.15")
 DIVIDER_FAN_W = 33.1   # common-gate fan of a full copy, all units together
 DIVIDER_FAN_L = "1"
+FOLLOWER_W = 16        # rest follower width a unit of current, weak inversion for a low gate line
+FOLLOWER_L = "0.5"
 
 
 def junction(width):
@@ -64,13 +66,13 @@ class Sheet:
         self.labels += 1
         self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
-    def device(self, symbol, name, model, width, length, drain, gate, source, bulk, note, bus=1):
+    def device(self, symbol, name, model, width, length, drain, gate, source, bulk, note, bus=1, mult="1"):
         x, y = 400 * self.column, 200 * self.row
         self.row += 1
         if self.row == 8:
             self.row, self.column = 0, self.column + 1
         pmos = "pfet" in symbol
-        values = {"L": length, "W": width, "nf": "1", "mult": "1", "model": model, "spiceprefix": "X"}
+        values = {"L": length, "W": width, "nf": "1", "mult": mult, "model": model, "spiceprefix": "X"}
         values |= junction(width)
         values |= {"nrd": "0", "nrs": "0", "sa": "0", "sb": "0", "sd": "0"}
         instance = f"{name}[{bus - 1}:0]" if bus > 1 else name
@@ -156,20 +158,55 @@ def width_gate(sheet):
     sheet.device(NMOS_SWITCH, "MVN", "nfet_01v8", "0.5", "0.15", "wideb", "wide", "vss", "vss", "wideb for the half unit's hold")
 
 
-def divider_fan(sheet, common, outputs, total, share=1):
-    """Common-gate fan that divides one copy: m units to each output, the rest to vdd.
+def divider_fan(sheet, common, outputs, total, rest, share=1):
+    """Common-gate fan that divides one copy: m units to each output, the rest to the rest node.
 
-    share is the copy's current in units of a full copy; the fan narrows with
-    it, so every fan runs at one density and vbnc suits them all.
+    Every output is m equal fingers (m= on the kit's device, with mult for its
+    mismatch), so no two outputs differ in width and the narrow-width terms of
+    the model cancel as they do in the drawn fingers. share is the copy's
+    current in units of a full copy; the fan narrows with it, so every fan
+    runs at one density and vbnc suits them all.
     """
-    fan = DIVIDER_FAN_W * share
-    rest = total + "-" + "-".join(units for _, units in outputs)
+    finger = f"{{{DIVIDER_FAN_W * share:g}/{total}}}"
     for number, (output, units) in enumerate(outputs, 1):
-        width = f"{{{units}*{fan:g}/{total}}}"
-        sheet.device(NMOS, f"MF{number}", "nfet_01v8_lvt", width, DIVIDER_FAN_L, output, "vbnc", common, "vss",
-                     f"{units} of {total} fan units, {fan:g} um in all")
-    width = f"{{({rest})*{fan:g}/{total}}}"
-    sheet.device(NMOS, "MFR", "nfet_01v8_lvt", width, DIVIDER_FAN_L, "vdd", "vbnc", common, "vss", "rest of the copy, drawn from vdd")
+        sheet.device(NMOS, f"MF{number}", "nfet_01v8_lvt", finger, DIVIDER_FAN_L, output, "vbnc", common, "vss",
+                     f"{units} fingers of 1/{total} of {DIVIDER_FAN_W * share:g} um", mult=f"{{{units}}}")
+    sheet.device(NMOS, "MFR", "nfet_01v8_lvt", finger, DIVIDER_FAN_L, rest, "vbnc", common, "vss",
+                 "the other fingers, drained at the rest node", mult=f"{{{total}-{'-'.join(units for _, units in outputs)}}}")
+
+
+def rest_node(sheet, unit, rest, share, range_share):
+    """Rest node held at the node voltage by an NMOS follower from vdd.
+
+    A replica of half a node unit at half a unit's current sets the follower's
+    gate line rg one follower Vgs above the node voltage, so the rest fingers
+    drain at the voltage of the nodes that the divided fingers drain into, and
+    the replica is the only current added. share and range_share are the rest
+    current of the always-on and of each range unit of the copy, in unit
+    currents, and the follower units scale with them so that every follower
+    runs at the replica's density. The nine range followers take rg through a
+    pass device when range is high and sit at vss when it is low.
+    """
+    width, length, _ = unit
+    switch, switch_length, _ = SWITCH_UNIT
+    always = f"{{{FOLLOWER_W}*{share}}}"
+    each = f"{{{FOLLOWER_W}*{range_share}}}"
+    sheet.device(PMOS, "FRP", "pfet_01v8_lvt", "5", "2", "rg", "vbp", "vdd", "vdd",
+                 "half a source slice on vbp; no cascode, so rg may sit a Vgs above the nodes")
+    sheet.device(NMOS, "FRR", "nfet_01v8_lvt", f"{FOLLOWER_W / 2:g}", FOLLOWER_L, "rg", "rg", "rr", "vss",
+                 "follower replica at half a unit's current, the followers' density")
+    sheet.device(NMOS, "FRD", "nfet_01v8_lvt", half(width), length, "rr", "rr", "rs", "vss",
+                 "half unit at half a unit's current: the node voltage")
+    sheet.device(NMOS_SWITCH, "FRS", "nfet_01v8", half(switch), switch_length, "rs", "vdd", "vss", "vss",
+                 "dummy switch of the half unit, as on the node")
+    sheet.device(NMOS, "FRA", "nfet_01v8_lvt", always, FOLLOWER_L, "vdd", "rg", rest, "vss",
+                 "follower of the always-on units' rest current")
+    sheet.device(NMOS, "FR", "nfet_01v8_lvt", each, FOLLOWER_L, "vdd", "rgs", rest, "vss",
+                 "followers of the range units' rest current", bus=9)
+    sheet.device(PMOS_SWITCH, "FRG", "pfet_01v8", "0.42", "0.15", "rgs", "rangeb", "rg", "vdd",
+                 "passes rg to the range followers; gates only, so minimum size")
+    sheet.device(NMOS_SWITCH, "FRH", "nfet_01v8", "0.42", "0.15", "rgs", "rangeb", "vss", "vss",
+                 "holds the range followers off at vss")
 
 
 def symbol(name, ports, parameters):
@@ -219,7 +256,8 @@ def lossless_int():
     unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
     unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x",
                range_width=LOSS_RANGE_W)
-    divider_fan(sheet, "ld", [("x", "1")], "nfan", share=0.4)
+    divider_fan(sheet, "ld", [("x", "1")], "nfan", "rest", share=0.4)
+    rest_node(sheet, INTEGRATOR_UNIT, "rest", "0.4*(nfan-1)/nfan", "0.5*(nfan-1)/nfan")
     source_array(sheet)
     inverter(sheet)
     width_gate(sheet)
@@ -228,17 +266,18 @@ def lossless_int():
 
 
 def splitter():
-    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "rest", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2])
     unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out")
     unit_array(sheet, "O2", (f"{{{SPLITTER_UNIT[0]}*w2}}",) + SPLITTER_UNIT[1:], "o2", "x", "plain copy out, w2 times wide")
     unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs")
-    divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot")
+    divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot", "rest")
+    rest_node(sheet, SPLITTER_UNIT, "rest", "mrest/ntot", "mrest/ntot")
     source_array(sheet)
     inverter(sheet)
     width_gate(sheet)
-    symbol("splitter", ports, {"nsrc": "2", "w2": "1", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10"})
+    symbol("splitter", ports, {"nsrc": "2", "w2": "1", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10", "mrest": "6"})
     schematic("splitter", ports, sheet, "Splitter: diode node with plain and divided k copies.")
 
 

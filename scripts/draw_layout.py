@@ -142,14 +142,17 @@ def flatten(cells, top="core"):
             device_parameters = {key.lower(): value for key, value in (word.split("=", 1) for word in element if "=" in word)}
             terminals = [word.lower() for word in element[1:] if "=" not in word]
             device_model = terminals.pop().replace("sky130_fd_pr__", "")
-            if int(round(evaluate(device_parameters.get("m", "1"), local))) != 1:
-                raise SystemExit(f"{name}.{element[0]}: m other than 1 is not drawn")
+            copies = evaluate(device_parameters.get("m", "1"), local)
+            fan = element[0].lower().startswith("xmf")
+            if copies != round(copies) or copies < 1 or (copies != 1 and not fan):
+                raise SystemExit(f"{name}.{element[0]}: m = {copies:g} is drawn only on a divider fan")
             nets_here = [mapping.get(net, f"{name}_{net}") for net in terminals]
             width, length = evaluate(device_parameters["w"], local), evaluate(device_parameters["l"], local)
             # a wide device is drawn as parallel fingers, so every diffusion stays near its
-            # tap; divider fans are split into their own unit fingers later
-            fan = element[0].lower().startswith("xmf")
-            fingers = 1 if fan else math.ceil(width / MAX_FINGER - 1e-9)
+            # tap; a divider fan is drawn as its m equal fingers
+            fingers = int(copies) if fan else math.ceil(width / MAX_FINGER - 1e-9)
+            if fan:
+                width *= fingers
             for finger in range(fingers):
                 suffix = f"_{finger}" if fingers > 1 else ""
                 devices.append(Device(name, element[0].lower() + suffix, device_model, nets_here, width / fingers, length))

@@ -4,7 +4,9 @@
 * Every link is a plain NMOS sink of the source block's stored state, so S1,
 * INT3, INT4 and S5 hold their states inverted. Unused copies of S1 and INT3
 * are parked on vdd, because the cells are shared and a copy cannot be left
-* floating on a live gate.
+* floating on a live gate. Unused k outputs of S1 and S5 join their own rest
+* node, so that every fan finger that does not feed a node drains at the
+* nodes' voltage; mrest counts the fingers on the rest node.
 
 .subckt core iin iout vbp vbps vbpc vbpcs vbnc range wide vdd vss
 + n2fan=5 n3fan=5 n4fan=5
@@ -22,13 +24,13 @@ xint5 n5 s5        vbp vbps vbpc vbpcs      range wide vdd vss lossy_int    nsrc
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
-*         x  o1 o2  k1 k2  k3  k4
-xs1       s1 n2 vdd s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
-+ nsrc={2+3/53}      m1=1 m2=1 m3=1 m4=1 ntot=30
-xs3       s3 n2 n4  s1 iin  s5  n5  vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
-+ nsrc={2+1/30+1/11} m1=3 m2=3 m3=8 m4=8 ntot=53
-xs5       s5 n4 outc s3 vdd vdd vdd vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
-+ nsrc={2+8/53} w2=2 m1=1 m2=1 m3=1 m4=1 ntot=11
+*         x  o1 o2   k1 k2  k3  k4  rest
+xs1       s1 n2 vdd  s3 r1  r1  r1  r1   vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
++ nsrc={2+3/53}      m1=1 m2=1 m3=1 m4=1 ntot=30 mrest=29
+xs3       s3 n2 n4   s1 iin s5  n5  r3   vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
++ nsrc={2+1/30+1/11} m1=3 m2=3 m3=8 m4=8 ntot=53 mrest=31
+xs5       s5 n4 outc s3 r5  r5  r5  r5   vbp vbps vbpc vbpcs vbnc range wide vdd vss splitter
++ nsrc={2+8/53} w2=2 m1=1 m2=1 m3=1 m4=1 ntot=11 mrest=10
 
 * ------------------------------------------------------------------------------
 * Output

@@ -92,5 +92,20 @@ def test_a_multiplied_device_fails(tmp_path):
     leaf.write_text(".subckt lossy_int x o1 vss\nXM1 x x vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 m=2\n.ends\n")
     core = tmp_path / "core.sp"
     core.write_text(".subckt core a vss\nxint1 a a vss lossy_int\n.ends core\n")
-    with pytest.raises(SystemExit, match="m other than 1"):
+    with pytest.raises(SystemExit, match="only on a divider fan"):
+        draw_layout.flatten(draw_layout.read_subcircuits([leaf, core]))
+
+
+def test_a_fan_group_is_drawn_as_its_fingers(tmp_path):
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt splitter x k1 vss m1=1\n"
+                    "XMF1 k1 x vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 mult={m1} m={m1}\n.ends\n")
+    core = tmp_path / "core.sp"
+    core.write_text(".subckt core a b vss\nxs3 a b vss splitter m1=3\n.ends core\n")
+    _, blocks, _ = draw_layout.flatten(draw_layout.read_subcircuits([leaf, core]))
+    fan = blocks[0][2]
+    assert [device.name for device in fan] == ["xmf1_0", "xmf1_1", "xmf1_2"]
+    assert all(device.width == pytest.approx(0.5) for device in fan)
+    core.write_text(".subckt core a b vss\nxs3 a b vss splitter m1=1.5\n.ends core\n")
+    with pytest.raises(SystemExit, match="m = 1.5"):
         draw_layout.flatten(draw_layout.read_subcircuits([leaf, core]))
