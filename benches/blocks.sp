@@ -6,7 +6,8 @@ hagladder blocks: splitter poles and lossless Q in the filter
 * current into a node is rebuilt from the gate voltages of the copies that
 * sink from it and their operating-point gm, so the loops around the node
 * drop out and every real load on it stays. A divided input is read at its
-* common-gate device, from the fan's common source.
+* common-gate device, from the fan's common source. Each divided ratio is a
+* fan output's current over the whole fan's, against its share of the fingers.
 *
 * The noise summary names every device by its instance path, so this bench
 * must run on schematics (signoff sim --schematic), where no device is
@@ -119,6 +120,24 @@ let value = @m.xdut.xcore.xs5.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "gm_s5_f1 = $&value" >> meta.txt
 let value = @m.xdut.xcore.xs5.xmf1.msky130_fd_pr__nfet_01v8_lvt[gmbs]
 echo "gmb_s5_f1 = $&value" >> meta.txt
+
+* each fan finger group's current and count, for the divided ratios
+foreach block s1 s3 s5
+  foreach device mf1 mf2 mf3 mf4 mfr
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "id_{$block}_{$device} = $&value" >> meta.txt
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[m]
+    echo "m_{$block}_{$device} = $&value" >> meta.txt
+  end
+end
+foreach block int2 int3 int4
+  foreach device mf1 mfr
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "id_{$block}_{$device} = $&value" >> meta.txt
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[m]
+    echo "m_{$block}_{$device} = $&value" >> meta.txt
+  end
+end
 
 * node voltages over the passband, where every node swings
 let f_low = $fe_hz/5

@@ -888,10 +888,20 @@ def test_command_rejects_case(case):
 BLOCK_VECTORS = ("vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5", "vkd1", "vkd3", "vkd5")
 
 
+FAN_COUNTS = {"s1": (1, 1, 1, 1, 26), "s3": (3, 3, 8, 8, 31), "s5": (1, 1, 1, 1, 7),
+              "int2": (1, 4), "int3": (1, 4), "int4": (1, 4)}
+
+
 def blocks_meta(fe=FE):
+    """Plain sinks, and fans whose every finger carries 0.25 uA."""
     meta = {"fe_hz": fe, "units": 10.0}
     for key in measure.BLOCK_META[2:]:
-        meta[key] = {"gm": 7e-5, "gmb": 1.5e-5, "gsw": 4e-3, "cdg": -6e-15}[key.split("_")[0]]
+        kind, block, group = (key.split("_") + [""])[:3]
+        if kind in ("id", "m"):
+            count = FAN_COUNTS[block][measure.FAN_GROUPS[block].index(group)]
+            meta[key] = count * (0.25e-6 if kind == "id" else 1.0)
+            continue
+        meta[key] = {"gm": 7e-5, "gmb": 1.5e-5, "gsw": 4e-3, "cdg": -6e-15}[kind]
     return meta
 
 
@@ -958,6 +968,66 @@ def test_blocks_fails_on_a_sweep_past_the_edge(monkeypatch):
     table["frequency"] = table["frequency"] * 2
     with pytest.raises(MeasureError, match="sweep"):
         measure.blocks_bench(table, meta)
+
+
+def test_divided_ratios_are_zero_at_the_counts():
+    figures = measure.divided_ratios(blocks_meta())
+    assert len(figures) == len(measure.DIVIDED_OUTPUTS) + 1
+    assert all(value == pytest.approx(0, abs=1e-9) for value in figures.values())
+
+
+def test_divided_ratio_of_a_short_output():
+    # S3's k3 group carries half its share: 4 of 8 fingers' worth of 53
+    meta = blocks_meta()
+    meta["id_s3_mf3"] = 4 * 0.25e-6
+    figures = measure.divided_ratios(meta)
+    total = (53 - 4) * 0.25e-6
+    assert figures["ratio_err_s3_k3_pct"] == pytest.approx((4 * 0.25e-6 / total / (8 / 53) - 1) * 100, rel=1e-9)
+    assert figures["ratio_err_s3_k3_pct"] == pytest.approx(-45.9, abs=0.1)
+    assert figures["ratio_err_s3_k1_pct"] > 0
+
+
+def test_divided_ratio_counts_the_rest_fingers():
+    # a rest group of twice the current halves every divided share of the loss fan
+    meta = blocks_meta()
+    meta["id_int4_mfr"] = 8 * 0.25e-6
+    figures = measure.divided_ratios(meta)
+    assert figures["ratio_err_int4_loss_pct"] == pytest.approx((5 / 9 - 1) * 100, rel=1e-9)
+    assert figures["ratio_err_int2_loss_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("s1", "s5"), ("s5", "s1")])
+def test_divided_ratio_worst_is_the_largest_magnitude(order):
+    meta = blocks_meta()
+    first, second = order
+    meta[f"id_{first}_mf1"] = 1.01 * 0.25e-6
+    meta[f"id_{second}_mf1"] = 0.97 * 0.25e-6
+    figures = measure.divided_ratios(meta)
+    assert figures["ratio_err_max_pct"] == pytest.approx(abs(figures[f"ratio_err_{second}_k1_pct"]), rel=1e-12)
+    assert figures["ratio_err_max_pct"] > 2.5
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("id_s5_mfr", 0.0, "carries"),
+    ("id_s1_mf1", -1e-7, "carries"),
+    ("m_s3_mf2", 2.5, "fingers"),
+    ("m_int3_mfr", 0.0, "fingers"),
+])
+def test_divided_ratio_fails_on_a_bad_fan(key, value, message):
+    meta = blocks_meta()
+    meta[key] = value
+    with pytest.raises(MeasureError, match=message):
+        measure.divided_ratios(meta)
+
+
+def test_blocks_fails_on_a_missing_fan_current(tmp_path):
+    table, meta = node_case("s1", lambda omega: 7e-4 + 1j * omega * 3e-13)
+    del meta["id_s3_mf4"]
+    folder = run_folder(tmp_path / "run", "blocks", [(name, table[name]) for name in ("frequency",) + BLOCK_VECTORS],
+                        meta)
+    result = run_command("blocks", "--dir", folder)
+    assert result.returncode != 0
+    assert "id_s3_mf4" in result.stderr
 
 
 def test_blocks_fails_on_a_missing_key(tmp_path):
