@@ -148,13 +148,13 @@ C {devices/lab_pin.sym} 780 1400 0 0 {name=l94 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 820 1430 0 1 {name=l95 sig_type=std_logic lab=l_sh}
 C {devices/lab_pin.sym} 820 1400 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {half unit, on with wide} 860 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=ML[4:0] L=1.5 W=1.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{1.4*0.29\} as=\{1.4*0.29\} pd=\{2*(1.4+0.29)\} ps=\{2*(1.4+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=ML[4:0] L=1.5 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{1.6*0.29\} as=\{1.6*0.29\} pd=\{2*(1.6+0.29)\} ps=\{2*(1.6+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l97 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l98 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l99 sig_type=std_logic lab=l_sb}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {on with range} 1260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MLW[3:0] L=1.5 W=1.4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{1.4*0.29\} as=\{1.4*0.29\} pd=\{2*(1.4+0.29)\} ps=\{2*(1.4+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MLW[3:0] L=1.5 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{1.6*0.29\} as=\{1.6*0.29\} pd=\{2*(1.6+0.29)\} ps=\{2*(1.6+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l101 sig_type=std_logic lab=ld}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l102 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l103 sig_type=std_logic lab=l_sw}
@@ -238,13 +238,13 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l154 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {dummy switch of the half unit, as on the node} 1660 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1400 0 0 {name=FRA L=0.5 W=\{16*0.4*(nfan-1)/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*0.4*(nfan-1)/nfan*0.29\} as=\{16*0.4*(nfan-1)/nfan*0.29\} pd=\{2*(16*0.4*(nfan-1)/nfan+0.29)\} ps=\{2*(16*0.4*(nfan-1)/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1400 0 0 {name=FRA L=0.5 W=\{16*1.12/2.8*(nfan-1)/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*1.12/2.8*(nfan-1)/nfan*0.29\} as=\{16*1.12/2.8*(nfan-1)/nfan*0.29\} pd=\{2*(16*1.12/2.8*(nfan-1)/nfan+0.29)\} ps=\{2*(16*1.12/2.8*(nfan-1)/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 1370 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 1400 0 0 {name=l158 sig_type=std_logic lab=rg}
 C {devices/lab_pin.sym} 1620 1430 0 1 {name=l159 sig_type=std_logic lab=rest}
 C {devices/lab_pin.sym} 1620 1400 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {follower of the always-on units' rest current} 1660 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=FR[8:0] L=0.5 W=\{16*0.5*(nfan-1)/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*0.5*(nfan-1)/nfan*0.29\} as=\{16*0.5*(nfan-1)/nfan*0.29\} pd=\{2*(16*0.5*(nfan-1)/nfan+0.29)\} ps=\{2*(16*0.5*(nfan-1)/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=FR[8:0] L=0.5 W=\{16*1.6/2.8*(nfan-1)/nfan\} nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{16*1.6/2.8*(nfan-1)/nfan*0.29\} as=\{16*1.6/2.8*(nfan-1)/nfan*0.29\} pd=\{2*(16*1.6/2.8*(nfan-1)/nfan+0.29)\} ps=\{2*(16*1.6/2.8*(nfan-1)/nfan+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l162 sig_type=std_logic lab=rgs}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l163 sig_type=std_logic lab=rest}

@@ -28,9 +28,10 @@ MIM_UNITS = {"INT1": 37, "INT2": 36, "INT3": 66, "INT4": 32, "INT5": 39}
 FAN_PARAMETERS = {"INT2": "n2fan", "INT3": "n3fan", "INT4": "n4fan"}
 
 # Share of a full copy that the loss copy carries at each setting. Its always-on
-# pair is 0.4 of a unit and its nine range units 0.5, so the 20 MHz setting,
-# with every unit on, returns (0.4 x 2.8 + 0.5 x 25.2) / 28 of a copy.
-LOSS_SHARE = {2: 0.4, 20: (0.4 * 2.8 + 0.5 * 25.2) / 28.0}
+# pair is 1.12 um against the unit's 2.8 um and its nine range units 1.6 um,
+# so the 20 MHz setting, with every unit on, returns (1.12 + 9 x 1.6) / 28 of
+# a copy.
+LOSS_SHARE = {2: 0.4, 20: (1.12 + 9 * 1.6) / 28.0}
 
 MIDDLE_SHARE = 1e-4         # least change over the band that a middle node explains
 FIT_LOW    = 0.1           # fit band of the node admittances, share of fe
@@ -129,8 +130,8 @@ def block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit):
     """gm, capacitances, conductances and divided ratios of each block.
 
     gm comes from the block's plain copies, Y[destination, source] = gm, and
-    each divided copy's ratio from its own coupling over that gm, because the
-    drawn fans do not divide exactly as their unit counts. The admittance
+    each divided copy's ratio from its own coupling over that gm, to check
+    the drawn fans against their unit counts. The admittance
     between two nodes is a coupling capacitance. The node's own admittance,
     less those couplings, is fitted as G + j omega C over the band, and the
     output conductance is what G holds beyond the block's own return of its
@@ -458,7 +459,8 @@ def figures(root, folder, header, netlist, fe_mhz, run_model):
 
 def model_parameters(units, blocks, couplings):
     """Instance parameters of core_model: each block's square law, its loss,
-    its measured divided ratios over the drawn unit totals, and the couplings."""
+    and the couplings. The divided ratios are the unit counts, which the drawn
+    fans hold within 2%; their measured errors are printed, not used."""
     parameters = model.ideal_parameters(1e-4, 1e6, ratios="units")
     for block, entry in units.items():
         prefix = model.BLOCKS[block][0]
@@ -468,10 +470,6 @@ def model_parameters(units, blocks, couplings):
             parameters[f"{prefix}_loss"] = entry["loss"]
         if "tauk" in entry:
             parameters[f"{prefix}_tauk"] = entry["tauk"]
-
-    for (source, destination), name in model.K_OUTPUTS.items():
-        total = parameters[f"{name.split('_')[0]}_ntot"]
-        parameters[name] = blocks[source]["divided"][destination] * total
 
     for (first, second), value in couplings.items():
         pair = sorted((NODES[first], NODES[second]), key=model.NODES.index)

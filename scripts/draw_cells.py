@@ -28,7 +28,7 @@ PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
 INTEGRATOR_UNIT = ("2.8", "1.5", "0.2 V overdrive at 10 uA; long for flicker, 22 fF a unit on C")
 SPLITTER_UNIT = ("1.41", "0.75", "0.2 V overdrive at 10 uA; short for a node pole at 25x the edge, long enough for flicker")
 LOSS_UNIT = ("1.12", "1.5", "0.4 of a unit, so the divided loss wastes little current")
-LOSS_RANGE_W = "1.4"   # range units of the loss copy, 1.25 times wider: the 20 MHz setting lags more
+LOSS_RANGE_W = "1.6"   # range units of the loss copy, 1.43 times wider: the 20 MHz setting lags more
 SWITCH_UNIT = ("2.5", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
 HOLD_UNIT = ("0.42", "0.15")
 DIVIDER_FAN_W = 33.1   # common-gate fan of a full copy, all units together
@@ -257,7 +257,8 @@ def lossless_int():
     unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x",
                range_width=LOSS_RANGE_W)
     divider_fan(sheet, "ld", [("x", "1")], "nfan", "rest", share=0.4)
-    rest_node(sheet, INTEGRATOR_UNIT, "rest", "0.4*(nfan-1)/nfan", "0.5*(nfan-1)/nfan")
+    rest_node(sheet, INTEGRATOR_UNIT, "rest", f"{LOSS_UNIT[0]}/{INTEGRATOR_UNIT[0]}*(nfan-1)/nfan",
+              f"{LOSS_RANGE_W}/{INTEGRATOR_UNIT[0]}*(nfan-1)/nfan")
     source_array(sheet)
     inverter(sheet)
     width_gate(sheet)

@@ -9,7 +9,7 @@
 * nodes' voltage; mrest counts the fingers on the rest node.
 
 .subckt core iin iout vbp vbps vbpc vbpcs vbnc range wide vdd vss
-+ n2fan=5 n3fan=5 n4fan=5
++ n2fan=7 n3fan=7 n4fan=7
 
 * ------------------------------------------------------------------------------
 * Integrators
