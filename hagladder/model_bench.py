@@ -130,8 +130,8 @@ def block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit):
     """gm, capacitances, conductances and divided ratios of each block.
 
     gm comes from the block's plain copies, Y[destination, source] = gm, and
-    each divided copy's ratio from its own coupling over that gm, to check
-    the drawn fans against their unit counts. The admittance
+    each divided copy's ratio from its own coupling over that gm, because the
+    drawn fans do not divide exactly as their unit counts. The admittance
     between two nodes is a coupling capacitance. The node's own admittance,
     less those couplings, is fitted as G + j omega C over the band, and the
     output conductance is what G holds beyond the block's own return of its
@@ -459,8 +459,7 @@ def figures(root, folder, header, netlist, fe_mhz, run_model):
 
 def model_parameters(units, blocks, couplings):
     """Instance parameters of core_model: each block's square law, its loss,
-    and the couplings. The divided ratios are the unit counts, which the drawn
-    fans hold within 2%; their measured errors are printed, not used."""
+    its measured divided ratios over the drawn unit totals, and the couplings."""
     parameters = model.ideal_parameters(1e-4, 1e6, ratios="units")
     for block, entry in units.items():
         prefix = model.BLOCKS[block][0]
@@ -470,6 +469,10 @@ def model_parameters(units, blocks, couplings):
             parameters[f"{prefix}_loss"] = entry["loss"]
         if "tauk" in entry:
             parameters[f"{prefix}_tauk"] = entry["tauk"]
+
+    for (source, destination), name in model.K_OUTPUTS.items():
+        total = parameters[f"{name.split('_')[0]}_ntot"]
+        parameters[name] = blocks[source]["divided"][destination] * total
 
     for (first, second), value in couplings.items():
         pair = sorted((NODES[first], NODES[second]), key=model.NODES.index)

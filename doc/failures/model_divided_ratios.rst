@@ -42,7 +42,12 @@ and the model carries them (BLOCK_tau, s*_tauk, cc_A_B in model/core.sp).
 At tt the edge difference fell to 0.10% at 2 MHz and 0.07% at 20 MHz, with
 the ripple within 0.02 dB of the transistors'.
 
-The fans' shortfall itself is a property of the drawn core and stays in it.
-Rejection still meets its limit at every corner with it. Its mechanism, the
-k devices draining into nodes near 0.7 V while their rest devices drain to
-vdd, is an explanation that no run has yet isolated.
+The fans' shortfall was then traced and removed (doc/failures/fan_rest_drain.rst).
+With the rest fingers held at the nodes' voltage, the schematic's fan
+currents divide within 1.4% of their finger counts at tt and ss_cold, but
+the model bench still reads the extracted divided ratios 4.2 to 5.0% low at
+the 2 MHz setting and 1.2 to 2.4% low at 20 MHz (tt). These small-signal
+ratios are not yet within 2%, so the model keeps the measured ratios. At tt
+it then gave an edge difference of 0.04% at 2 MHz and 0.22% at 20 MHz, with
+the model's ripple at 0.64 dB against the transistors' 0.61 dB at 2 MHz
+(``signoff sim signoff/hagladder.toml model --corner tt``).
