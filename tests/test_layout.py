@@ -83,7 +83,7 @@ def test_core_is_read_from_its_netlists(tmp_path):
     assert all(device.width <= draw_layout.MAX_FINGER for device in main)
     assert (main[0].drain, main[0].gate, main[0].source) == ("xint1_pm_a", "vbp", "vdd")
     loss = next(device for device in devices["xint2"] if device.name == "xmf1")
-    assert (loss.drain, loss.width) == ("n2", pytest.approx(33.1 * 0.4 / 5))
+    assert (loss.drain, loss.width) == ("n2", pytest.approx(33.1 * 0.4 / 7))
     assert sum(count for _, _, count, *_ in capacitors) == 37 + 36 + 66 + 32 + 39
 
 
