@@ -564,6 +564,24 @@ NODE_INPUTS = {
 SPLITTERS = ("s1", "s3", "s5")
 LOSSLESS = ("n2", "n3", "n4")
 
+# Finger groups of each divider fan, and the group that feeds each divided
+# output. S1's and S5's other k outputs drain at their rest node.
+FAN_GROUPS = {
+    **{block: ("mf1", "mf2", "mf3", "mf4", "mfr") for block in ("s1", "s3", "s5")},
+    **{block: ("mf1", "mfr") for block in ("int2", "int3", "int4")},
+}
+DIVIDED_OUTPUTS = {
+    "s1_k1":     ("s1", "mf1"),
+    "s3_k1":     ("s3", "mf1"),
+    "s3_k2":     ("s3", "mf2"),
+    "s3_k3":     ("s3", "mf3"),
+    "s3_k4":     ("s3", "mf4"),
+    "s5_k1":     ("s5", "mf1"),
+    "int2_loss": ("int2", "mf1"),
+    "int3_loss": ("int3", "mf1"),
+    "int4_loss": ("int4", "mf1"),
+}
+
 
 def block_units(meta, block):
     """Always-on units that a copy of the block has on; splitters keep their range units."""
@@ -597,8 +615,28 @@ def node_admittance(table, meta, node):
     return current_in / table["v" + node]
 
 
+def divided_ratios(meta):
+    """Each divided output's share of its fan's current against its share of
+    the fan's fingers, in percent, and the largest of them in magnitude."""
+    figures = {}
+    for name, (block, output) in DIVIDED_OUTPUTS.items():
+        currents = {group: meta[f"id_{block}_{group}"] for group in FAN_GROUPS[block]}
+        counts = {group: meta[f"m_{block}_{group}"] for group in FAN_GROUPS[block]}
+        for group in FAN_GROUPS[block]:
+            if not currents[group] > 0:
+                raise MeasureError(f"fan group {group} of {block} carries {currents[group]:g} A")
+            if counts[group] < 1 or counts[group] != round(counts[group]):
+                raise MeasureError(f"fan group {group} of {block} has {counts[group]:g} fingers")
+        share = currents[output] / sum(currents.values())
+        design = counts[output] / sum(counts.values())
+        figures[f"ratio_err_{name}_pct"] = (share / design - 1) * 100
+    figures["ratio_err_max_pct"] = max(abs(value) for value in figures.values())
+    return figures
+
+
 def blocks_bench(table, meta):
-    """Splitter poles and lossless Q, each the median over the passband sweep."""
+    """Splitter poles and lossless Q, each the median over the passband sweep,
+    and the divided ratios at the operating point."""
     frequency, fe = table["frequency"], meta["fe_hz"]
     if frequency.size < 5 or frequency[-1] > fe * (1 + 1e-6) or frequency[0] < fe / 10:
         raise MeasureError(f"the sweep must hold 5 points or more between fe/10 and fe ({fe:g} Hz)")
@@ -618,7 +656,7 @@ def blocks_bench(table, meta):
             raise MeasureError(f"node {node} has no loss: Re(Y) down to {admittance.real.min():g} S")
         capacitance = admittance.imag / omega
         figures[f"q_{node}"] = float(np.median(2 * np.pi * fe * capacitance / admittance.real))
-    return figures
+    return figures | divided_ratios(meta)
 
 
 # ==============================================================================
@@ -743,7 +781,8 @@ BLOCK_META = ("fe_hz", "units", "splitter_units") + tuple(sorted(
     {f"gm_{block}_{device}" for inputs in NODE_INPUTS.values() for block, device, _, _ in inputs}
     | {f"gmb_{block}_{device}" for inputs in NODE_INPUTS.values() for block, device, _, _ in inputs}
     | {f"{name}_{block}_{device}" for inputs in NODE_INPUTS.values() for block, device, _, kind in inputs
-       if kind == "copy" for name in ("gsw", "cdg")}))
+       if kind == "copy" for name in ("gsw", "cdg")}
+    | {f"{name}_{block}_{group}" for block, groups in FAN_GROUPS.items() for group in groups for name in ("id", "m")}))
 
 TUNING_NAMES = ("frequency",) + tuple(f"h{code}" for code in range(TUNING_CODES))
 
