@@ -305,12 +305,12 @@ T {vbpc: a main device in triode} 840 -480 0 0 0.2 0.2 {}
 T {over a cascode-unit diode.} 840 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -150 0 0 {name=MPA
 L=8
-W=8
+W=7.6
 nf=1
 mult=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
-nrd=0.0362 nrs=0.0362
+ad=2.204 as=2.204
+pd=15.78 ps=15.78
+nrd=0.0382 nrs=0.0382
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 920 -120 0 1 {name=l69 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l70 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {L = 8 puts main Vsd near 1.5 Vdsat} 840 -105 0 0 0.2 0.2 {}
+T {L = 8 puts main Vsd near 1.5 Vdsat, W = 7.6 a further 10 mV for ss_cold} 840 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPB
 L=0.5
 W=4

@@ -185,7 +185,7 @@ def bias(path):
     s.fet(450, -150, 'pfet_01v8_lvt', 'MRM', 8, 2, 'vn', 'vbp', 'vdd', 'vdd', 'main unit, uncascoded, I_unit')
     s.fet(450, 0, 'nfet_01v8_lvt', 'MRN', 1.5, 1, 'vn', 'vn', 'vss', 'vss', 'node device unit, 0.2 V overdrive at 8 uA')
     s.notes(840, -480, ['vbpc: a main device in triode', 'over a cascode-unit diode.'])
-    s.fet(900, -150, 'pfet_01v8_lvt', 'MPA', 8, 8, 'pb', 'vbpc', 'vdd', 'vdd', 'L = 8 puts main Vsd near 1.5 Vdsat')
+    s.fet(900, -150, 'pfet_01v8_lvt', 'MPA', 7.6, 8, 'pb', 'vbpc', 'vdd', 'vdd', 'L = 8 puts main Vsd near 1.5 Vdsat, W = 7.6 a further 10 mV for ss_cold')
     s.fet(900, 0, 'pfet_01v8_lvt', 'MPB', 4, 0.5, 'vbpc', 'vbpc', 'pb', 'vdd', 'cascode unit at I_unit, same Vsg as in a slice')
     s.fet(900, 150, 'nfet_01v8_lvt', 'MPN', 1.5, 1, 'vbpc', 'vn', 'vss', 'vss', 'mirrors I_unit out of vbpc')
     s.fet(1150, 150, 'pfet_01v8_lvt', 'CPC', 1000, 4, 'vdd', 'vbpc', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
