@@ -141,7 +141,7 @@ def test_fans_from_the_core(tmp_path):
     core = tmp_path / "core.sp"
     core.write_text(".subckt core iin iout vdd vss\n+ n2fan=5 n3fan=7 n4fan=3\nxint1 a b c\n.ends\n")
     assert model_bench.read_fans(core) == {"INT2": 5, "INT3": 7, "INT4": 3}
-    assert model_bench.self_share("INT4", 2, {"INT4": 3}) == pytest.approx(model_bench.LOSS_SHARE[2] / 3)
+    assert model_bench.self_share("INT4", 2, {"INT4": 3}) == pytest.approx(0.43 / 3)
     assert model_bench.self_share("S3", 20, {"INT4": 3}) == 1.0
 
 
