@@ -614,6 +614,114 @@ class Row:
 
 UNIT = re.compile(r"^xm(\w+?)(a|p|q|[ew]?\[\d+\])$")
 
+# unit switch gates by setting and width level
+CONDUCTS = {
+    "ena":   lambda fast, level: level != 1,
+    "enp":   lambda fast, level: level == 3,
+    "enq":   lambda fast, level: level != 0,
+    "range": lambda fast, level: fast,
+    "rw0":   lambda fast, level: fast and bool(level & 1),
+    "rw1":   lambda fast, level: fast and bool(level & 2),
+}
+STATES = [(fast, level) for fast in (False, True) for level in range(4)]
+
+
+def switch_group(block, gate):
+    name = gate[len(block) + 1:] if gate.startswith(block + "_") else gate
+    if name not in CONDUCTS:
+        raise SystemExit(f"{block}: unit switch on gate {gate}, which no state table covers")
+    return name
+
+
+def centroid_offsets(units, diode=None):
+    """Offsets in places of each copy's width-weighted centroid of conducting
+    units from the diode's, or from the mean of the copies' centroids in a
+    block with no diode. units holds (copy, group, width, place) tuples, and
+    the result maps (fast, level, copy) to the offset."""
+    copies = sorted({copy for copy, *_ in units}, key=str)
+    if not copies or (diode is not None and diode not in copies):
+        raise SystemExit("centroid: no units, or no units of the diode")
+    offsets = {}
+    for fast, level in STATES:
+        centres = {}
+        for copy in copies:
+            on = [(width, place) for owner, group, width, place in units
+                  if owner == copy and CONDUCTS[group](fast, level)]
+            if not on:
+                raise SystemExit(f"centroid: copy {copy} conducts nowhere at {fast, level}")
+            centres[copy] = sum(width * place for width, place in on) / sum(width for width, _ in on)
+        reference = centres[diode] if diode is not None else sum(centres.values()) / len(centres)
+        for copy in copies:
+            if copy != diode:
+                offsets[(fast, level, copy)] = centres[copy] - reference
+    return offsets
+
+
+def unit_places(units, switches, block, limit=6):
+    """Unit row places, {index: device}, and the row length. Every group of two
+    or more units is centred on the row by centroid_places. The single parts
+    cannot each sit on the centre, so they fill the middle of the row in the
+    order that brings each copy's switched subsets nearest its diode's."""
+    gates = {switch.drain: switch.gate for switch in switches}
+    groups = {}
+    for device in units:
+        if device.source not in gates:
+            raise SystemExit(f"{block}: unit {device.name} has no source switch")
+        groups.setdefault((device.drain, switch_group(block, gates[device.source])), []).append(device)
+    singles = [members[0] for members in groups.values() if len(members) == 1]
+    counts = {key: len(members) for key, members in groups.items() if len(members) > 1}
+    diode = next((device.drain for device in units if device.drain == device.gate), None)
+
+    def score(chosen):
+        rows = [(device.drain, switch_group(block, gates[device.source]), device.width, place / 2)
+                for place, device in chosen.items() if device is not None]
+        offsets = [abs(value) for value in centroid_offsets(rows, diode).values()]
+        return round(max(offsets), 9), round(sum(value * value for value in offsets), 9)
+
+    for spare in range(limit):
+        length = len(units) + spare
+        places = [2 * index - (length - 1) for index in range(length)]
+        for middle in range(len(singles), len(singles) + spare + 1):
+            if (length - middle) % 2:
+                continue
+            inner = sorted(places, key=lambda place: (abs(place), place))[:middle]
+            outer = [(place,) for place in places if place not in inner]
+            odd = sum(count % 2 for count in counts.values()) + (len(outer) - sum(counts.values())) % 2
+            if odd % 2 or len(outer) < sum(counts.values()):
+                continue
+            try:
+                shares = centroid_places(counts, outer)
+            except CentroidError:
+                continue
+            chosen = {}
+            for key, picked in shares.items():
+                for place, device in zip(sorted(picked), groups[key] if key is not None else [None] * len(picked)):
+                    chosen[place[0]] = device
+            best = None
+            # swaps from a few fixed starts, so the result is the same on every run
+            for start in range(3):
+                slots = singles[start:] + singles[:start] + [None] * (middle - len(singles))
+                trial = dict(chosen) | dict(zip(sorted(inner, key=lambda place: (abs(place), place)), slots))
+                current = score(trial)
+                improved = True
+                while improved:
+                    improved = False
+                    for first in range(len(inner)):
+                        for second in range(first + 1, len(inner)):
+                            a, b = inner[first], inner[second]
+                            if trial[a] is None and trial[b] is None:
+                                continue
+                            trial[a], trial[b] = trial[b], trial[a]
+                            value = score(trial)
+                            if value < current:
+                                current, improved = value, True
+                            else:
+                                trial[a], trial[b] = trial[b], trial[a]
+                if best is None or current < best[0]:
+                    best = (current, dict(trial))
+            return {(place + length - 1) // 2: device for place, device in best[1].items()}, length
+    raise SystemExit(f"{block}: no centred unit row")
+
 
 def row_places(counts, limit=6):
     """Common-centroid places along a row, adding the fewest inner dummies that let
@@ -687,21 +795,8 @@ class Block:
         return self.cells[device_key(device)]
 
     def unit_rows(self, units, others, unit_row, switch_row):
-        copies = {}
-        for device in units:
-            copies.setdefault(UNIT.match(device.name).group(1), []).append(device)
-        shares, length = row_places({copy: len(members) for copy, members in copies.items()})
-        order = [None] * length
-        for number, (copy, indices) in enumerate(sorted(shares.items(), key=lambda item: str(item[0]))):
-            if copy is None:
-                for index in indices:
-                    order[index] = None
-                continue
-            members = sorted(copies[copy], key=lambda device: (not device.name.endswith("a"), device.name))
-            centre = (length - 1) / 2
-            inner = sorted(indices, key=lambda index: (abs(index - centre), (index < centre) == bool(number % 2)))
-            for index, device in zip(inner, members):
-                order[index] = device
+        places, length = unit_places(units, others, self.name)
+        order = [places.get(index) for index in range(length)]
 
         sample = self.cell(units[0])
         switch_cells = [self.cell(device) for device in others]

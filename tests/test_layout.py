@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import math
 import pathlib
 import subprocess
 
@@ -109,3 +110,100 @@ def test_a_fan_group_is_drawn_as_its_fingers(tmp_path):
     core.write_text(".subckt core a b vss\nxs3 a b vss splitter m1=1.5\n.ends core\n")
     with pytest.raises(SystemExit, match="m = 1.5"):
         draw_layout.flatten(draw_layout.read_subcircuits([leaf, core]))
+
+
+# ------------------------------------------------------------------------------
+# Switched subsets of the unit rows
+# ------------------------------------------------------------------------------
+
+# At 2 MHz only the single parts conduct, and two of them sit at least one
+# place apart, so a diode with three copies in one row leaves one copy two
+# places off. At 20 MHz the centred range units dilute that residual.
+SLOW_TOLERANCE = 2.0    # places
+FAST_TOLERANCE = 0.25   # places
+
+
+class StubCell:
+    """A device's footprint without Magic: the row's pitch is set by half."""
+
+    def __init__(self, key):
+        self.key = key
+        self.half = key[1] / 2 + 0.3
+        self.lvt = "lvt" in key[0]
+
+
+class StubCells(dict):
+    def __missing__(self, key):
+        return StubCell(key)
+
+
+@pytest.fixture(scope="module")
+def core_blocks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    for leaf in draw_layout.LEAVES:
+        subprocess.run([str(ROOT / "scripts/netlist_cell.sh"), leaf, str(folder)], check=True, cwd=ROOT)
+    paths = [folder / f"{leaf}.spice" for leaf in draw_layout.LEAVES] + [ROOT / "spice/core.sp"]
+    _, blocks, _ = draw_layout.flatten(draw_layout.read_subcircuits(paths))
+    return blocks
+
+
+def drawn_offsets(name, devices):
+    """Each copy's width-weighted centroid of its conducting units against its
+    diode's, or against the copies' mean without a diode, in places, read from
+    the drawn unit row. Returns {(fast, level): {copy: offset}}."""
+    block = draw_layout.Block(name, devices, StubCells())
+    unit_row = next(row for row in block.rows if row.name.endswith("_units"))
+    gates = {device.drain: device.gate for device in devices if not device.model.endswith("_lvt")}
+    items = [(x, cell.key[1], drain, source, gate) for cell, x, drain, source, gate in unit_row.items if gate != "vss"]
+    assert len(items) == sum(1 for device in devices if device.model == "nfet_01v8_lvt" and draw_layout.UNIT.match(device.name))
+    pitch = unit_row.items[1][1] - unit_row.items[0][1]
+    middle = (unit_row.items[0][1] + unit_row.items[-1][1]) / 2
+    diode = next((drain for _, _, drain, _, gate in items if drain == gate), None)
+    result = {}
+    for fast, level in draw_layout.STATES:
+        centres = {}
+        for copy in sorted({drain for _, _, drain, _, _ in items}):
+            on = [(width, (x - middle) / pitch) for x, width, drain, source, _ in items
+                  if drain == copy and draw_layout.CONDUCTS[draw_layout.switch_group(name, gates[source])](fast, level)]
+            centres[copy] = sum(width * place for width, place in on) / sum(width for width, _ in on)
+        reference = centres[diode] if diode else sum(centres.values()) / len(centres)
+        result[(fast, level)] = {copy: centre - reference for copy, centre in centres.items()}
+    return result
+
+
+def test_every_switched_subset_shares_its_diode_centroid(core_blocks):
+    worst = {False: 0.0, True: 0.0}
+    for name, _, devices in core_blocks:
+        if not any(draw_layout.UNIT.match(device.name) and device.model == "nfet_01v8_lvt" for device in devices):
+            continue
+        for (fast, level), offsets in drawn_offsets(name, devices).items():
+            slow_limit = max(1, math.ceil((len(offsets) - 1) / 2))
+            for copy, offset in offsets.items():
+                assert abs(offset) <= (FAST_TOLERANCE if fast else min(slow_limit, SLOW_TOLERANCE)) + 1e-9, f"{name} {copy} at {'20' if fast else '2'} MHz, level {level}: {offset:+.2f} places"
+                worst[fast] = max(worst[fast], abs(offset))
+    print(f"worst offset: {worst[False]:.2f} places at 2 MHz, {worst[True]:.2f} at 20 MHz")
+
+
+def test_offsets_known_answer():
+    units = [("d", "ena", 0.4, -0.5), ("o", "ena", 0.4, 0.5), ("d", "enq", 0.6, 1.5), ("o", "enq", 0.6, 0.5),
+             ("d", "enp", 0.4, 3.0), ("o", "enp", 0.4, 3.0), ("d", "range", 1.0, -4.0), ("o", "range", 1.0, 4.0),
+             ("d", "rw0", 1.0, 0.0), ("o", "rw0", 1.0, 0.0), ("d", "rw1", 1.0, 0.0), ("o", "rw1", 1.0, 0.0)]
+    offsets = draw_layout.centroid_offsets(units, diode="d")
+    assert offsets[(False, 0, "o")] == pytest.approx(1.0)
+    assert offsets[(False, 1, "o")] == pytest.approx(-1.0)
+    assert offsets[(False, 2, "o")] == pytest.approx(0.4 - 0.6)
+    assert offsets[(True, 0, "o")] == pytest.approx((0.4 + 8.0) / 1.4)
+    assert ("d" not in {copy for *_, copy in offsets})
+    # without a diode, against the copies' mean, so the two copies sit opposite
+    mean = draw_layout.centroid_offsets(units)
+    assert mean[(False, 0, "o")] == pytest.approx(0.5) and mean[(False, 0, "d")] == pytest.approx(-0.5)
+
+
+def test_offsets_fail_on_a_missing_diode_or_gate():
+    units = [("d", "ena", 0.4, 0.0), ("o", "ena", 0.4, 1.0)]
+    with pytest.raises(SystemExit):
+        draw_layout.centroid_offsets(units, diode="x")
+    with pytest.raises(SystemExit):
+        draw_layout.centroid_offsets([("d", "range", 1.0, 0.0), ("o", "enq", 1.0, 0.0)], diode="d")
+    with pytest.raises(SystemExit):
+        draw_layout.switch_group("xint1", "xint1_enz")
