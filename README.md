@@ -62,8 +62,13 @@ and net from spice/core.sp and the leaf netlists and draws the devices with
 the kit's generators in Magic. The nine blocks stand side by side, with the
 three splitters in the middle so that their nodes stay short, over a
 common-centroid array of the 210 MIM units inside a ring of dummies. In each
-block the units of a node's diode and copies are interdigitated in one row
-with a dummy at each end, the range switches sit in a row below them, every
+block the units of a node's diode and copies share one row with a dummy at
+each end. Every switched group of two or more units is centred on the row,
+and the single parts fill its middle, so the centroid of each copy's
+conducting units lies within 0.13 places of its diode's, or of the copies'
+common centroid where there is no diode, at 20 MHz, and within one place at
+2 MHz (two in the splitters, whose diode has three copies). The range
+switches sit in a row below the units, every
 divider fan is split into unit fingers that share one centroid with its rest
 device, and the PMOS sources form one row in a common n-well. Straps on
 metal1 reach horizontal metal2 tracks, metal3 trunks join each net's tracks,
