@@ -690,7 +690,7 @@ def unit_places(units, switches, block, limit=6):
             if odd % 2 or len(outer) < sum(counts.values()):
                 continue
             try:
-                shares = centroid_places(counts, outer)
+                shares = centroid_places(counts, outer) if outer else {}
             except CentroidError:
                 continue
             chosen = {}

@@ -207,3 +207,16 @@ def test_offsets_fail_on_a_missing_diode_or_gate():
         draw_layout.centroid_offsets([("d", "range", 1.0, 0.0), ("o", "enq", 1.0, 0.0)], diode="d")
     with pytest.raises(SystemExit):
         draw_layout.switch_group("xint1", "xint1_enz")
+
+
+def test_a_unit_without_its_switch_fails():
+    units = [draw_layout.Device("xint1", f"xm{copy}{part}", "nfet_01v8_lvt", (drain, "x", f"{copy}_s{part}", "vss"), 1.0, 1.5)
+             for copy, drain in (("d", "x"), ("o1", "o1")) for part in "aq"]
+    switches = [draw_layout.Device("xint1", f"xs{copy}{part}", "nfet_01v8", (f"{copy}_s{part}", f"xint1_en{part}", "vss", "vss"), 1.0, 0.15)
+                for copy in ("d", "o1") for part in "aq"]
+    with pytest.raises(SystemExit, match="no source switch"):
+        draw_layout.unit_places(units, switches[1:], "xint1")
+    places, length = draw_layout.unit_places(units, switches, "xint1")
+    assert length == 4 and sorted(device.name for device in places.values()) == ["xmda", "xmdq", "xmo1a", "xmo1q"]
+    index = {device.name: place for place, device in places.items()}
+    assert abs(index["xmda"] - index["xmo1a"]) == 1 and abs(index["xmdq"] - index["xmo1q"]) == 1
