@@ -14,7 +14,7 @@ let target = v(fe_ref)*1e6
 let vdd_v = v(vdd)
 set vdd_v = "$&vdd_v"
 set fe_hz = "$&target"
-let f_start = target/200
+let f_start = target/20
 let f_stop = target*3
 set f_start = "$&f_start"
 set f_stop = "$&f_stop"
@@ -92,9 +92,16 @@ while 1 = 1
   let trials = $trials + 1
   set trials = "$&trials"
 
-  * code 48 short of the target: the level is too narrow
+  * code 48 short of the target: the level is too narrow. While the search
+  * widens with no level saved, code 8 past the target would change nothing,
+  * so its trial is skipped.
   if $phase = 1
     set phase = 2
+    if $direction = 1
+      if $saved_level < 0
+        set phase = 3
+      end
+    end
     if edge_error < 0
       set phase = 3
       if $level < 3
