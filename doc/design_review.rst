@@ -284,3 +284,111 @@ fix taken and the run that covers it, are in the table below.
        the core's bench includes the schematic bias and DAC.
      - psr rows; edge_extracted in signoff/hagladder_core.toml at every
        corner.
+
+4. Third and fourth rounds
+==========================
+
+The third round read the drawn core after a whole run (fan operating
+points, a supply split by net and by n-well, a noise summary and the layout
+script's placement, each in a copy at one corner). The fourth round worked
+cases through the width trim and the tuning loop of the plan. The findings
+on the filter are in the table below, each with its failing case, its
+severity, the fix taken and the run that covers it. The tuning loop's
+findings (E1, E2, E4, E5, E8) belong to the loop, which is not built yet.
+Unless a row says otherwise, its figures come from ``signoff sim
+signoff/hagladder.toml`` runs of the extracted core at every corner on
+2026-12-23 between 21:00 and 21:55 UTC, before the unit rows were placed
+again for F5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every divided fan divided 16 to 29% below its unit count, because
+       the rest fingers drained to vdd while the divided fingers drained
+       into nodes near 0.69 V. The loss counts were tuned on the error, and
+       the model took the measured ratios.
+     - blocking
+     - The rest fingers drain at a rest node in each block, held at the
+       nodes' voltage by an NMOS follower from vdd whose gate line comes
+       from a replica of half a node unit. Fan outputs are equal fingers in
+       the schematic too. The loss fans were retuned to 1 of 7
+       (doc/failures/fan_rest_drain.rst).
+     - blocks bench, ratio_err_max_pct on the schematic core: 1.3% at tt
+       and 1.4% at ss_cold, 2 MHz. Rejection rows on the extracted core: 50.7 dB worst (ss_cold, 2 MHz), against 46.5 dB before. The
+       extracted core's small-signal ratios at 2 MHz are still 4 to 5%
+       low (model bench), so the model keeps the measured ratios and the
+       item stays in signoff/pending.
+   * - F2
+     - The PMOS sources had 14.7 mV of headroom at ss_hot, 2 MHz (code 55),
+       and no row held headroom.
+     - blocking
+     - The width is a coarse trim of four levels a setting, with a level
+       of 1.4 units (12.4 at 20 MHz) for the slow corners, and the
+       cascode bias sits 10 mV lower for the main devices at ss_cold. The
+       project rows headroom (at least 0.1 V) and landing_code (8 to 48)
+       hold the search (doc/failures/trim_width.rst).
+     - headroom and landing_code rows at every corner and both settings:
+       0.102 V worst (ss_cold, 20 MHz) and 0.103 V at ss_cold, 2 MHz,
+       against 0.015 V before, codes 9 to 41.
+   * - F3
+     - Supply rejection is 59 dB at DC but 35 dB at the edge, through the
+       cascodes' drain-to-well junctions, S3's node first.
+     - major
+     - Not taken in this cut. The psr rows stay met, and the 45 dB
+       stretch rows are missed and printed.
+     - psr rows at every corner: RESULT_PSR.
+   * - F4
+     - Dynamic range at tt, 2 MHz was 39.85 dB, because tt stayed on the
+       full width.
+     - major
+     - The search starts at 2 MHz from the narrowest level and widens only
+       for the code window or headroom. The DAC gives I_B in proportion to
+       24 + code (doc/failures/dynamic_range.rst, attempt 5).
+     - noise rows at every corner: 40.9 dB worst at 2 MHz (ss_hot, level
+       3), 42.3 dB at tt, 2 MHz, and 41.1 dB worst at 20 MHz.
+   * - F5
+     - The units that conduct at 2 MHz sat 7 to 14 places from their
+       diode's centroid, because each row was centred over all its units.
+     - minor
+     - Each unit's width group is read from the gate of its source switch,
+       every group of two or more units is centred in mirrored pairs, and
+       the single parts fill the middle of the row nearest their diode's
+       (doc/failures/unit_row_centroids.rst).
+     - tests/test_layout.py holds every copy's conducting centroid to its
+       diode's at every setting and width level: 0.125 places at most at
+       20 MHz (3.5 before) and 1 place at 2 MHz in the integrators and
+       2 places in the splitters (46 before).
+   * - E3
+     - After a code step the bias lines settle with a time constant of
+       3.2 us and need 13.1 us to reach 1%.
+     - blocking
+     - Open. A switched decoupling settled in 1.55 us but cost supply
+       rejection at 20 MHz, so it was not taken in
+       (doc/failures/bias_settling.rst).
+     - code_step bench (printed, not judged): 11.3 us for the output and
+       13.4 us for vbp at tt, 20 MHz. Listed in signoff/pending.
+   * - E6
+     - With an offset of 12 the step from code 8 to 9 was 2.5 to 2.9% of
+       the edge, and ss_hot, 2 MHz had 3.3% of reach left.
+     - major
+     - The DAC gives I_B in proportion to 24 + code, so a step is at most
+       0.58/32, 1.8% of the edge, at the lowest landing code, and the
+       width levels cover the corners' spread.
+     - landing_code row: codes 9 (ss_cold, 20 MHz) to 41 (tt, 2 MHz). dac bench in
+       signoff/hagladder_dac.toml, dnl_lsb within 0.12 LSB over 20
+       mismatch samples at every corner. The tuning sweep was not rerun.
+   * - E7
+     - tt, 20 MHz gave 40.71 dB at 5.05 mW, so 41 dB and 5.0 mW could not
+       both hold there.
+     - major
+     - The 20 MHz search keeps tt on level 2, and the budgets are 40.5 dB
+       and 5.3 mW.
+     - noise and power rows: 41.1 dB at 5.31 mW at tt, 20 MHz, 0.01 mW
+       over the budget and listed in signoff/pending.

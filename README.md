@@ -118,8 +118,11 @@ copy's lag from its own entry, the couplings from the reverse entries, and
 each node's capacitance, conductance and middle node from its own entry.
 The model then runs at those parameters, never trimmed itself, and the bench
 prints its edge against the transistors' (edge_diff_pct), with the block
-figures beside it. The drawn fans divide 10 to 25% below their unit counts,
-so the model takes the measured ratios (doc/failures/model_divided_ratios.rst).
+figures beside it. The fans' rest fingers drain at a rest node held at the
+nodes' voltage, so the schematic core divides within 1.4% of every finger
+count, but the extracted core's small-signal ratios at 2 MHz are still 4 to
+5% low, so the model takes the measured ratios
+(doc/failures/model_divided_ratios.rst).
 
 ## 2. Results
 
@@ -278,12 +281,16 @@ mismatch sweep (202 runs on 3 cores) 42 minutes.
 
 ## 6. Known misses
 
-With the width trim, single-bench runs on the extracted core give 40.59 to
-42.05 dB of dynamic range at 2 MHz and 40.73 to 42.18 dB at 20 MHz
-(doc/failures/dynamic_range.rst). The ripple at ff_cold, 2 MHz (1.005 dB)
-and the source headroom at ss_cold (0.094 V) stand in signoff/pending
-(doc/failures/trim_width.rst). The 50 dB rejection and 45 dB supply
-rejection stretch rows are missed and printed.
+Four items stand in signoff/pending, none of them a row of the
+specification. The bias lines still need about 13 us to settle after a code
+step, against 2 us for an on-chip search (doc/failures/bias_settling.rst).
+The extracted core's divided ratios at 2 MHz are 4 to 5% below their finger
+counts, so the model takes the measured ratios. Dynamic range at ss_hot,
+2 MHz is 40.9 dB against the 41 dB budget of the width trim, and power at
+tt, 20 MHz is 5.31 mW against its 5.3 mW budget; both meet the
+specification's limits. The 50 dB rejection and 45 dB supply rejection
+stretch rows are printed, and supply rejection through the cascodes'
+drain-to-well junctions (review finding F3) is not yet reduced.
 
 One test case fails and stays in as an expected failure, which does not fail
 CI: with Q 25 on every lossless integrator, splitter poles at 17 times the

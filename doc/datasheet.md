@@ -40,9 +40,12 @@ back into its node, with the ratio chosen to cancel the lag of the splitter
 poles.
 
 The range bit scales every integrator and splitter current and device width
-by ten. Each NMOS device is ten units on one gate, and the units are
-switched in series with their sources, so that every gate stays on its node
-and the overdrive is the same at both settings. The PMOS source units are
+by ten. Each NMOS device is a set of unit groups on one gate, and the
+groups are switched in series with their sources, so that every gate stays
+on its node. Small parts of 0.4 and 0.6 of a unit set the 2 MHz width, and
+range units add the 20 MHz width. The divided fans' rest fingers drain at a
+rest node in each block, held at the nodes' voltage by an NMOS follower, so
+every divided ratio follows its finger count. The PMOS source units are
 switched at their gates from the switched bias lines vbps and vbpcs, so no
 switch sits in series with a source. The 6-bit code sets the integrator
 bias I_B in proportion to 24 + code. Two width pins choose one of four
@@ -205,8 +208,14 @@ below it is at most 0.88% at every frequency.
 
 ## 5. Layout
 
-The picture below shows the drawn core. The bias and the tuning DAC are
-schematics and are not drawn.
+The core and the tuning DAC are drawn. The bias stays a schematic. The
+table below gives the area of each drawn block, as signoff prints it
+(core.area_um2 and tune_dac.area_um2).
+
+| Block | Area | Drawn by |
+|---|---|---|
+| core | 0.723 mm2 | scripts/draw_layout.py |
+| tune_dac | 0.054 mm2 | scripts/draw_dac.py |
 
 ![Layout of the core](layout_core.png)
 
@@ -222,6 +231,15 @@ along its rows, mirrored about the centre, with the node trunks on metal4
 at both sides. `signoff run signoff/hagladder_core.toml` judges the drawn
 core by DRC in KLayout's and Magic's decks, LVS against the core's netlist,
 and the edge after trim on the extracted core.
+
+![Layout of the tuning DAC](layout_dac.png)
+
+scripts/draw_dac.py draws the DAC's units of 0.5 uA (1 x 20 um) in a
+common-centroid array of places inside a ring of dummies, with the
+cascodes, switches and code inverters in rows above it.
+`signoff run signoff/hagladder_dac.toml` judges it by DRC, LVS and the
+differential nonlinearity of the extracted DAC over every code, loaded by
+the schematic bias master, for 20 mismatch samples at every corner.
 
 ## 6. Test conditions
 
@@ -284,27 +302,16 @@ has no noise in transient analysis, so dynamic range is estimated from
 
 ## 7. Known limits
 
-This item stands open in signoff/pending.
+The items below stand open in signoff/pending. None of them is a row of the
+specification.
 
 | Item | State |
 |---|---|
-| Dynamic range, 2 MHz | 39.85 dB at tt on the extracted core, 0.15 dB below the limit, and met at the other corners, after four recorded attempts (doc/failures/dynamic_range.rst) |
+| Bias settling after a code step | about 13 us to 1% at tt, 20 MHz, against 2 us for an on-chip search (doc/failures/bias_settling.rst) |
+| Divided ratios, extracted core | 4 to 5% below the finger counts at 2 MHz in small signal, within 1.4% on the schematic core |
+| Dynamic range budget, 2 MHz | 40.9 dB at ss_hot against the 41 dB budget of the width trim |
+| Power budget, tt, 20 MHz | 5.31 mW against the 5.3 mW budget of the width trim |
 
-The narrow width raises the dynamic range at tt to 42.0 dB, but the trim then
-ends on code 63 with the edge 2.9% low, so tt runs with all units on.
-Flicker noise of the splitter units weighs more at the 2 MHz setting than at
-20 MHz.
-
-At ss_hot, 2 MHz the trim ends on code 55, and code 63 reaches only 3.3%
-above the target edge, with steps of 0.33% near the top against 0.85% or
-more elsewhere (doc/sweeps/tuning.csv). A part slower than the ss_hot corner
-at 2 MHz would run out of trim. The bench's headroom there is 15 mV, so the
-sources are close to leaving saturation at the top codes.
-
-The drawn fans divide 10 to 25% below their unit counts, most at the 2 MHz
-setting (doc/failures/model_divided_ratios.rst). Rejection meets its limit
-with them at every corner, and the 50 dB stretch row is missed at 2 MHz.
-
-The crossings of the specification's ranges (fast and hot at 1.62 V, and
-passives against transistors) were run once outside CI with ac, bias_dac and
-function, and every row held (doc/crossings.rst).
+The tuning curves of section 4.5 and the model's THD of section 4.6 come
+from sweeps of the design before the width trim and the fans' rest nodes
+(doc/sweeps/, commit 3effe8f), and were not run again.
