@@ -129,21 +129,22 @@ sweep-thd: netlists layout core-netlist $(PYTHON)
 
 # every bench of the specification at the crossings of the ranges (doc/crossings.rst);
 # a bench's corners run one after another, because they share its run folder, and
-# benches may run side by side with make -j
+# benches may run side by side with make -j. A missed row ends signoff sim with a
+# non-zero status, so each run's status is logged and the corners go on.
 CROSSINGS := ff_hot_low ff_passives_high ss_passives_low ss_cold_high
 CROSSING_BENCHES := ac noise psr thd function bias_dac
 CROSSINGS_LOG := build/crossings
 
 crossings: $(CROSSING_BENCHES:%=$(CROSSINGS_LOG)/%.log)
-	cat $^ | grep -e ' fe_mhz=' > $(CROSSINGS_LOG)/figures.txt
+	cat $^ | grep -e ' fe_mhz=' -e ' exit ' > $(CROSSINGS_LOG)/figures.txt
 	@echo "crossing figures in $(CROSSINGS_LOG)/figures.txt"
 
 $(CROSSINGS_LOG)/%.log: netlists layout core-netlist $(PYTHON)
 	mkdir -p $(CROSSINGS_LOG)
 	rm -f $@.part
 	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim crossings/hagladder_crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1 \
-	    || { tail -40 $@.part; exit 1; }; \
+	  $(SIGNOFF) sim crossings/hagladder_crossings.toml $* --corner $$corner --samples 0 >> $@.part 2>&1; \
+	  echo "$* $$corner exit $$?" >> $@.part; \
 	done
 	mv $@.part $@
 

@@ -42,14 +42,65 @@ which includes the filter's own configuration and adds four corners.
      - high
 
 Slow and cold at 1.62 V is the locked ss_cold corner, which every sign-off
-run covers. The shortest bench of each block was run at each crossing with
+run covers. ``make crossings`` runs every bench of the specification (ac,
+noise, psr, thd, function) and bias_dac at each crossing, one run folder a
+bench, and logs each run's exit status, because a missed row ends a run
+with a non-zero status. The shortest bench of each block was run at each crossing with
 ``signoff sim crossings/hagladder_crossings.toml BENCH --corner CORNER
 --samples 0`` on 2026-12-23 between 13:14 and 14:06 UTC: ac for the core
 (extracted) with the bias and DAC that trim it, bias_dac for the bias and
 tuning DAC (schematics), and function for the whole filter from power-up.
 
-Results
-=======
+Width trim
+==========
+
+The design with the width trim, the fans' rest nodes and the drawn DAC was
+run at the crossings with ``make crossings`` on 2026-12-23 from 22:21 UTC.
+The first version of the target stopped each bench at its first missed row,
+so only ff_hot_low ran, with ac and noise. The table gives its figures at
+both settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 8 8 10 10 10 12
+
+   * - Corner
+     - Setting
+     - Code
+     - Width
+     - Edge
+     - Ripple
+     - Rejection
+     - Dynamic range
+   * - ff_hot_low
+     - 2 MHz
+     - 10
+     - 2
+     - -0.52%
+     - 0.89 dB
+     - 54.6 dB
+     - 39.4 dB
+   * - ff_hot_low
+     - 20 MHz
+     - 11
+     - 2
+     - 0.41%
+     - 1.0006 dB
+     - 56.2 dB
+     - 40.5 dB
+
+Two rows miss at ff_hot_low, and both stand in signoff/pending. At 2 MHz the
+search leaves the narrow levels, whose code 48 cannot reach the edge at
+high temperature and low supply, and lands on level 2 at code 10, where the
+dynamic range is 39.4 dB. At 20 MHz the ripple is 1.0006 dB. psr, thd,
+function and bias_dac were not run at any crossing, and the other three
+crossings were not run, on this design.
+
+Earlier design
+==============
+
+The design before the width trim ran ac, bias_dac and function at every
+crossing, as the paragraph above the first table says.
 
 The table gives each crossing's figures at both settings, against the
 specification's limits (edge within 3%, ripple at most 1 dB, rejection and

@@ -343,7 +343,10 @@ again for F5.
      - major
      - Not taken in this cut. The psr rows stay met, and the 45 dB
        stretch rows are missed and printed.
-     - psr rows at every corner: RESULT_PSR.
+     - psr rows at every corner: 35.6 dB worst at 2 MHz (ss_hot), but
+       31.4 to 32.9 dB at 20 MHz at tt, ss_cold and ff_cold after the width
+       trim, listed in signoff/pending
+       (doc/failures/supply_rejection_width.rst).
    * - F4
      - Dynamic range at tt, 2 MHz was 39.85 dB, because tt stayed on the
        full width.
