@@ -182,8 +182,10 @@ settings is in doc/sweeps/thd_model.csv (`make sweep-thd`), the edge against
 every code at every corner in doc/sweeps/tuning.csv (`make sweep-tuning`),
 and rejection over 100 mismatch samples at tt in
 doc/sweeps/rejection_mismatch.csv (`make sweep-mismatch`). Each file names
-the command and the date of its run, and none runs in CI. The crossings of
-the specification's ranges were run once with `make crossings`
+the command and the date of its run, and none runs in CI. All three come
+from the design before the width trim and the fans' rest nodes (commit
+3effe8f) and were not run again on this one. The crossings of the
+specification's ranges ran in part on this design with `make crossings`
 (doc/crossings.rst). The datasheet is doc/datasheet.md.
 
 The power-up bench (`make powerup`) raises supply, iref, range, the width pins and the
