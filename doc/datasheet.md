@@ -179,13 +179,11 @@ bench at tt alone, and the same bench prints these figures at any corner.
 ![Power-up](plots/powerup.png)
 
 In the run plotted here (`signoff sim signoff/hagladder.toml powerup --corner
-tt --samples 0 --at fe_mhz=2,20` on 2026-12-23 at 14:16 UTC, extracted core)
-the peak was 1.88 times the settled bias at the 2 MHz setting and 1.07 times
-at 20 MHz, and the output settled 0.195 us and 4.96 us after the ramp. The
-same bench at ss_cold (`--corner ss_cold`, 2026-12-23 at 14:04 UTC, extracted
-core), where the first cut overshot most, gave a peak of 3.20 times the bias
-and 1.18 us at 2 MHz, and 1.00 times and 6.15 us at 20 MHz. ss_hot and
-ff_cold were not run.
+tt --samples 0 --at fe_mhz=2,20` on 2026-12-23 at 23:21 UTC, extracted core
+and DAC, width trim) the peak was 1.15 times the settled bias at the 2 MHz
+setting and 1.00 times at 20 MHz, and the output settled 1.80 us and
+11.1 us after the ramp. The 20 MHz figure follows the bias lines' slow
+settling (section 7). No other corner was run on this design.
 
 ### 4.5 Tuning
 
