@@ -1169,24 +1169,15 @@ def test_divided_ratio_fails_on_a_bad_fan(key, value, message):
         measure.divided_ratios(meta)
 
 
-def test_blocks_fails_on_a_missing_fan_current(tmp_path):
+@pytest.mark.parametrize("key", ["id_s3_mf4", "gm_int1_o1"])
+def test_blocks_fails_on_a_missing_key(tmp_path, key):
     table, meta = node_case("s1", lambda omega: 7e-4 + 1j * omega * 3e-13)
-    del meta["id_s3_mf4"]
+    del meta[key]
     folder = run_folder(tmp_path / "run", "blocks", [(name, table[name]) for name in ("frequency",) + BLOCK_VECTORS],
                         meta)
     result = run_command("blocks", "--dir", folder)
     assert result.returncode != 0
-    assert "id_s3_mf4" in result.stderr
-
-
-def test_blocks_fails_on_a_missing_key(tmp_path):
-    table, meta = node_case("s1", lambda omega: 7e-4 + 1j * omega * 3e-13)
-    del meta["gm_int1_o1"]
-    folder = run_folder(tmp_path / "run", "blocks", [(name, table[name]) for name in ("frequency",) + BLOCK_VECTORS],
-                        meta)
-    result = run_command("blocks", "--dir", folder)
-    assert result.returncode != 0
-    assert "gm_int1_o1" in result.stderr
+    assert key in result.stderr
     assert result.stdout == ""
 
 
