@@ -250,222 +250,228 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l162 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l163 sig_type=std_logic lab=pm_b}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 2060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 170 0 1 {name=l165 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l166 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2020 230 0 1 {name=l167 sig_type=std_logic lab=rangeb}
-C {devices/lab_pin.sym} 2020 200 0 1 {name=l168 sig_type=std_logic lab=vdd}
-T {rangeb for the hold switches} 2060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 370 0 1 {name=l169 sig_type=std_logic lab=rangeb}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MCC L=2.5 W=\{2.5*nsrc\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{2.5*nsrc*0.29\} as=\{2.5*nsrc*0.29\} pd=\{2*(2.5*nsrc+0.29)\} ps=\{2*(2.5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l166 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 200 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {gate to ground on the slices' middle, which follows vdd: draws from x the supply current that the cascodes' drain junctions to the well put in} 2060 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l170 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 2020 430 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 400 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l171 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l172 sig_type=std_logic lab=vdd}
 T {rangeb for the hold switches} 2060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MV0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l173 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l174 sig_type=std_logic lab=width0}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l175 sig_type=std_logic lab=width0b}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l176 sig_type=std_logic lab=vdd}
-T {width0b} 2060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MV0N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l177 sig_type=std_logic lab=width0b}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l173 sig_type=std_logic lab=rangeb}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l174 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {rangeb for the hold switches} 2060 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MV0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l177 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l178 sig_type=std_logic lab=width0}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l179 sig_type=std_logic lab=width0b}
+C {devices/lab_pin.sym} 2020 800 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {width0b} 2060 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=MV1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 970 0 1 {name=l181 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l182 sig_type=std_logic lab=width1}
-C {devices/lab_pin.sym} 2020 1030 0 1 {name=l183 sig_type=std_logic lab=width1b}
-C {devices/lab_pin.sym} 2020 1000 0 1 {name=l184 sig_type=std_logic lab=vdd}
-T {width1b} 2060 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MV1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l185 sig_type=std_logic lab=width1b}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MV0N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 970 0 1 {name=l181 sig_type=std_logic lab=width0b}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l182 sig_type=std_logic lab=width0}
+C {devices/lab_pin.sym} 2020 1030 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 1000 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {width0b} 2060 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MV1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l185 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l186 sig_type=std_logic lab=width1}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 1200 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l187 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 2020 1200 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {width1b} 2060 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MGAPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1370 0 1 {name=l189 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 1400 0 0 {name=l190 sig_type=std_logic lab=width0}
-C {devices/lab_pin.sym} 2020 1430 0 1 {name=l191 sig_type=std_logic lab=ena}
-C {devices/lab_pin.sym} 2020 1400 0 1 {name=l192 sig_type=std_logic lab=vdd}
-T {nand} 2060 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MGAPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MV1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1370 0 1 {name=l189 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l190 sig_type=std_logic lab=width1}
+C {devices/lab_pin.sym} 2020 1430 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 1400 0 1 {name=l192 sig_type=std_logic lab=vss}
+T {width1b} 2060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MGAPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l194 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l194 sig_type=std_logic lab=width0}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l195 sig_type=std_logic lab=ena}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l196 sig_type=std_logic lab=vdd}
 T {nand} 2460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MGANA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 170 0 1 {name=l197 sig_type=std_logic lab=ena}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l198 sig_type=std_logic lab=width0}
-C {devices/lab_pin.sym} 2420 230 0 1 {name=l199 sig_type=std_logic lab=gan}
-C {devices/lab_pin.sym} 2420 200 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MGAPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l198 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l199 sig_type=std_logic lab=ena}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l200 sig_type=std_logic lab=vdd}
 T {nand} 2460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MGANB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 370 0 1 {name=l201 sig_type=std_logic lab=gan}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l202 sig_type=std_logic lab=width1b}
-C {devices/lab_pin.sym} 2420 430 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MGANA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 370 0 1 {name=l201 sig_type=std_logic lab=ena}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l202 sig_type=std_logic lab=width0}
+C {devices/lab_pin.sym} 2420 430 0 1 {name=l203 sig_type=std_logic lab=gan}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=l204 sig_type=std_logic lab=vss}
 T {nand} 2460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MWAP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 570 0 1 {name=l205 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l206 sig_type=std_logic lab=ena}
-C {devices/lab_pin.sym} 2420 630 0 1 {name=l207 sig_type=std_logic lab=enab}
-C {devices/lab_pin.sym} 2420 600 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {enab for the 0.4 unit's hold} 2460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MWAN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 770 0 1 {name=l209 sig_type=std_logic lab=enab}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MGANB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 570 0 1 {name=l205 sig_type=std_logic lab=gan}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l206 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 600 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {nand} 2460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=MWAP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l209 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l210 sig_type=std_logic lab=ena}
-C {devices/lab_pin.sym} 2420 830 0 1 {name=l211 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 800 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 830 0 1 {name=l211 sig_type=std_logic lab=enab}
+C {devices/lab_pin.sym} 2420 800 0 1 {name=l212 sig_type=std_logic lab=vdd}
 T {enab for the 0.4 unit's hold} 2460 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MGQPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 970 0 1 {name=l213 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 1000 0 0 {name=l214 sig_type=std_logic lab=width0b}
-C {devices/lab_pin.sym} 2420 1030 0 1 {name=l215 sig_type=std_logic lab=enq}
-C {devices/lab_pin.sym} 2420 1000 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {nand} 2460 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MGQPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MWAN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 970 0 1 {name=l213 sig_type=std_logic lab=enab}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l214 sig_type=std_logic lab=ena}
+C {devices/lab_pin.sym} 2420 1030 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 1000 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {enab for the 0.4 unit's hold} 2460 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MGQPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1170 0 1 {name=l217 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l218 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l218 sig_type=std_logic lab=width0b}
 C {devices/lab_pin.sym} 2420 1230 0 1 {name=l219 sig_type=std_logic lab=enq}
 C {devices/lab_pin.sym} 2420 1200 0 1 {name=l220 sig_type=std_logic lab=vdd}
 T {nand} 2460 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1400 0 0 {name=MGQNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 1370 0 1 {name=l221 sig_type=std_logic lab=enq}
-C {devices/lab_pin.sym} 2380 1400 0 0 {name=l222 sig_type=std_logic lab=width0b}
-C {devices/lab_pin.sym} 2420 1430 0 1 {name=l223 sig_type=std_logic lab=gqn}
-C {devices/lab_pin.sym} 2420 1400 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1400 0 0 {name=MGQPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1370 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 1400 0 0 {name=l222 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 2420 1430 0 1 {name=l223 sig_type=std_logic lab=enq}
+C {devices/lab_pin.sym} 2420 1400 0 1 {name=l224 sig_type=std_logic lab=vdd}
 T {nand} 2460 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MGQNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 -30 0 1 {name=l225 sig_type=std_logic lab=gqn}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l226 sig_type=std_logic lab=width1b}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MGQNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l225 sig_type=std_logic lab=enq}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l226 sig_type=std_logic lab=width0b}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l227 sig_type=std_logic lab=gqn}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l228 sig_type=std_logic lab=vss}
 T {nand} 2860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MWQP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 170 0 1 {name=l229 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 200 0 0 {name=l230 sig_type=std_logic lab=enq}
-C {devices/lab_pin.sym} 2820 230 0 1 {name=l231 sig_type=std_logic lab=enqb}
-C {devices/lab_pin.sym} 2820 200 0 1 {name=l232 sig_type=std_logic lab=vdd}
-T {enqb for the 0.6 unit's hold} 2860 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MWQN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 370 0 1 {name=l233 sig_type=std_logic lab=enqb}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MGQNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 170 0 1 {name=l229 sig_type=std_logic lab=gqn}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=l230 sig_type=std_logic lab=width1b}
+C {devices/lab_pin.sym} 2820 230 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 200 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {nand} 2860 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MWQP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 370 0 1 {name=l233 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=l234 sig_type=std_logic lab=enq}
-C {devices/lab_pin.sym} 2820 430 0 1 {name=l235 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2820 400 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 430 0 1 {name=l235 sig_type=std_logic lab=enqb}
+C {devices/lab_pin.sym} 2820 400 0 1 {name=l236 sig_type=std_logic lab=vdd}
 T {enqb for the 0.6 unit's hold} 2860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MGPPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 570 0 1 {name=l237 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 600 0 0 {name=l238 sig_type=std_logic lab=width0}
-C {devices/lab_pin.sym} 2820 630 0 1 {name=l239 sig_type=std_logic lab=enpb}
-C {devices/lab_pin.sym} 2820 600 0 1 {name=l240 sig_type=std_logic lab=vdd}
-T {nand} 2860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 800 0 0 {name=MGPPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MWQN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l237 sig_type=std_logic lab=enqb}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l238 sig_type=std_logic lab=enq}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {enqb for the 0.6 unit's hold} 2860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 800 0 0 {name=MGPPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2820 770 0 1 {name=l241 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 800 0 0 {name=l242 sig_type=std_logic lab=width1}
+C {devices/lab_pin.sym} 2780 800 0 0 {name=l242 sig_type=std_logic lab=width0}
 C {devices/lab_pin.sym} 2820 830 0 1 {name=l243 sig_type=std_logic lab=enpb}
 C {devices/lab_pin.sym} 2820 800 0 1 {name=l244 sig_type=std_logic lab=vdd}
 T {nand} 2860 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1000 0 0 {name=MGPNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 970 0 1 {name=l245 sig_type=std_logic lab=enpb}
-C {devices/lab_pin.sym} 2780 1000 0 0 {name=l246 sig_type=std_logic lab=width0}
-C {devices/lab_pin.sym} 2820 1030 0 1 {name=l247 sig_type=std_logic lab=gpn}
-C {devices/lab_pin.sym} 2820 1000 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1000 0 0 {name=MGPPB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 970 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2780 1000 0 0 {name=l246 sig_type=std_logic lab=width1}
+C {devices/lab_pin.sym} 2820 1030 0 1 {name=l247 sig_type=std_logic lab=enpb}
+C {devices/lab_pin.sym} 2820 1000 0 1 {name=l248 sig_type=std_logic lab=vdd}
 T {nand} 2860 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MGPNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 1170 0 1 {name=l249 sig_type=std_logic lab=gpn}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l250 sig_type=std_logic lab=width1}
-C {devices/lab_pin.sym} 2820 1230 0 1 {name=l251 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MGPNA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=l249 sig_type=std_logic lab=enpb}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l250 sig_type=std_logic lab=width0}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=l251 sig_type=std_logic lab=gpn}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l252 sig_type=std_logic lab=vss}
 T {nand} 2860 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MWPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2820 1370 0 1 {name=l253 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2780 1400 0 0 {name=l254 sig_type=std_logic lab=enpb}
-C {devices/lab_pin.sym} 2820 1430 0 1 {name=l255 sig_type=std_logic lab=enp}
-C {devices/lab_pin.sym} 2820 1400 0 1 {name=l256 sig_type=std_logic lab=vdd}
-T {enp for the level 3 unit} 2860 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MWPN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 -30 0 1 {name=l257 sig_type=std_logic lab=enp}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1400 0 0 {name=MGPNB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 1370 0 1 {name=l253 sig_type=std_logic lab=gpn}
+C {devices/lab_pin.sym} 2780 1400 0 0 {name=l254 sig_type=std_logic lab=width1}
+C {devices/lab_pin.sym} 2820 1430 0 1 {name=l255 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 1400 0 1 {name=l256 sig_type=std_logic lab=vss}
+T {nand} 2860 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MWPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 -30 0 1 {name=l257 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l258 sig_type=std_logic lab=enpb}
-C {devices/lab_pin.sym} 3220 30 0 1 {name=l259 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3220 0 0 1 {name=l260 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=l259 sig_type=std_logic lab=enp}
+C {devices/lab_pin.sym} 3220 0 0 1 {name=l260 sig_type=std_logic lab=vdd}
 T {enp for the level 3 unit} 3260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 200 0 0 {name=MG0PA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 170 0 1 {name=l261 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3180 200 0 0 {name=l262 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 3220 230 0 1 {name=l263 sig_type=std_logic lab=rw0b}
-C {devices/lab_pin.sym} 3220 200 0 1 {name=l264 sig_type=std_logic lab=vdd}
-T {nand} 3260 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MG0PB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=MWPN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 170 0 1 {name=l261 sig_type=std_logic lab=enp}
+C {devices/lab_pin.sym} 3180 200 0 0 {name=l262 sig_type=std_logic lab=enpb}
+C {devices/lab_pin.sym} 3220 230 0 1 {name=l263 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 200 0 1 {name=l264 sig_type=std_logic lab=vss}
+T {enp for the level 3 unit} 3260 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 400 0 0 {name=MG0PA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3220 370 0 1 {name=l265 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3180 400 0 0 {name=l266 sig_type=std_logic lab=width0}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=l266 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 3220 430 0 1 {name=l267 sig_type=std_logic lab=rw0b}
 C {devices/lab_pin.sym} 3220 400 0 1 {name=l268 sig_type=std_logic lab=vdd}
 T {nand} 3260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MG0NA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 570 0 1 {name=l269 sig_type=std_logic lab=rw0b}
-C {devices/lab_pin.sym} 3180 600 0 0 {name=l270 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 3220 630 0 1 {name=l271 sig_type=std_logic lab=g0n}
-C {devices/lab_pin.sym} 3220 600 0 1 {name=l272 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 600 0 0 {name=MG0PB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 570 0 1 {name=l269 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=l270 sig_type=std_logic lab=width0}
+C {devices/lab_pin.sym} 3220 630 0 1 {name=l271 sig_type=std_logic lab=rw0b}
+C {devices/lab_pin.sym} 3220 600 0 1 {name=l272 sig_type=std_logic lab=vdd}
 T {nand} 3260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=MG0NB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 770 0 1 {name=l273 sig_type=std_logic lab=g0n}
-C {devices/lab_pin.sym} 3180 800 0 0 {name=l274 sig_type=std_logic lab=width0}
-C {devices/lab_pin.sym} 3220 830 0 1 {name=l275 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=MG0NA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 770 0 1 {name=l273 sig_type=std_logic lab=rw0b}
+C {devices/lab_pin.sym} 3180 800 0 0 {name=l274 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 3220 830 0 1 {name=l275 sig_type=std_logic lab=g0n}
 C {devices/lab_pin.sym} 3220 800 0 1 {name=l276 sig_type=std_logic lab=vss}
 T {nand} 3260 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1000 0 0 {name=MW0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 970 0 1 {name=l277 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3180 1000 0 0 {name=l278 sig_type=std_logic lab=rw0b}
-C {devices/lab_pin.sym} 3220 1030 0 1 {name=l279 sig_type=std_logic lab=rw0}
-C {devices/lab_pin.sym} 3220 1000 0 1 {name=l280 sig_type=std_logic lab=vdd}
-T {rw0 for the two range and width0 units} 3260 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 1200 0 0 {name=MW0N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 1170 0 1 {name=l281 sig_type=std_logic lab=rw0}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1000 0 0 {name=MG0NB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 970 0 1 {name=l277 sig_type=std_logic lab=g0n}
+C {devices/lab_pin.sym} 3180 1000 0 0 {name=l278 sig_type=std_logic lab=width0}
+C {devices/lab_pin.sym} 3220 1030 0 1 {name=l279 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 1000 0 1 {name=l280 sig_type=std_logic lab=vss}
+T {nand} 3260 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MW0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 1170 0 1 {name=l281 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3180 1200 0 0 {name=l282 sig_type=std_logic lab=rw0b}
-C {devices/lab_pin.sym} 3220 1230 0 1 {name=l283 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3220 1200 0 1 {name=l284 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 1230 0 1 {name=l283 sig_type=std_logic lab=rw0}
+C {devices/lab_pin.sym} 3220 1200 0 1 {name=l284 sig_type=std_logic lab=vdd}
 T {rw0 for the two range and width0 units} 3260 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1400 0 0 {name=MG1PA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3220 1370 0 1 {name=l285 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3180 1400 0 0 {name=l286 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 3220 1430 0 1 {name=l287 sig_type=std_logic lab=rw1b}
-C {devices/lab_pin.sym} 3220 1400 0 1 {name=l288 sig_type=std_logic lab=vdd}
-T {nand} 3260 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MG1PB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1400 0 0 {name=MW0N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 1370 0 1 {name=l285 sig_type=std_logic lab=rw0}
+C {devices/lab_pin.sym} 3180 1400 0 0 {name=l286 sig_type=std_logic lab=rw0b}
+C {devices/lab_pin.sym} 3220 1430 0 1 {name=l287 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3220 1400 0 1 {name=l288 sig_type=std_logic lab=vss}
+T {rw0 for the two range and width0 units} 3260 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MG1PA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3620 -30 0 1 {name=l289 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3580 0 0 0 {name=l290 sig_type=std_logic lab=width1}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l290 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l291 sig_type=std_logic lab=rw1b}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l292 sig_type=std_logic lab=vdd}
 T {nand} 3660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MG1NA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3620 170 0 1 {name=l293 sig_type=std_logic lab=rw1b}
-C {devices/lab_pin.sym} 3580 200 0 0 {name=l294 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 3620 230 0 1 {name=l295 sig_type=std_logic lab=g1n}
-C {devices/lab_pin.sym} 3620 200 0 1 {name=l296 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=MG1PB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 170 0 1 {name=l293 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=l294 sig_type=std_logic lab=width1}
+C {devices/lab_pin.sym} 3620 230 0 1 {name=l295 sig_type=std_logic lab=rw1b}
+C {devices/lab_pin.sym} 3620 200 0 1 {name=l296 sig_type=std_logic lab=vdd}
 T {nand} 3660 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MG1NB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3620 370 0 1 {name=l297 sig_type=std_logic lab=g1n}
-C {devices/lab_pin.sym} 3580 400 0 0 {name=l298 sig_type=std_logic lab=width1}
-C {devices/lab_pin.sym} 3620 430 0 1 {name=l299 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MG1NA L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l297 sig_type=std_logic lab=rw1b}
+C {devices/lab_pin.sym} 3580 400 0 0 {name=l298 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 3620 430 0 1 {name=l299 sig_type=std_logic lab=g1n}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l300 sig_type=std_logic lab=vss}
 T {nand} 3660 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 600 0 0 {name=MW1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3620 570 0 1 {name=l301 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3580 600 0 0 {name=l302 sig_type=std_logic lab=rw1b}
-C {devices/lab_pin.sym} 3620 630 0 1 {name=l303 sig_type=std_logic lab=rw1}
-C {devices/lab_pin.sym} 3620 600 0 1 {name=l304 sig_type=std_logic lab=vdd}
-T {rw1 for the four range and width1 units} 3660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 800 0 0 {name=MW1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3620 770 0 1 {name=l305 sig_type=std_logic lab=rw1}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MG1NB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 570 0 1 {name=l301 sig_type=std_logic lab=g1n}
+C {devices/lab_pin.sym} 3580 600 0 0 {name=l302 sig_type=std_logic lab=width1}
+C {devices/lab_pin.sym} 3620 630 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 600 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {nand} 3660 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=MW1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 770 0 1 {name=l305 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3580 800 0 0 {name=l306 sig_type=std_logic lab=rw1b}
-C {devices/lab_pin.sym} 3620 830 0 1 {name=l307 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3620 800 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 830 0 1 {name=l307 sig_type=std_logic lab=rw1}
+C {devices/lab_pin.sym} 3620 800 0 1 {name=l308 sig_type=std_logic lab=vdd}
 T {rw1 for the four range and width1 units} 3660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1000 0 0 {name=MW1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{0.5*0.29\} as=\{0.5*0.29\} pd=\{2*(0.5+0.29)\} ps=\{2*(0.5+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3620 970 0 1 {name=l309 sig_type=std_logic lab=rw1}
+C {devices/lab_pin.sym} 3580 1000 0 0 {name=l310 sig_type=std_logic lab=rw1b}
+C {devices/lab_pin.sym} 3620 1030 0 1 {name=l311 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 1000 0 1 {name=l312 sig_type=std_logic lab=vss}
+T {rw1 for the four range and width1 units} 3660 990 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=x}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=o1}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=vbp}

@@ -341,12 +341,15 @@ again for F5.
      - Supply rejection is 59 dB at DC but 35 dB at the edge, through the
        cascodes' drain-to-well junctions, S3's node first.
      - major
-     - Not taken in this cut. The psr rows stay met, and the 45 dB
-       stretch rows are missed and printed.
-     - psr rows at every corner: 35.6 dB worst at 2 MHz (ss_hot), but
-       31.4 to 32.9 dB at 20 MHz at tt, ss_cold and ff_cold after the width
-       trim, listed in signoff/pending
+     - The source rows' well reaches up under the gate straps and the bias
+       tracks, which had put 0.96 pF from vbps to the substrate, and a gate
+       capacitor from each source array's middle node pm_b to ground draws
+       from x the current that the cascodes' junctions put in
        (doc/failures/supply_rejection_width.rst).
+     - psr rows at every corner on the extracted core: 42.1 dB worst at
+       20 MHz (ss_cold), against 31.4 dB before the fix; 35.7 dB worst at
+       2 MHz (ss_hot). The 45 dB stretch rows are met at 20 MHz at ss_hot
+       only, and printed.
    * - F4
      - Dynamic range at tt, 2 MHz was 39.85 dB, because tt stayed on the
        full width.

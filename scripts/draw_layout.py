@@ -524,6 +524,7 @@ class Row:
         self.width = 0.0
         self.ref = 0.0
         self.x0 = 0.0
+        self.well_top = None   # a PMOS row's well reaches up to the top channel
 
     def add(self, cell, left, right, gate, pitch=None):
         """Places a device at a fixed pitch, or else at its own width from the last."""
@@ -605,7 +606,8 @@ class Row:
             boxes = [box for box, _ in self.tap_boxes()]
             low = min([self.origin(cell) + cell.well[1] for cell, *_ in self.items] + [box[1] for box in boxes])
             high = max([self.origin(cell) + cell.well[3] for cell, *_ in self.items] + [box[3] for box in boxes])
-            drawing.paint("nwell", self.x0 - 0.4, low - 0.4, self.x0 + self.width + 1.0, high + 0.4)
+            high = max(high + 0.4, self.well_top or high)
+            drawing.paint("nwell", self.x0 - 0.4, low - 0.4, self.x0 + self.width + 1.0, high)
 
 
 # ------------------------------------------------------------------------------
@@ -771,10 +773,13 @@ class Block:
         self.rows = []
         self.x0 = 0.0
         pmos = [device for device in devices if device.pmos]
+        # the pm_b capacitor sits in the row under the sources, its gate strap
+        # rising to the channel where pm_b has its track
+        cancel = [device for device in devices if device.name.startswith("xmcc")]
         fan = [device for device in devices if not device.pmos and device.name.startswith("xmf")]
-        units = [device for device in devices if not device.pmos and device not in fan and UNIT.match(device.name)
+        units = [device for device in devices if not device.pmos and device not in fan + cancel and UNIT.match(device.name)
                  and device.model.endswith("_lvt")]
-        others = [device for device in devices if not device.pmos and device not in fan and device not in units]
+        others = [device for device in devices if not device.pmos and device not in fan + units + cancel]
 
         switch_row = Row(f"{name}_switches", True, "vss")
         unit_row = Row(f"{name}_units", False, "vss")
@@ -788,6 +793,8 @@ class Block:
             self.rows.append(unit_row)
         if fan:
             self.rows.append(self.fan_row(fan))
+        for device in cancel:
+            self.rows[-1].add(self.cell(device), device.drain, device.source, device.gate)
         self.rows.append(self.pmos_row(pmos))
         self.width = max(row.width for row in self.rows) + 1.0
 
@@ -1090,6 +1097,15 @@ def assemble(blocks, capacitors, cap_cell, ports):
         ceiling = max(ceiling, y)
     top.settle(ceiling)
 
+    # The gate straps of the PMOS sources climb from their row to the top
+    # channel, over 100 um in the shorter blocks, and the bias tracks run the
+    # core's width. Over the substrate their 1 pF to vss against the lines'
+    # decoupling to vdd put a share of the supply ripple on every source's
+    # gate (doc/failures/supply_rejection_width.rst); over the n-well, which
+    # is vdd, that capacitance tracks the supply instead.
+    for block in blocks:
+        block.rows[-1].well_top = top.top + 0.4
+
     # devices and straps
     for block in blocks:
         for index, row in enumerate(block.rows):
@@ -1138,6 +1154,8 @@ def assemble(blocks, capacitors, cap_cell, ports):
             if net in ("vss", "vdd"):
                 layout.reach(channel, net, y, right - 0.3)
     layout.finish_tracks()
+    sources = [block.rows[-1] for block in blocks]
+    drawing.paint("nwell", sources[0].x0 - 0.4, top.bottom, sources[-1].x0 + sources[-1].width + 1.0, top.top + 0.4)
     labelled = set()
     for channel in (top, bottom):
         for _, net, y in channel.tracks:
