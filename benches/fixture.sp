@@ -67,7 +67,8 @@ xload out out 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1.5 ad=8.12 as=8.12 pd=56.58 ps
 * units (0.4, 0.6 and one unit), each with its switch, reads I_B from
 * INT1's node, and one always-on source slice (nsrc = 2) at each node's
 * voltage reads that node's headroom. The copies are buffered, so nothing
-* loads the filter.
+* loads the filter. The headroom slices take their supply from a copy of vdd,
+* ripple and all, so that their 0.19 mA is not counted in the filter's power.
 eibg  ib_g   0 iin 0 1
 eibd  ib_dd  0 iin 0 1
 vibs  ib_dd  ib_d 0
@@ -85,6 +86,7 @@ xmain mid  vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2   ad=5.8  as=5.8  p
 xcasc node vbpc mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 .ends head_slice
 
+ehead vhead  0 vdd            0 1
 ehiin hd_iin 0 iin            0 1
 ehn2  hd_n2  0 xdut.xcore.n2  0 1
 ehn3  hd_n3  0 xdut.xcore.n3  0 1
@@ -94,12 +96,12 @@ ehs1  hd_s1  0 xdut.xcore.s1  0 1
 ehs3  hd_s3  0 xdut.xcore.s3  0 1
 ehs5  hd_s5  0 xdut.xcore.s5  0 1
 ehout hd_out 0 iout           0 1
-xhiin hd_iin xdut.vbp xdut.vbpc vdd head_slice
-xhn2  hd_n2  xdut.vbp xdut.vbpc vdd head_slice
-xhn3  hd_n3  xdut.vbp xdut.vbpc vdd head_slice
-xhn4  hd_n4  xdut.vbp xdut.vbpc vdd head_slice
-xhn5  hd_n5  xdut.vbp xdut.vbpc vdd head_slice
-xhs1  hd_s1  xdut.vbp xdut.vbpc vdd head_slice
-xhs3  hd_s3  xdut.vbp xdut.vbpc vdd head_slice
-xhs5  hd_s5  xdut.vbp xdut.vbpc vdd head_slice
-xhout hd_out xdut.vbp xdut.vbpc vdd head_slice
+xhiin hd_iin xdut.vbp xdut.vbpc vhead head_slice
+xhn2  hd_n2  xdut.vbp xdut.vbpc vhead head_slice
+xhn3  hd_n3  xdut.vbp xdut.vbpc vhead head_slice
+xhn4  hd_n4  xdut.vbp xdut.vbpc vhead head_slice
+xhn5  hd_n5  xdut.vbp xdut.vbpc vhead head_slice
+xhs1  hd_s1  xdut.vbp xdut.vbpc vhead head_slice
+xhs3  hd_s3  xdut.vbp xdut.vbpc vhead head_slice
+xhs5  hd_s5  xdut.vbp xdut.vbpc vhead head_slice
+xhout hd_out xdut.vbp xdut.vbpc vhead head_slice
