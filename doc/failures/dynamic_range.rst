@@ -77,6 +77,20 @@ every corner. ss_hot, 2 MHz falls to 40.66 dB, because the headroom
 guard moves it from level 2 to level 3 and its current from about 19 to
 12.5 uA. A level between 1.0 and 1.4 units would keep more current there.
 
+Attempt 6: more current for the 2 MHz sources
+---------------------------------------------
+
+At ss_hot, 2 MHz the search lands at level 3, code 21, with I_B at
+12.9 uA and 40.88 dB. In a copy of that noise run on the extracted core,
+every block's always-on source slice, the only one that conducts at
+2 MHz, was made 1.25 and 1.5 times as wide, so that a code gives more node
+current. At 1.25 the search still landed at level 3 (code 12, 40.81 dB).
+At 1.5 it landed at level 2, code 25, with 21 uA and 42.9 dB, but the
+sources' headroom fell to 0.070 V against the 0.1 V row, which the search
+keeps because level 3 overshoots the edge at code 8. At 1.62 V and 85 C the
+headroom, not the code window, sets the current at 2 MHz, so more source
+width alone cannot buy the 41 dB aim there.
+
 Result
 ------
 
