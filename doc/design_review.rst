@@ -396,5 +396,7 @@ again for F5.
      - major
      - The 20 MHz search keeps tt on level 2, and the budgets are 40.5 dB
        and 5.3 mW.
-     - noise and power rows: 41.1 dB at 5.31 mW at tt, 20 MHz, 0.01 mW
-       over the budget and listed in signoff/pending.
+     - noise and power rows: 41.1 dB at tt, 20 MHz. The power bench had
+       counted the fixture's headroom slices, 0.34 mW
+       (doc/failures/power_headroom_replicas.rst); without them the power
+       row gives 4.97 mW at tt, 20 MHz (power bench at tt).
