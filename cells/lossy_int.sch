@@ -252,10 +252,10 @@ C {devices/lab_pin.sym} 2020 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 2060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MCC L=2.5 W=\{2.5*nsrc\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{2.5*nsrc*0.29\} as=\{2.5*nsrc*0.29\} pd=\{2*(2.5*nsrc+0.29)\} ps=\{2*(2.5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l166 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l166 sig_type=std_logic lab=pm_a}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {gate to ground on the slices' middle, which follows vdd: draws from x the supply current that the cascodes' drain junctions to the well put in} 2060 190 0 0 0.2 0.2 {}
+T {gate to ground on the always-on slice's middle, which follows vdd: draws from x the supply current that the ten cascodes' drain junctions to the well put in, at both settings} 2060 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{1*0.29\} as=\{1*0.29\} pd=\{2*(1+0.29)\} ps=\{2*(1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l170 sig_type=std_logic lab=range}

@@ -36,10 +36,10 @@ C {devices/lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 60 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MCC L=2.5 W=\{2.5*nsrc\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{2.5*nsrc*0.29\} as=\{2.5*nsrc*0.29\} pd=\{2*(2.5*nsrc+0.29)\} ps=\{2*(2.5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 sig_type=std_logic lab=pm_b}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 sig_type=std_logic lab=pm_a}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {gate to ground on the slices' middle, which follows vdd: draws from x the supply current that the cascodes' drain junctions to the well put in} 60 990 0 0 0.2 0.2 {}
+T {gate to ground on the always-on slice's middle, which follows vdd: draws from x the supply current that the ten cascodes' drain junctions to the well put in, at both settings} 60 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MOC[1:0] L=1 W=33.1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{33.1*0.29\} as=\{33.1*0.29\} pd=\{2*(33.1+0.29)\} ps=\{2*(33.1+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l25 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l26 sig_type=std_logic lab=vbnc}

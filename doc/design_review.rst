@@ -343,13 +343,13 @@ again for F5.
      - major
      - The source rows' well reaches up under the gate straps and the bias
        tracks, which had put 0.96 pF from vbps to the substrate, and a gate
-       capacitor from each source array's middle node pm_b to ground draws
-       from x the current that the cascodes' junctions put in
+       capacitor from each source array's always-on middle node pm_a to
+       ground draws from x the current that the cascodes' junctions put in
        (doc/failures/supply_rejection_width.rst).
-     - psr rows at every corner on the extracted core: 42.1 dB worst at
-       20 MHz (ss_cold), against 31.4 dB before the fix; 35.7 dB worst at
-       2 MHz (ss_hot). The 45 dB stretch rows are met at 20 MHz at ss_hot
-       only, and printed.
+     - psr rows at every corner on the extracted core: 42.8 dB worst at
+       20 MHz (ss_cold), against 31.4 dB before the fix, and 42.0 dB worst
+       at 2 MHz (ss_cold), against 35.6 dB. The 45 dB stretch rows are
+       printed and missed at ss_cold and ff_cold.
    * - F4
      - Dynamic range at tt, 2 MHz was 39.85 dB, because tt stayed on the
        full width.

@@ -41,10 +41,11 @@ DIVIDER_FAN_W = 33.1   # common-gate fan of a full copy, all units together
 DIVIDER_FAN_L = "1"
 FOLLOWER_W = 16        # rest follower width a unit of current, weak inversion for a low gate line
 FOLLOWER_L = "0.5"
-# Supply-ripple cancellation on the switched slices' middle node pm_b, which
-# follows vdd through the cascodes: about 120 fF at nsrc = 2 balances the
-# cascodes' drain junctions to the well and x's wiring to vdd in the extracted
-# core (doc/failures/supply_rejection_width.rst), 8.4 fF/um2 of gate oxide.
+# Supply-ripple cancellation on the always-on slice's middle node pm_a, which
+# follows vdd through its cascode at both settings: about 110 fF at nsrc = 2
+# balances the ten cascodes' drain junctions to the well and x's wiring to vdd
+# in the extracted core (doc/failures/supply_rejection_width.rst), at
+# 8.4 fF/um2 of gate oxide.
 CANCEL_W = "{2.5*nsrc}"
 CANCEL_L = "2.5"
 
@@ -173,9 +174,9 @@ def source_array(sheet):
                  "switched with its main by vbpcs", bus=9)
     sheet.device(PMOS_SWITCH, "TPC", "pfet_01v8", *HOLD_UNIT, "pm_b", "range", "vdd", "vdd",
                  "holds the off slices' middle at vdd, so no supply capacitance lands on x")
-    sheet.device(NMOS_SWITCH, "MCC", "nfet_01v8", CANCEL_W, CANCEL_L, "vss", "pm_b", "vss", "vss",
-                 "gate to ground on the slices' middle, which follows vdd: draws from x the supply current "
-                 "that the cascodes' drain junctions to the well put in")
+    sheet.device(NMOS_SWITCH, "MCC", "nfet_01v8", CANCEL_W, CANCEL_L, "vss", "pm_a", "vss", "vss",
+                 "gate to ground on the always-on slice's middle, which follows vdd: draws from x the supply "
+                 "current that the ten cascodes' drain junctions to the well put in, at both settings")
 
 
 def inverter(sheet):

@@ -773,8 +773,8 @@ class Block:
         self.rows = []
         self.x0 = 0.0
         pmos = [device for device in devices if device.pmos]
-        # the pm_b capacitor sits in the row under the sources, its gate strap
-        # rising to the channel where pm_b has its track
+        # the pm_a capacitor sits in the row under the sources, its gate strap
+        # rising to the channel where pm_a has its track
         cancel = [device for device in devices if device.name.startswith("xmcc")]
         fan = [device for device in devices if not device.pmos and device.name.startswith("xmf")]
         units = [device for device in devices if not device.pmos and device not in fan + cancel and UNIT.match(device.name)

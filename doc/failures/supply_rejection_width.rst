@@ -55,6 +55,19 @@ The core's wiring capacitance was moved between vss and vdd in the same way.
   39.2, 41.1, 43.1 and 43.9 dB for 20, 40, 60, 80 and 120 fF, and 40.1,
   36.5 and 33.3 dB for 160, 200 and 250 fF.
 
+The 2 MHz setting
+-----------------
+
+At 2 MHz only the always-on slice conducts, pm_b sits at vdd and the
+capacitor on pm_b does nothing, while the ten cascodes' drains still face
+the well. With the first fix the 2 MHz figures were 35.7 to 38.8 dB. In
+copies of the ss_hot, 2 MHz run an ideal capacitance on every block's pm_a
+gave 39.3, 43.7, 45.2, 46.8 and 50.0 dB for 50, 90, 100, 110 and 130 fF,
+and capacitance from the nodes to vdd made it worse (34.5 dB for 20 fF).
+Moved to pm_a with the pm_b capacitor taken out, the same 110 fF gave
+44.8 dB at tt, 20 MHz, against 43.8 dB with it on pm_b, so one capacitor on
+pm_a serves both settings.
+
 Cause and fix
 -------------
 
@@ -67,16 +80,13 @@ Fix, in scripts/draw_layout.py and scripts/draw_cells.py:
 - The well of each block's source row reaches up to the top channel, and a
   well strip lies under the top channel across the blocks, so the straps
   and bias tracks couple to vdd. vbps now has 10 fF to vss.
-- Each source array has a gate capacitor MCC from pm_b to ground, W =
-  2.5 nsrc um, L = 2.5 um (about 110 fF at nsrc = 2), in the row under the
-  sources. At 2 MHz pm_b is held at vdd and the capacitor only loads the
-  supply.
+- Each source array has a gate capacitor MCC from the always-on slice's
+  middle node pm_a to ground, W = 2.5 nsrc um, L = 2.5 um (about 110 fF at
+  nsrc = 2), in the row under the sources.
 
 Run: ``signoff sim signoff/hagladder.toml psr --corner tt,ss_hot,ss_cold,ff_cold
---samples 0`` on the extracted core after the fix: 43.8 dB at tt, 42.1 at
-ss_cold, 42.2 at ff_cold and 48.1 at ss_hot, 20 MHz; 38.8, 38.8, 36.2 and
-35.7 dB at 2 MHz. Adding 20 fF more on every pm_b lowered tt, 20 MHz to
-41.7 dB, so the capacitor sits at or just above the best value. At 2 MHz
-the sources' gate lines already track within 0.3 %, and a cascode on the
-cascode-line generator changed nothing (35.7 dB at ss_hot), so the 2 MHz
-figure is set elsewhere and the 45 dB stretch rows stay missed there.
+--samples 0`` on the extracted core with the capacitor on pm_a: 44.8 dB at
+tt, 49.3 at ss_hot, 42.8 at ss_cold and 43.0 at ff_cold, 20 MHz; 48.7,
+48.2, 42.0 and 52.7 dB at 2 MHz. The first cut, with the capacitor on pm_b,
+had given 43.8, 48.1, 42.1 and 42.2 dB at 20 MHz and 38.8, 35.7, 38.8 and
+36.2 dB at 2 MHz.
