@@ -154,7 +154,9 @@ def drawn_offsets(name, devices):
     block = draw_layout.Block(name, devices, StubCells())
     unit_row = next(row for row in block.rows if row.name.endswith("_units"))
     gates = {device.drain: device.gate for device in devices if not device.model.endswith("_lvt")}
-    items = [(x, cell.key[1], drain, source, gate) for cell, x, drain, source, gate in unit_row.items if gate != "vss"]
+    # the supply-ripple capacitor shares the row in blocks with no fan, and is no unit
+    items = [(x, cell.key[1], drain, source, gate) for cell, x, drain, source, gate in unit_row.items
+             if gate != "vss" and cell.key[0] == "nfet_01v8_lvt"]
     assert len(items) == sum(1 for device in devices if device.model == "nfet_01v8_lvt" and draw_layout.UNIT.match(device.name))
     pitch = unit_row.items[1][1] - unit_row.items[0][1]
     middle = (unit_row.items[0][1] + unit_row.items[-1][1]) / 2
