@@ -7,7 +7,10 @@
 * and the landed code leaves 0.1 V of source headroom. Scalars live in shell
 * variables, because every analysis opens a new plot. The phase is 1 while
 * code 48 is tried, 2 for code 8 and 3 for the search. A measure that fails
-* ends the run with no figure, so an old value can never stand in.
+* ends the run with no figure, so an old value can never stand in. A code
+* already tried at the same level is not simulated again: the brackets and
+* the last trials below and above the target keep their edge errors, which
+* covers every repeat that the search makes.
 
 op
 let target = v(fe_ref)*1e6
@@ -40,6 +43,10 @@ set saved_code = 0
 set step = 1
 set code_lo = 0
 set bit = 32
+set key_top = -1
+set key_bottom = -1
+set key_below = -1
+set key_above = -1
 
 while 1 = 1
 
@@ -68,41 +75,68 @@ while 1 = 1
   end
   set trial = "$&trial"
 
-  * code pins by alter, so the search needs no re-parse
-  let weight = 32
-  foreach pin 5 4 3 2 1 0
-    let pin_level = $vdd_v*(floor($trial/weight) - 2*floor($trial/(2*weight)))
-    alter vcode$pin dc = $&pin_level
-    let weight = weight/2
+  * edge error kept from an earlier trial
+  let key = 64*$level + $trial
+  set key = "$&key"
+  set known = 0
+  if $key = $key_top
+    set known = 1
+    set error_now = $error_top
+  end
+  if $key = $key_bottom
+    set known = 1
+    set error_now = $error_bottom
+  end
+  if $key = $key_below
+    set known = 1
+    set error_now = $error_below
+  end
+  if $key = $key_above
+    set known = 1
+    set error_now = $error_above
   end
 
-  * quiescent input, then the edge
-  op
-  let vq_now = v(iin)
-  alter vq dc = $&vq_now
-  ac dec 40 $f_start $f_stop
-  let gain = db(i(vload)) - db(i(vload)[0])
-  let f3 = 0
-  meas ac f3 when gain=-3 fall=1
-  if f3 = 0
-    echo "trim search failed: no -3 dB point at width $level, code $trial"
-    quit 1
+  if $known = 0
+
+    * code pins by alter, so the search needs no re-parse
+    let weight = 32
+    foreach pin 5 4 3 2 1 0
+      let pin_level = $vdd_v*(floor($trial/weight) - 2*floor($trial/(2*weight)))
+      alter vcode$pin dc = $&pin_level
+      let weight = weight/2
+    end
+
+    * quiescent input, then the edge
+    op
+    let vq_now = v(iin)
+    alter vq dc = $&vq_now
+    ac dec 40 $f_start $f_stop
+    let gain = db(i(vload)) - db(i(vload)[0])
+    let f3 = 0
+    meas ac f3 when gain=-3 fall=1
+    if f3 = 0
+      echo "trim search failed: no -3 dB point at width $level, code $trial"
+      quit 1
+    end
+    let edge_error = f3/1.0884 - $fe_hz
+    set error_now = "$&edge_error"
+    let trials = $trials + 1
+    set trials = "$&trials"
   end
-  let edge_error = f3/1.0884 - $fe_hz
-  let trials = $trials + 1
-  set trials = "$&trials"
 
   * code 48 short of the target: the level is too narrow. While the search
   * widens with no level saved, code 8 past the target would change nothing,
   * so its trial is skipped.
   if $phase = 1
+    set key_top = $key
+    set error_top = $error_now
     set phase = 2
     if $direction = 1
       if $saved_level < 0
         set phase = 3
       end
     end
-    if edge_error < 0
+    if $error_now < 0
       set phase = 3
       if $level < 3
         if $direction >= 0
@@ -123,8 +157,10 @@ while 1 = 1
   * headroom, the narrower level's code is kept, because its headroom is then
   * the best that the code window allows.
   if $phase = 2
+    set key_bottom = $key
+    set error_bottom = $error_now
     set phase = 3
-    if edge_error > 0
+    if $error_now > 0
       if $level > 0
         if $direction <= 0
           let next = $level - 1
@@ -144,18 +180,23 @@ while 1 = 1
 
   * keep the bit, or note a neighbour
   if $step <= 6
-    if edge_error < 0
+    if $error_now < 0
       set code_lo = $trial
+      set key_below = $key
+      set error_below = $error_now
+    else
+      set key_above = $key
+      set error_above = $error_now
     end
     let bit = $bit/2
     set bit = "$&bit"
   end
   if $step = 7
-    let error_lo = abs(edge_error)
+    let error_lo = abs($error_now)
     set error_lo = "$&error_lo"
   end
   if $step = 8
-    let error_hi = abs(edge_error)
+    let error_hi = abs($error_now)
     set error_hi = "$&error_hi"
     set code_hi = $trial
   end
