@@ -9,6 +9,11 @@ hagladder function: two tones from power-up
 .include ../spice/hagladder.sp
 .include fixture.sp
 
+* Gmin stepping from the start and the KLU solver. Plain Newton never
+* converges on this circuit, so its 100 iterations were lost at every
+* operating point, and KLU factors the extracted core faster than Sparse.
+.options noopiter klu
+
 .param tone=1u
 iin  0 iin dc 0 ac 1 sin(0 {tone} {fe_mhz*1e6/4})
 iin2 0 iin dc 0 sin(0 {tone} {fe_mhz*1e6*4})

@@ -11,6 +11,10 @@ hagladder noise: trimmed input-referred noise
 .include ../spice/hagladder.sp
 .include fixture.sp
 
+* Gmin stepping from the start, as plain Newton never converges on this
+* circuit. The Sparse solver stays, because KLU breaks .noise in this ngspice.
+.options noopiter
+
 iin 0 iin dc 0 ac 1
 hsense isense 0 vload 1
 

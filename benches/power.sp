@@ -9,6 +9,11 @@ hagladder power: supply power at the trimmed code
 .include ../spice/hagladder.sp
 .include fixture.sp
 
+* Gmin stepping from the start and the KLU solver. Plain Newton never
+* converges on this circuit, so its 100 iterations were lost at every
+* operating point, and KLU factors the extracted core faster than Sparse.
+.options noopiter klu
+
 iin 0 iin dc 0 ac 1
 
 .control

@@ -10,6 +10,11 @@ hagladder step: quarter-scale step from the operating point
 .include ../spice/hagladder.sp
 .include fixture.sp
 
+* Gmin stepping from the start and the KLU solver. Plain Newton never
+* converges on this circuit, so its 100 iterations were lost at every
+* operating point, and KLU factors the extracted core faster than Sparse.
+.options noopiter klu
+
 .param step=1u t_step=5u t_rise=1n
 iin 0 iin dc 0 ac 1 pwl(0 0 {t_step} 0 {t_step+t_rise} {step})
 
