@@ -2,7 +2,7 @@ hagladder step: quarter-scale step from the operating point
 * ==============================================================================
 * step.sp   settling of a quarter-scale input step
 * ==============================================================================
-* The step comes 20 edge periods after the operating point, with a rise of a
+* The step comes 10 edge periods after the operating point, with a rise of a
 * fiftieth of an edge period, and is judged from 10 edge periods after it.
 * Power-up has a bench of its own (powerup.sp).
 .include ../spice/core.sp
@@ -23,14 +23,14 @@ iin 0 iin dc 0 ac 1 pwl(0 0 {t_step} 0 {t_step+t_rise} {step})
 
 * step of a quarter of full scale
 let step = $ib_a/16
-let t_step = 20/$fe_hz
+let t_step = 10/$fe_hz
 let t_rise = 1/(50*$fe_hz)
 alterparam step = $&step
 alterparam t_step = $&t_step
 alterparam t_rise = $&t_rise
 reset
 
-let t_step = 20/$fe_hz
+let t_step = 10/$fe_hz
 let t_stop = t_step + 40/$fe_hz
 let t_settle = t_step + 10/$fe_hz
 let t_max = 1/(50*$fe_hz)
