@@ -28,7 +28,7 @@ PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
 INTEGRATOR_UNIT = ("2.8", "1.5", "0.2 V overdrive at 10 uA; long for flicker, 22 fF a unit on C")
 SPLITTER_UNIT = ("1.41", "0.75", "0.2 V overdrive at 10 uA; short for a node pole at 25x the edge, long enough for flicker")
 LOSS_UNIT = ("1.12", "1.5", "0.4 of a unit, so the divided loss wastes little current")
-LOSS_RANGE_W = "1.75"   # range units of the loss copy, 1.56 times wider: the 20 MHz setting lags more
+LOSS_RANGE_W = "2.05"   # range units of the loss copy, 1.83 times wider: the 20 MHz setting lags more
 # The 0.4 and 0.6 parts of the loss copy are sized by simulation, not by width.
 # At 0.42 um the narrow-width effect makes a plain fraction draw 0.47 to 0.54
 # of its integrator part at ff_cold, so the small part is 0.5 um and carries a
