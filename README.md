@@ -290,16 +290,19 @@ mismatch sweep (202 runs on 3 cores) 42 minutes.
 
 ## 6. Known misses
 
-Four items stand in signoff/pending, none of them a row of the
-specification. The bias lines still need about 13 us to settle after a code
-step, against 2 us for an on-chip search (doc/failures/bias_settling.rst).
-The extracted core's divided ratios at 2 MHz are 4 to 5% below their finger
-counts, so the model takes the measured ratios. Dynamic range at ss_hot,
-2 MHz is 40.9 dB against the 41 dB budget of the width trim, and power at
-tt, 20 MHz is 5.31 mW against its 5.3 mW budget; both meet the
-specification's limits. The 50 dB rejection and 45 dB supply rejection
-stretch rows are printed, and supply rejection through the cascodes'
-drain-to-well junctions (review finding F3) is not yet reduced.
+signoff/pending lists every open item. None of the locked corners misses a
+row of the specification. The bias lines still need about 13 us to settle
+after a code step, against 2 us for an on-chip search
+(doc/failures/bias_settling.rst). The extracted core's divided ratios at
+2 MHz are 4 to 5% below their finger counts, so the model takes the
+measured ratios. Dynamic range at ss_hot, 2 MHz is 40.9 dB against the
+41 dB budget of the width trim, set by the sources' headroom at 1.62 V and
+85 C (doc/failures/dynamic_range.rst). At the crossings outside the locked
+corners, ss_passives_low gives 1.27 dB of ripple at 2 MHz and ff_hot_low
+39.6 dB of dynamic range at 2 MHz (doc/crossings.rst,
+doc/failures/crossing_ripple.rst). The blocks bench, which no row uses,
+stops at ss_cold. The 45 dB supply rejection stretch rows are printed and
+missed at some corners.
 
 One test case fails and stays in as an expected failure, which does not fail
 CI: with Q 25 on every lossless integrator, splitter poles at 17 times the
