@@ -51,7 +51,7 @@ rcode5  drive5 code5 1k
 x1      iref code5 code4 code3 code2 code1 code0 itune_dac vdd 0 tune_dac
 vitune  itune itune_dac 0
 vrange  range 0 {vdd}
-x2      itune range vbp vbps vbpc vbpcs vbnc vdd 0 bias
+x2      itune range 0 vbp vbps vbpc vbpcs vbnc vdd 0 bias
 
 * second DAC with its output forced, for the compliance sweep
 iref3   0 iref3 dc 10u

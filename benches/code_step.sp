@@ -1,16 +1,18 @@
 hagladder code_step: bias settling after a code step
 * ==============================================================================
-* code_step.sp   output bias and vbp after a code step from 32 to 16 and back
+* code_step.sp   output bias and bias lines after a code step, 32 to 16
 * ==============================================================================
 * The code pins step as real edges through 1 kOhm, 2 us after the operating
 * point and again 30 us later. No input signal flows, so the output is the
-* filter's bias current.
+* filter's bias current. fast is high unless fst=0 is given.
 .include ../spice/core.sp
 .include ../spice/wires.sp
 .include ../spice/hagladder.sp
 
 .param rng={fe_mhz > 10 ? 1 : 0}
+.param fst=1
 .param t_down=2u t_up=32u t_edge=1n
+.csparam range_now={rng}
 
 * ------------------------------------------------------------------------------
 * Supply, controls and reference, as in fixture.sp
@@ -24,6 +26,7 @@ vcode3  c3_s  0 dc 0
 vcode2  c2_s  0 dc 0
 vcode1  c1_s  0 dc 0
 vcode0  c0_s  0 dc 0
+vfast   fst_s 0 dc {vdd*fst}
 rrange  rng_s range 1k
 rwide   wid_s wide  1k
 rcode5  c5_s  code5 1k
@@ -32,6 +35,7 @@ rcode3  c3_s  code3 1k
 rcode2  c2_s  code2 1k
 rcode1  c1_s  code1 1k
 rcode0  c0_s  code0 1k
+rfast   fst_s fast  1k
 
 iref  0 iref dc 10u
 rref  iref 0 1meg
@@ -43,7 +47,7 @@ rgm   iin vq 200k
 cgm   iin vq 0.1p
 vq    vq  0  dc 0.7
 
-xdut  iin iout iref code5 code4 code3 code2 code1 code0 range wide vdd 0 hagladder
+xdut  iin iout iref code5 code4 code3 code2 code1 code0 range wide vdd 0 fast hagladder
 
 vload iout out 0
 xload out out 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
@@ -57,14 +61,19 @@ op
 let vq_now = v(iin)
 alter vq dc = $&vq_now
 
-save vload#branch xdut.vbp
+save vload#branch xdut.vbp xdut.vbps xdut.vbpc xdut.vbpcs xdut.vbnc
 tran 10n 62u 0 10n
 let iout = i(vload)
 let vbp = v(xdut.vbp)
+let vbps = v(xdut.vbps)
+let vbpc = v(xdut.vbpc)
+let vbpcs = v(xdut.vbpcs)
+let vbnc = v(xdut.vbnc)
 set wr_singlescale
 set wr_vecnames
-wrdata code_step.txt iout vbp
-echo "t_down_s = 2e-06" > meta.txt
+wrdata code_step.txt iout vbp vbps vbpc vbpcs vbnc
+echo "range_bit = $&range_now" > meta.txt
+echo "t_down_s = 2e-06" >> meta.txt
 echo "t_up_s = 32e-06" >> meta.txt
 echo "t_end_s = 62e-06" >> meta.txt
 .endc

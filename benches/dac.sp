@@ -35,7 +35,7 @@ rcode0  drive0 code0 1k
 * ------------------------------------------------------------------------------
 xdac    iref code5 code4 code3 code2 code1 code0 itune_dac vdd 0 tune_dac
 vitune  itune itune_dac 0
-xbias   itune range vbp vbps vbpc vbpcs vbnc vdd 0 bias
+xbias   itune range 0 vbp vbps vbpc vbpcs vbnc vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Code sweep

@@ -8,6 +8,7 @@
 
 .param code=32 vqin=0.7 vstart={vdd} tramp=1u
 .param rng={fe_mhz > 10 ? 1 : 0} wid=1
+.param fst=0
 .param b5={floor(code/32)}
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)}
@@ -27,6 +28,7 @@ vcode3  c3_s  0 dc {vdd*b3}     pwl(0 {vstart*b3}     {tramp} {vdd*b3})
 vcode2  c2_s  0 dc {vdd*b2}     pwl(0 {vstart*b2}     {tramp} {vdd*b2})
 vcode1  c1_s  0 dc {vdd*b1}     pwl(0 {vstart*b1}     {tramp} {vdd*b1})
 vcode0  c0_s  0 dc {vdd*b0}     pwl(0 {vstart*b0}     {tramp} {vdd*b0})
+vfast   fst_s 0 dc {vdd*fst}    pwl(0 {vstart*fst}    {tramp} {vdd*fst})
 rrange  rng_s range 1k
 rwide   wid_s wide  1k
 rcode5  c5_s  code5 1k
@@ -35,6 +37,7 @@ rcode3  c3_s  code3 1k
 rcode2  c2_s  code2 1k
 rcode1  c1_s  code1 1k
 rcode0  c0_s  code0 1k
+rfast   fst_s fast  1k
 
 * reference current, 10 uA with a 1 MOhm shunt
 iref  0 iref dc 10u pwl(0 {10u*vstart/vdd} {tramp} 10u)
@@ -50,7 +53,7 @@ rgm   iin vq 200k
 cgm   iin vq 0.1p
 vq    vq  0  dc {vqin}
 
-xdut  iin iout iref code5 code4 code3 code2 code1 code0 range wide vdd 0 hagladder
+xdut  iin iout iref code5 code4 code3 code2 code1 code0 range wide vdd 0 fast hagladder
 
 vload iout out 0
 xload out out 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1.5 ad=8.12 as=8.12 pd=56.58 ps=56.58

@@ -446,24 +446,43 @@ def last_outside_s(time, values, start, stop, band):
     return settle, final
 
 
-def code_step_figures(time, iout, vbp, t_down_s, t_up_s, t_end_s):
-    """Settling of the output bias within 1% of its value, and of vbp within 1% of
-    its step, after the step down and after the step back up."""
+# Lines that carry the bias at each range setting. vbps and vbpcs sit at vdd
+# at the 2 MHz setting.
+BIAS_LINES = {0: ("vbp", "vbpc", "vbnc"), 1: ("vbp", "vbps", "vbpc", "vbpcs", "vbnc")}
+
+
+def code_step_figures(time, iout, lines, range_bit, t_down_s, t_up_s, t_end_s):
+    """Settling of the output bias within 1% of its value, and of each bias line
+    within 1% of its step, after the step down and after the step back up."""
     if not 0 < t_down_s < t_up_s < t_end_s:
         raise MeasureError("the steps are not in the order down, up, end")
+    if range_bit not in BIAS_LINES:
+        raise MeasureError(f"range_bit {range_bit:g} is neither 0 nor 1")
+    missing = [line for line in BIAS_LINES[range_bit] if line not in lines]
+    if missing:
+        raise MeasureError(f"no record of {', '.join(missing)}")
+
     figures = {}
     finals = []
     for name, previous, start, stop in (("down", 0.0, t_down_s, t_up_s), ("up", t_down_s, t_up_s, t_end_s)):
         settle, final = last_outside_s(time, iout, start, stop, lambda value: CODE_STEP_BAND * abs(value))
-        vbp_before = window_mean(time, vbp, start - FINAL_SHARE * (start - previous), start)
-        vbp_after = window_mean(time, vbp, stop - FINAL_SHARE * (stop - start), stop)
-        vbp_band = CODE_STEP_BAND * abs(vbp_after - vbp_before)
-        vbp_settle, _ = last_outside_s(time, vbp, start, stop, lambda value: vbp_band)
         figures[f"settle_{name}_us"] = 1e6 * settle
-        figures[f"vbp_settle_{name}_us"] = 1e6 * vbp_settle
         finals.append(final)
+        for line in BIAS_LINES[range_bit]:
+            values = lines[line]
+            before = window_mean(time, values, start - FINAL_SHARE * (start - previous), start)
+            after = window_mean(time, values, stop - FINAL_SHARE * (stop - start), stop)
+            band = CODE_STEP_BAND * abs(after - before)
+            try:
+                line_settle, _ = last_outside_s(time, values, start, stop, lambda value: band)
+            except MeasureError as error:
+                raise MeasureError(f"{line}: {error}") from None
+            figures[f"{line}_settle_{name}_us"] = 1e6 * line_settle
+
     figures["settle_us"] = max(figures["settle_down_us"], figures["settle_up_us"])
-    figures["vbp_settle_us"] = max(figures["vbp_settle_down_us"], figures["vbp_settle_up_us"])
+    for line in BIAS_LINES[range_bit]:
+        figures[f"{line}_settle_us"] = max(figures[f"{line}_settle_down_us"], figures[f"{line}_settle_up_us"])
+    figures["lines_settle_us"] = max(figures[f"{line}_settle_us"] for line in BIAS_LINES[range_bit])
     figures["iout_step_ratio"] = finals[0] / finals[1]
     return figures
 
@@ -539,7 +558,8 @@ def power_bench(table, meta):
 
 
 def code_step_bench(table, meta):
-    return code_step_figures(table["time"], table["iout"], table["vbp"], **meta)
+    lines = {line: table[line] for line in BIAS_LINES[1]}
+    return code_step_figures(table["time"], table["iout"], lines, **meta)
 
 
 def dac_bench(table, meta):
@@ -752,7 +772,8 @@ BENCHES = {
     "power":    (power_bench,    ("time", "ivdd"),                 ("vdd_v", "t_start_s")),
     "tuning":   (tuning_bench,   TUNING_NAMES,                     ("fe_hz", "code", "wide")),
     "dac":      (dac_bench,      ("code", "itune"),                ()),
-    "code_step": (code_step_bench, ("time", "iout", "vbp"),        ("t_down_s", "t_up_s", "t_end_s")),
+    "code_step": (code_step_bench, ("time", "iout") + BIAS_LINES[1],
+                  ("range_bit", "t_down_s", "t_up_s", "t_end_s")),
     "blocks":   (blocks_bench,   ("frequency", "vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5",
                                   "vkd1", "vkd3", "vkd5"), BLOCK_META),
 }

@@ -149,11 +149,13 @@ def tune_dac(path):
 # bias
 # ----------------------------------------------------------------------------
 # Slices of the master at itune. I_B per itune is the core's slices for I_B over these.
-MASTER_SLICES = 4
+MASTER_SLICES    = 4
+DECAP_SWITCH_W   = 100    # um of PMOS between each 200 pF decap and its line
+CASCODE_SWITCH_W = 20     # um of each switch between a 45 pF decap and its line
 
 
 def bias(path):
-    ports = ['itune', 'range', 'vbp', 'vbps', 'vbpc', 'vbpcs', 'vbnc', 'vdd', 'vss']
+    ports = ['itune', 'range', 'fast', 'vbp', 'vbps', 'vbpc', 'vbpcs', 'vbnc', 'vdd', 'vss']
     s = Sheet(ruled('*', 'bias.sch', 'PMOS master and bias lines, generated'))
     s.pins(-600, -700, ports)
     last = MASTER_SLICES - 1
@@ -166,7 +168,7 @@ def bias(path):
                        'between them and the DAC, whose capacitance to ground holds itune back from vdd.'])
     s.fet(0, 240, 'nfet_01v8', 'MJN', 2, 0.15, 'vbp', 'vdd', 'itune', 'vss', 'conducts at low vbp')
     s.fet(300, 240, 'pfet_01v8', 'MJP', 4, 0.15, 'vbp', 'vss', 'itune', 'vdd', 'conducts at high vbp')
-    s.fet(600, 240, 'pfet_01v8_lvt', 'CP[5:0]', 1000, 4, 'vdd', 'vbp', 'vdd', 'vdd', '200 pF gate decap to vdd, 10 um fingers (nf 100)', nf=100)
+    s.fet(600, 240, 'pfet_01v8_lvt', 'CP[5:0]', 1000, 4, 'vdd', 'vbpd', 'vdd', 'vdd', '200 pF gate decap to vdd, 10 um fingers (nf 100)', nf=100)
     s.notes(-60, 420, ['vbps: gate line of the nine switched slices of every source,',
                        'vbp when range is high and vdd when it is low.'])
     s.fet(0, 540, 'pfet_01v8', 'MIP', 1, 0.15, 'rangeb', 'range', 'vdd', 'vdd', 'minimum inverter')
@@ -174,12 +176,12 @@ def bias(path):
     s.fet(0, 700, 'nfet_01v8', 'MTN', 4, 0.15, 'vbps', 'range', 'vbp', 'vss', 'pass gate, 30 ns into the slices\' gates')
     s.fet(300, 700, 'pfet_01v8', 'MTP', 4, 0.15, 'vbps', 'rangeb', 'vbp', 'vdd', 'pass gate, as MTN')
     s.fet(600, 700, 'pfet_01v8', 'MTU', 2, 0.15, 'vbps', 'range', 'vdd', 'vdd', 'pulls vbps to vdd at 2 MHz')
-    s.fet(900, 700, 'pfet_01v8_lvt', 'CPS[5:0]', 1000, 4, 'vdd', 'vbps', 'vdd', 'vdd', '200 pF gate decap to vdd, as CP', nf=100)
+    s.fet(900, 700, 'pfet_01v8_lvt', 'CPS[5:0]', 1000, 4, 'vdd', 'vbpsd', 'vdd', 'vdd', '200 pF gate decap to vdd, as CP', nf=100)
     s.notes(-60, 820, ['vbpcs: cascode line of the switched slices, vbpc or vdd.'])
     s.fet(0, 940, 'nfet_01v8', 'MKN', 4, 0.15, 'vbpcs', 'range', 'vbpc', 'vss', 'pass gate')
     s.fet(300, 940, 'pfet_01v8', 'MKP', 4, 0.15, 'vbpcs', 'rangeb', 'vbpc', 'vdd', 'pass gate, as MKN')
     s.fet(600, 940, 'pfet_01v8', 'MKU', 2, 0.15, 'vbpcs', 'range', 'vdd', 'vdd', 'pulls vbpcs to vdd at 2 MHz')
-    s.fet(900, 940, 'pfet_01v8_lvt', 'CPCS', 1000, 4, 'vdd', 'vbpcs', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
+    s.fet(900, 940, 'pfet_01v8_lvt', 'CPCS', 1000, 4, 'vdd', 'vbpcsd', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
     s.notes(390, -480, ['Reference: a main device without', 'cascode, so vbpc and vbnc never', 'set their own current.'])
     s.fet(450, -150, 'pfet_01v8_lvt', 'MRM', 8, 2, 'vn', 'vbp', 'vdd', 'vdd', 'main unit, uncascoded, I_unit')
     s.fet(450, 0, 'nfet_01v8_lvt', 'MRN', 1.5, 1, 'vn', 'vn', 'vss', 'vss', 'node device unit, 0.2 V overdrive at 8 uA')
@@ -187,14 +189,46 @@ def bias(path):
     s.fet(900, -150, 'pfet_01v8_lvt', 'MPA', 8, 8, 'pb', 'vbpc', 'vdd', 'vdd', 'L = 8 puts main Vsd near 1.5 Vdsat')
     s.fet(900, 0, 'pfet_01v8_lvt', 'MPB', 4, 0.5, 'vbpc', 'vbpc', 'pb', 'vdd', 'cascode unit at I_unit, same Vsg as in a slice')
     s.fet(900, 150, 'nfet_01v8_lvt', 'MPN', 1.5, 1, 'vbpc', 'vn', 'vss', 'vss', 'mirrors I_unit out of vbpc')
-    s.fet(1150, 150, 'pfet_01v8_lvt', 'CPC', 1000, 4, 'vdd', 'vbpc', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
+    s.fet(1150, 150, 'pfet_01v8_lvt', 'CPC', 1000, 4, 'vdd', 'vbpcd', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
     s.notes(1290, -520, ['vbnc: divider replica. The thick-oxide diode', 'sits a fixed threshold step above the lvt fan,',
                          'which code-scaled overdrives alone cannot', 'give over the 6:1 current range.'])
     s.fet(1350, -150, 'pfet_01v8_lvt', 'MNM', 8, 2, 'nb', 'vbp', 'vdd', 'vdd', 'main unit')
     s.fet(1350, 0, 'pfet_01v8_lvt', 'MNC', 4, 0.5, 'vbnc', 'vbpc', 'nb', 'vdd', 'cascode unit')
     s.fet(1350, 150, 'nfet_g5v0d10v5', 'MNG', 4, 1, 'vbnc', 'vbnc', 'nx', 'vss', 'fan replica, divider source near 0.37 V')
     s.fet(1350, 300, 'nfet_01v8_lvt', 'MNX[1:0]', 1.5, 1, 'nx', 'vn', 'vss', 'vss', 'copy replica, two units in triode')
-    s.cap(1650, 150, 'CNC', 40, 40, 'vbnc', 'vss', '3.2 pF, vbnc kept quiet against vss')
+    s.notes(-60, 1060, ['fast: while high, every decap is parted from its line, which then settles on the core\'s',
+                        'gates and the master\'s gm alone after a code step. When fast falls the decaps rejoin',
+                        'and the lines settle once more, as at power-up. CNC stays, because without it the',
+                        'core\'s own transient at 2 MHz, coupled through the fans, held vbnc out for 2.2 us.'])
+    s.fet(0, 1180, 'pfet_01v8', 'MFP', 2, 0.15, 'fastb', 'fast', 'vdd', 'vdd', 'inverter, drives the NMOS switches')
+    s.fet(300, 1180, 'nfet_01v8', 'MFN', 1, 0.15, 'fastb', 'fast', 'vss', 'vss', 'inverter, as MFP')
+    s.fet(600, 1180, 'pfet_01v8', 'MGP', 4, 0.15, 'fastd', 'fastb', 'vdd', 'vdd', 'inverter, 0.4 pF of PMOS switch gates')
+    s.fet(900, 1180, 'nfet_01v8', 'MGN', 2, 0.15, 'fastd', 'fastb', 'vss', 'vss', 'inverter, as MGP')
+    s.fet(0, 1420, 'pfet_01v8', 'MDP', DECAP_SWITCH_W, 0.15, 'vbpd', 'fastd', 'vbp', 'vdd',
+          'joins CP, with MDN about 20 ohm, so the decap holds to 40 MHz', nf=20)
+    s.fet(300, 1420, 'nfet_01v8', 'MDN', DECAP_SWITCH_W / 2, 0.15, 'vbpd', 'fastb', 'vbp', 'vss',
+          'carries the switch where vbp sits low at ss_cold', nf=10)
+    s.fet(600, 1420, 'pfet_01v8', 'MDPS', DECAP_SWITCH_W, 0.15, 'vbpsd', 'fastd', 'vbps', 'vdd', 'joins CPS, as MDP', nf=20)
+    s.fet(900, 1420, 'nfet_01v8', 'MDNS', DECAP_SWITCH_W / 2, 0.15, 'vbpsd', 'fastb', 'vbps', 'vss', 'as MDN', nf=10)
+    s.fet(0, 1660, 'pfet_01v8', 'MDPC', CASCODE_SWITCH_W, 0.15, 'vbpcd', 'fastd', 'vbpc', 'vdd',
+          'joins CPC, a fifth of MDP for a fifth of the decap', nf=4)
+    s.fet(300, 1660, 'nfet_01v8', 'MDNC', CASCODE_SWITCH_W, 0.15, 'vbpcd', 'fastb', 'vbpc', 'vss',
+          'full width, vbpc sits lowest of the lines', nf=4)
+    s.fet(600, 1660, 'pfet_01v8', 'MDPCS', CASCODE_SWITCH_W, 0.15, 'vbpcsd', 'fastd', 'vbpcs', 'vdd', 'joins CPCS, as MDPC', nf=4)
+    s.fet(900, 1660, 'nfet_01v8', 'MDNCS', CASCODE_SWITCH_W, 0.15, 'vbpcsd', 'fastb', 'vbpcs', 'vss', 'as MDNC', nf=4)
+    s.notes(-60, 1900, ['While fast is high the pass gates are bypassed too, because at ss_cold their',
+                        'resistance is comparable to the master\'s 1/gm. vbps is bypassed only at range high.'])
+    s.fet(0, 2140, 'pfet_01v8', 'MBP', 20, 0.15, 'vbp', 'fastb', 'itune', 'vdd', 'bypasses MJP and MJN, a fifth of their resistance')
+    s.fet(300, 2140, 'nfet_01v8', 'MBN', 5, 0.15, 'vbp', 'fastd', 'itune', 'vss', 'as MBP, small for little itune capacitance to vss')
+    s.fet(600, 2140, 'pfet_01v8', 'MAP', 1, 0.15, 'fastrb', 'fastd', 'vdd', 'vdd', 'NAND of fast and range, minimum')
+    s.fet(900, 2140, 'pfet_01v8', 'MAQ', 1, 0.15, 'fastrb', 'range', 'vdd', 'vdd', 'NAND, minimum')
+    s.fet(1200, 2140, 'nfet_01v8', 'MAN', 1, 0.15, 'fastrb', 'fastd', 'an', 'vss', 'NAND, twice minimum for the stack')
+    s.fet(1500, 2140, 'nfet_01v8', 'MAM', 1, 0.15, 'an', 'range', 'vss', 'vss', 'NAND, as MAN')
+    s.fet(0, 2380, 'pfet_01v8', 'MRP', 1, 0.15, 'fastr', 'fastrb', 'vdd', 'vdd', 'minimum inverter')
+    s.fet(300, 2380, 'nfet_01v8', 'MRN', 0.5, 0.15, 'fastr', 'fastrb', 'vss', 'vss', 'minimum inverter')
+    s.fet(600, 2380, 'pfet_01v8', 'MSP', 20, 0.15, 'vbps', 'fastrb', 'vbp', 'vdd', 'bypasses MTP and MTN, a fifth of their resistance')
+    s.fet(900, 2380, 'nfet_01v8', 'MSN', 5, 0.15, 'vbps', 'fastr', 'vbp', 'vss', 'as MSP')
+    s.cap(1650, 150, 'CNC', 40, 40, 'vbnc', 'vss', '3.2 pF, vbnc kept quiet against vss, also while fast is high')
     s.write(path + '.sch')
     symbol(path + '.sym', ruled('*', 'bias.sym', 'symbol of the bias generator'), ports)
 

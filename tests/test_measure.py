@@ -511,22 +511,28 @@ def test_dac_output_that_falls_fails():
 # Code step
 # ==============================================================================
 
-STEP_META = {"t_down_s": 2e-6, "t_up_s": 32e-6, "t_end_s": 62e-6}
+STEP_META = {"range_bit": 1, "t_down_s": 2e-6, "t_up_s": 32e-6, "t_end_s": 62e-6}
+LINE_TAUS = {"vbp": 0.5e-6, "vbps": 0.3e-6, "vbpc": 0.2e-6, "vbpcs": 0.25e-6, "vbnc": 0.1e-6}
+LINE_STEPS = {"vbp": 0.1, "vbps": 0.1, "vbpc": 0.08, "vbpcs": 0.08, "vbnc": -0.05}
 
 
-def code_step_record(tau_down, tau_up, tau_vbp=0.5e-6, high=56e-6, low=40e-6, end=62e-6):
-    """Output bias and vbp stepping exponentially between two codes."""
+def code_step_record(tau_down, tau_up, taus=LINE_TAUS, high=56e-6, low=40e-6, end=62e-6):
+    """Output bias and bias lines stepping exponentially between two codes."""
     time = np.arange(0, end + 0.5e-9, 1e-9)
     down, up = STEP_META["t_down_s"], STEP_META["t_up_s"]
-    iout = np.full_like(time, high)
-    vbp = np.full_like(time, 1.0)
     after_down = (time > down) & (time <= up)
     after_up = time > up
+    iout = np.full_like(time, high)
     iout[after_down] = low + (high - low) * np.exp(-(time[after_down] - down) / tau_down)
     iout[after_up] = high + (low - high) * np.exp(-(time[after_up] - up) / tau_up)
-    vbp[after_down] = 1.1 - 0.1 * np.exp(-(time[after_down] - down) / tau_vbp)
-    vbp[after_up] = 1.0 + 0.1 * np.exp(-(time[after_up] - up) / tau_vbp)
-    return {"time": time, "iout": iout, "vbp": vbp}
+    record = {"time": time, "iout": iout}
+    for line, tau in taus.items():
+        step = LINE_STEPS[line]
+        values = np.full_like(time, 1.0)
+        values[after_down] = 1.0 + step * (1 - np.exp(-(time[after_down] - down) / tau))
+        values[after_up] = 1.0 + step * np.exp(-(time[after_up] - up) / tau)
+        record[line] = values
+    return record
 
 
 @pytest.mark.parametrize("tau_down, tau_up", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
@@ -537,8 +543,36 @@ def test_code_step_exponential(tau_down, tau_up):
     assert figures["settle_down_us"] == pytest.approx(1e6 * down, abs=5e-3)
     assert figures["settle_up_us"] == pytest.approx(1e6 * up, abs=5e-3)
     assert figures["settle_us"] == pytest.approx(1e6 * max(down, up), abs=5e-3)
-    assert figures["vbp_settle_us"] == pytest.approx(0.5 * math.log(100), abs=5e-3)
+    for line, tau in LINE_TAUS.items():
+        assert figures[f"{line}_settle_us"] == pytest.approx(1e6 * tau * math.log(100), abs=5e-3)
+    assert figures["lines_settle_us"] == pytest.approx(0.5 * math.log(100), abs=5e-3)
     assert figures["iout_step_ratio"] == pytest.approx(40 / 56, rel=1e-6)
+
+
+@pytest.mark.parametrize("slow", ["vbps", "vbnc"])
+def test_code_step_worst_line(slow):
+    taus = LINE_TAUS | {slow: 0.8e-6}
+    figures = measure.code_step_bench(code_step_record(1e-6, 1e-6, taus=taus), STEP_META)
+    assert figures["lines_settle_us"] == pytest.approx(0.8 * math.log(100), abs=5e-3)
+    assert figures["vbp_settle_us"] == pytest.approx(0.5 * math.log(100), abs=5e-3)
+
+
+def test_code_step_low_range_leaves_out_switched_lines():
+    record = code_step_record(1e-6, 1e-6, taus=LINE_TAUS | {"vbps": 0.8e-6, "vbpcs": 0.8e-6})
+    figures = measure.code_step_bench(record, STEP_META | {"range_bit": 0})
+    assert "vbps_settle_us" not in figures and "vbpcs_settle_us" not in figures
+    assert figures["lines_settle_us"] == pytest.approx(0.5 * math.log(100), abs=5e-3)
+
+
+def test_code_step_unknown_range_fails():
+    with pytest.raises(MeasureError, match="neither 0 nor 1"):
+        measure.code_step_bench(code_step_record(1e-6, 1e-6), STEP_META | {"range_bit": 0.5})
+
+
+def test_code_step_line_not_settled_names_it():
+    record = code_step_record(1e-6, 1e-6, taus=LINE_TAUS | {"vbpcs": 10e-6})
+    with pytest.raises(MeasureError, match="vbpcs: .*has not settled"):
+        measure.code_step_bench(record, STEP_META)
 
 
 def test_code_step_not_settled_fails():
@@ -556,11 +590,20 @@ def test_code_step_short_record_fails():
         measure.code_step_bench(code_step_record(1e-6, 1e-6, end=50e-6), STEP_META)
 
 
-def test_code_step_needs_vbp(tmp_path):
+def test_code_step_needs_every_line(tmp_path):
     record = code_step_record(1e-6, 1e-6)
-    folder = run_folder(tmp_path / "run", "code_step",
-                        [("time", record["time"][::50]), ("iout", record["iout"][::50])], STEP_META)
-    with pytest.raises(MeasureError, match="missing vbp"):
+    columns = [(name, values[::50]) for name, values in record.items() if name != "vbpc"]
+    folder = run_folder(tmp_path / "run", "code_step", columns, STEP_META)
+    with pytest.raises(MeasureError, match="missing vbpc"):
+        measure.measure("code_step", folder)
+
+
+def test_code_step_needs_range(tmp_path):
+    record = code_step_record(1e-6, 1e-6)
+    columns = [(name, values[::50]) for name, values in record.items()]
+    meta = {key: value for key, value in STEP_META.items() if key != "range_bit"}
+    folder = run_folder(tmp_path / "run", "code_step", columns, meta)
+    with pytest.raises(MeasureError, match="missing range_bit"):
         measure.measure("code_step", folder)
 
 
