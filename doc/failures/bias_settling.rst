@@ -1,0 +1,40 @@
+.. ==============================================================================
+.. bias_settling.rst   bias settling after a code step
+.. ==============================================================================
+
+Bias settling after a code step
+===============================
+
+After a code step from 32 to 16 at tt, 20 MHz, the output bias settled
+within 1% in 11.3 us and vbp in 13.4 us, against 2 us for a calibration
+decision (``signoff sim signoff/hagladder.toml code_step --corner tt
+--samples 0 --at fe_mhz=20``, core extracted). The master's gm drove
+400 pF of decoupling on vbp and vbps through the pass gate from itune, a
+time constant of about 3.2 us. Every run below used the same command at
+its corner and setting.
+
+Attempt 1: decoupling parted from the lines
+-------------------------------------------
+
+Each decap was put behind a transmission gate that the new input fast
+opens, so the lines see only the core's gates. At tt, 20 MHz the worst line
+then settled in 1.27 us, but at ss_cold, 20 MHz it took 2.92 us and at
+ss_hot 2.00 us. At 1.62 V and low temperature the pass gates from itune to
+vbp and from vbp to vbps sit near threshold, and their resistance adds to
+the master's 1/gm on about 35 pF of gates.
+
+Attempt 2: pass gates bypassed
+------------------------------
+
+While fast is high, a transmission gate of about five times the pass
+gate's width now bypasses each of the two pass gates, the one to vbps only
+at range high. ss_cold, 20 MHz fell to 1.09 us. Parting vbnc's 3.2 pF as
+well made ss_hot, 2 MHz worse (2.21 us against 1.56 us), because the core's
+own transient at the 2 MHz edge reaches vbnc through the fans' gates and
+the capacitor divides it down. vbnc keeps its capacitor.
+
+Result
+------
+
+With fast high every line settles within 1% in 1.55 us or less at every
+corner and both settings. With fast low the lines behave as before.

@@ -40,7 +40,12 @@ source of 3 I_B, from which S5's double copy sinks through a common-gate
 device, so the load takes I_B plus the signal at a passband gain of about
 one. vbp and vbps carry 200 pF each, and vbpc and vbpcs 45 pF each, of MOS
 capacitance to vdd, so that supply ripple moves every source's gate with
-its source.
+its source. Each of these capacitors, and vbnc's 3.2 pF, joins its line
+through a transmission gate that the input fast opens. While fast is high
+the pass gates from the master to vbp and vbps are bypassed as well, so the
+lines settle after a code step on the core's gates and the master's gm
+alone. When fast falls the capacitors rejoin and the lines settle once
+more, as at power-up.
 
 The tuning DAC sinks (24 + code) x iref / 20 from the bias master, so I_B
 goes as 24 + code and the edge spans 1.9 times over the code. Every bench
@@ -200,6 +205,7 @@ The top level `hagladder` (spice/hagladder.sp) has these pins.
 | range | in | high for the 20 MHz edge, low for 2 MHz |
 | wide | in | high for all units, low for about half of them at a corner faster than typical, set by the trim search with the code |
 | vdd, vss | supply | 1.62 to 1.98 V |
+| fast | in | high while the code steps in a calibration, for bias lines that settle in 2 us, low in use |
 
 ## 4. Use
 
@@ -228,7 +234,8 @@ core-netlist` joins the core's LVS netlist in build/core, and `make plot` and
 `make plot-dac` redraw doc/layout_core.png and doc/layout_dac.png. After a whole sign-off run, `make readme` rewrites the
 results table of section 2 and the specification table of doc/datasheet.md
 from build/signoff/hagladder/spec/values.csv (`RUN=folder` names another
-run). `make powerup` runs the power-up bench at tt, and `make
+run). `make powerup` runs the power-up bench at tt, `make code-step CORNER=ss_cold`
+the code-step bench with fast high at both settings, and `make
 datasheet-plots` redraws doc/plots/ from the same run, the power-up run and
 the sweep files in doc/sweeps/. `make datasheet` does both.
 `python3 -m hagladder.synth` prints the signal-flow graph with its signs, the
