@@ -519,7 +519,7 @@ C {devices/lab_pin.sym} 20 1450 0 1 {name=l117 sig_type=std_logic lab=vbpd}
 C {devices/lab_pin.sym} -20 1420 0 0 {name=l118 sig_type=std_logic lab=fastd}
 C {devices/lab_pin.sym} 20 1390 0 1 {name=l119 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 1420 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {joins CP, with MDN about 20 ohm, so the decap holds to 40 MHz} -60 1465 0 0 0.2 0.2 {}
+T {joins CP, some 30 ohm with MDN at tt, so CP holds past the edge} -60 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1420 0 0 {name=MDN
 L=0.15
 W=50

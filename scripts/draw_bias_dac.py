@@ -205,7 +205,7 @@ def bias(path):
     s.fet(600, 1180, 'pfet_01v8', 'MGP', 4, 0.15, 'fastd', 'fastb', 'vdd', 'vdd', 'inverter, 0.4 pF of PMOS switch gates')
     s.fet(900, 1180, 'nfet_01v8', 'MGN', 2, 0.15, 'fastd', 'fastb', 'vss', 'vss', 'inverter, as MGP')
     s.fet(0, 1420, 'pfet_01v8', 'MDP', DECAP_SWITCH_W, 0.15, 'vbpd', 'fastd', 'vbp', 'vdd',
-          'joins CP, with MDN about 20 ohm, so the decap holds to 40 MHz', nf=20)
+          'joins CP, some 30 ohm with MDN at tt, so CP holds past the edge', nf=20)
     s.fet(300, 1420, 'nfet_01v8', 'MDN', DECAP_SWITCH_W / 2, 0.15, 'vbpd', 'fastb', 'vbp', 'vss',
           'carries the switch where vbp sits low at ss_cold', nf=10)
     s.fet(600, 1420, 'pfet_01v8', 'MDPS', DECAP_SWITCH_W, 0.15, 'vbpsd', 'fastd', 'vbps', 'vdd', 'joins CPS, as MDP', nf=20)

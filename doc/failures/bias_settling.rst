@@ -37,4 +37,8 @@ Result
 ------
 
 With fast high every line settles within 1% in 1.55 us or less at every
-corner and both settings. With fast low the lines behave as before.
+corner and both settings, the worst being vbnc at ss_hot, 2 MHz. The output
+bias settles in 0.42 to 0.85 us at 20 MHz, and in 2.35 to 4.07 us at 2 MHz,
+where the filter's own response to the step at its 2 MHz edge sets the
+time and the lines have long settled. With fast low the lines behave as
+before.
