@@ -33,6 +33,15 @@ well made ss_hot, 2 MHz worse (2.21 us against 1.56 us), because the core's
 own transient at the 2 MHz edge reaches vbnc through the fans' gates and
 the capacitor divides it down. vbnc keeps its capacitor.
 
+Supply rejection with fast low
+------------------------------
+
+With fast low the switches' resistance sits in series with every decap.
+``signoff sim signoff/hagladder.toml psr --corner tt --samples 0`` gave
+34.4 dB at 2 MHz and 28.8 dB at 20 MHz. The same 20 MHz deck with each
+decap switch shorted gave 36.5 dB, so the loss is the switches' resistance
+against the lines' capacitance to ground near the edge. It is not yet fixed.
+
 Result
 ------
 
@@ -40,5 +49,5 @@ With fast high every line settles within 1% in 1.55 us or less at every
 corner and both settings, the worst being vbnc at ss_hot, 2 MHz. The output
 bias settles in 0.42 to 0.85 us at 20 MHz, and in 2.35 to 4.07 us at 2 MHz,
 where the filter's own response to the step at its 2 MHz edge sets the
-time and the lines have long settled. With fast low the lines behave as
-before.
+time and the lines have long settled. With fast low the code step at tt,
+20 MHz takes 11.4 us as before, but supply rejection at 20 MHz is short.
