@@ -38,7 +38,8 @@ Supply rejection with fast low
 
 With fast low the switches' resistance sits in series with every decap.
 ``signoff sim signoff/hagladder.toml psr --corner tt --samples 0`` gave
-34.4 dB at 2 MHz and 28.8 dB at 20 MHz. The same 20 MHz deck with each
+34.4 dB at 2 MHz and 28.8 dB at 20 MHz, and ss_cold gave 35.2 dB and
+26.1 dB. The same tt, 20 MHz deck with each
 decap switch shorted gave 36.5 dB, so the loss is the switches' resistance
 against the lines' capacitance to ground near the edge. It is not yet fixed.
 
