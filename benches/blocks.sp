@@ -6,7 +6,8 @@ hagladder blocks: splitter poles and lossless Q in the filter
 * current into a node is rebuilt from the gate voltages of the copies that
 * sink from it and their operating-point gm, so the loops around the node
 * drop out and every real load on it stays. A divided input is read at its
-* common-gate device, from the fan's common source.
+* common-gate device, from the fan's common source. Each divided ratio is a
+* fan output's current over the whole fan's, against its share of the fingers.
 *
 * The noise summary names every device by its instance path, so this bench
 * must run on schematics (signoff sim --schematic), where no device is
@@ -22,14 +23,20 @@ hsense isense 0 vload 1
 .control
 .include trim.ctl
 
-* transconductance of each sink: the always-on half unit of a copy with its
+* transconductance of each sink: the always-on unit of a copy with its
 * switch, or a whole fan device
 echo "fe_hz = $fe_hz" > meta.txt
-* units: half units on, the always-on pair and two for each full unit
-let range_on = floor(v(range)/$vdd_v + 0.5)
-let wide_on = floor(v(wide)/$vdd_v + 0.5)
-let units = 1 + wide_on + 2*(5*range_on + 4*range_on*wide_on)
+* units: widths on, in units of the 0.4 unit A; the splitters' nine
+* range units are on at 20 MHz at every width level
+let width_hi = floor(v(width1)/$vdd_v + 0.5)
+let width_lo = floor(v(width0)/$vdd_v + 0.5)
+let on_a = 1 - width_lo*(1 - width_hi)
+let on_q = 1 - (1 - width_lo)*(1 - width_hi)
+let on_p = width_lo*width_hi
+let units = on_a + on_p + 1.5*on_q + 2.5*$range_on*(5 + 2*width_lo + 4*width_hi)
+let splitter_units = on_a + on_p + 1.5*on_q + 2.5*$range_on*9
 echo "units = $&units" >> meta.txt
+echo "splitter_units = $&splitter_units" >> meta.txt
 let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "gm_int1_o1 = $&value" >> meta.txt
 let value = @m.xdut.xcore.xint1.xmo1a.msky130_fd_pr__nfet_01v8_lvt[gmbs]
@@ -119,6 +126,24 @@ let value = @m.xdut.xcore.xs5.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "gm_s5_f1 = $&value" >> meta.txt
 let value = @m.xdut.xcore.xs5.xmf1.msky130_fd_pr__nfet_01v8_lvt[gmbs]
 echo "gmb_s5_f1 = $&value" >> meta.txt
+
+* each fan finger group's current and count, for the divided ratios
+foreach block s1 s3 s5
+  foreach device mf1 mf2 mf3 mf4 mfr
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "id_{$block}_{$device} = $&value" >> meta.txt
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[m]
+    echo "m_{$block}_{$device} = $&value" >> meta.txt
+  end
+end
+foreach block int2 int3 int4
+  foreach device mf1 mfr
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[id]
+    echo "id_{$block}_{$device} = $&value" >> meta.txt
+    let value = @m.xdut.xcore.x{$block}.x{$device}.msky130_fd_pr__nfet_01v8_lvt[m]
+    echo "m_{$block}_{$device} = $&value" >> meta.txt
+  end
+end
 
 * node voltages over the passband, where every node swings
 let f_low = $fe_hz/5

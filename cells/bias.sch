@@ -18,9 +18,9 @@ C {devices/iopin.sym} -600 -520 0 0 {name=p7 lab=vbpcs}
 C {devices/iopin.sym} -600 -490 0 0 {name=p8 lab=vbnc}
 C {devices/iopin.sym} -600 -460 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -600 -430 0 0 {name=p10 lab=vss}
-T {Master: 4 unit slices,} -60 -480 0 0 0.2 0.2 {}
+T {Master: 2 unit slices,} -60 -480 0 0 0.2 0.2 {}
 T {diode-connected at itune.} -60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MM[3:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MM[1:0]
 L=2
 W=8
 nf=1
@@ -31,12 +31,12 @@ nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l1 sig_type=std_logic lab=mb[3:0]}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l1 sig_type=std_logic lab=mb[1:0]}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {main, 0.25 V overdrive at 8 uA} -60 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MC[3:0]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MC[1:0]
 L=0.5
 W=4
 nf=1
@@ -49,7 +49,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l5 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=mb[3:0]}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 sig_type=std_logic lab=mb[1:0]}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {cascode, 0.18 V overdrive, as in a slice} -60 45 0 0 0.2 0.2 {}
 T {No DC current flows from itune to vbp. Supply ripple reaches the sources through} -60 120 0 0 0.2 0.2 {}
@@ -306,12 +306,12 @@ T {vbpc: a main device in triode} 840 -480 0 0 0.2 0.2 {}
 T {over a cascode-unit diode.} 840 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -150 0 0 {name=MPA
 L=8
-W=8
+W=7.6
 nf=1
 mult=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
-nrd=0.0362 nrs=0.0362
+ad=2.204 as=2.204
+pd=15.78 ps=15.78
+nrd=0.0382 nrs=0.0382
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 920 -120 0 1 {name=l69 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l70 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {L = 8 puts main Vsd near 1.5 Vdsat} 840 -105 0 0 0.2 0.2 {}
+T {L = 8 puts main Vsd near 1.5 Vdsat, W = 7.6 a further 10 mV for ss_cold} 840 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPB
 L=0.5
 W=4
@@ -730,7 +730,7 @@ C {devices/lab_pin.sym} 1480 2140 0 0 {name=l170 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 1520 2170 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 2140 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {NAND, as MAN} 1440 2185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2380 0 0 {name=MRP
+C {sky130_fd_pr/pfet_01v8.sym} 0 2380 0 0 {name=MEP
 L=0.15
 W=1
 nf=1
@@ -746,7 +746,7 @@ C {devices/lab_pin.sym} -20 2380 0 0 {name=l174 sig_type=std_logic lab=fastrb}
 C {devices/lab_pin.sym} 20 2350 0 1 {name=l175 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2380 0 1 {name=l176 sig_type=std_logic lab=vdd}
 T {minimum inverter} -60 2425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2380 0 0 {name=MRN
+C {sky130_fd_pr/nfet_01v8.sym} 300 2380 0 0 {name=MEN
 L=0.15
 W=0.5
 nf=1

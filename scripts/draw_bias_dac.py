@@ -148,8 +148,9 @@ def tune_dac(path):
 # ----------------------------------------------------------------------------
 # bias
 # ----------------------------------------------------------------------------
-# Slices of the master at itune. I_B per itune is the core's slices for I_B over these.
-MASTER_SLICES    = 4
+# Slices of the master at itune. I_B per itune is the core's slices for I_B over
+# these, so two slices give I_B = 0.625 itune at 2 MHz and 6.25 itune at 20 MHz.
+MASTER_SLICES    = 2
 DECAP_SWITCH_W   = 100    # um of PMOS between each 200 pF decap and its line
 CASCODE_SWITCH_W = 20     # um of each switch between a 45 pF decap and its line
 
@@ -186,7 +187,7 @@ def bias(path):
     s.fet(450, -150, 'pfet_01v8_lvt', 'MRM', 8, 2, 'vn', 'vbp', 'vdd', 'vdd', 'main unit, uncascoded, I_unit')
     s.fet(450, 0, 'nfet_01v8_lvt', 'MRN', 1.5, 1, 'vn', 'vn', 'vss', 'vss', 'node device unit, 0.2 V overdrive at 8 uA')
     s.notes(840, -480, ['vbpc: a main device in triode', 'over a cascode-unit diode.'])
-    s.fet(900, -150, 'pfet_01v8_lvt', 'MPA', 8, 8, 'pb', 'vbpc', 'vdd', 'vdd', 'L = 8 puts main Vsd near 1.5 Vdsat')
+    s.fet(900, -150, 'pfet_01v8_lvt', 'MPA', 7.6, 8, 'pb', 'vbpc', 'vdd', 'vdd', 'L = 8 puts main Vsd near 1.5 Vdsat, W = 7.6 a further 10 mV for ss_cold')
     s.fet(900, 0, 'pfet_01v8_lvt', 'MPB', 4, 0.5, 'vbpc', 'vbpc', 'pb', 'vdd', 'cascode unit at I_unit, same Vsg as in a slice')
     s.fet(900, 150, 'nfet_01v8_lvt', 'MPN', 1.5, 1, 'vbpc', 'vn', 'vss', 'vss', 'mirrors I_unit out of vbpc')
     s.fet(1150, 150, 'pfet_01v8_lvt', 'CPC', 1000, 4, 'vdd', 'vbpcd', 'vdd', 'vdd', '45 pF gate decap to vdd', nf=100)
@@ -224,8 +225,8 @@ def bias(path):
     s.fet(900, 2140, 'pfet_01v8', 'MAQ', 1, 0.15, 'fastrb', 'range', 'vdd', 'vdd', 'NAND, minimum')
     s.fet(1200, 2140, 'nfet_01v8', 'MAN', 1, 0.15, 'fastrb', 'fastd', 'an', 'vss', 'NAND, twice minimum for the stack')
     s.fet(1500, 2140, 'nfet_01v8', 'MAM', 1, 0.15, 'an', 'range', 'vss', 'vss', 'NAND, as MAN')
-    s.fet(0, 2380, 'pfet_01v8', 'MRP', 1, 0.15, 'fastr', 'fastrb', 'vdd', 'vdd', 'minimum inverter')
-    s.fet(300, 2380, 'nfet_01v8', 'MRN', 0.5, 0.15, 'fastr', 'fastrb', 'vss', 'vss', 'minimum inverter')
+    s.fet(0, 2380, 'pfet_01v8', 'MEP', 1, 0.15, 'fastr', 'fastrb', 'vdd', 'vdd', 'minimum inverter')
+    s.fet(300, 2380, 'nfet_01v8', 'MEN', 0.5, 0.15, 'fastr', 'fastrb', 'vss', 'vss', 'minimum inverter')
     s.fet(600, 2380, 'pfet_01v8', 'MSP', 20, 0.15, 'vbps', 'fastrb', 'vbp', 'vdd', 'bypasses MTP and MTN, a fifth of their resistance')
     s.fet(900, 2380, 'nfet_01v8', 'MSN', 5, 0.15, 'vbps', 'fastr', 'vbp', 'vss', 'as MSP')
     s.cap(1650, 150, 'CNC', 40, 40, 'vbnc', 'vss', '3.2 pF, vbnc kept quiet against vss, also while fast is high')

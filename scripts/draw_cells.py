@@ -28,11 +28,25 @@ PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
 INTEGRATOR_UNIT = ("2.8", "1.5", "0.2 V overdrive at 10 uA; long for flicker, 22 fF a unit on C")
 SPLITTER_UNIT = ("1.41", "0.75", "0.2 V overdrive at 10 uA; short for a node pole at 25x the edge, long enough for flicker")
 LOSS_UNIT = ("1.12", "1.5", "0.4 of a unit, so the divided loss wastes little current")
-LOSS_RANGE_W = "1.4"   # range units of the loss copy, 1.25 times wider: the 20 MHz setting lags more
+LOSS_RANGE_W = "1.75"   # range units of the loss copy, 1.56 times wider: the 20 MHz setting lags more
+# The 0.4 and 0.6 parts of the loss copy are sized by simulation, not by width.
+# At 0.42 um the narrow-width effect makes a plain fraction draw 0.47 to 0.54
+# of its integrator part at ff_cold, so the small part is 0.5 um and carries a
+# little more loss, which level 0 needs against its splitters' lag there. A
+# longer part would break the row's implant.
+LOSS_PARTS = (("0.5", "1.5"), ("0.7", "1.5"))
 SWITCH_UNIT = ("2.5", "0.15", "range switch in the source, 2 mV drop; gate never on the node")
 HOLD_UNIT = ("0.42", "0.15")
 DIVIDER_FAN_W = 33.1   # common-gate fan of a full copy, all units together
 DIVIDER_FAN_L = "1"
+FOLLOWER_W = 16        # rest follower width a unit of current, weak inversion for a low gate line
+FOLLOWER_L = "0.5"
+# Supply-ripple cancellation on the switched slices' middle node pm_b, which
+# follows vdd through the cascodes: about 120 fF at nsrc = 2 balances the
+# cascodes' drain junctions to the well and x's wiring to vdd in the extracted
+# core (doc/failures/supply_rejection_width.rst), 8.4 fF/um2 of gate oxide.
+CANCEL_W = "{2.5*nsrc}"
+CANCEL_L = "2.5"
 
 
 def junction(width):
@@ -64,13 +78,13 @@ class Sheet:
         self.labels += 1
         self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
-    def device(self, symbol, name, model, width, length, drain, gate, source, bulk, note, bus=1):
+    def device(self, symbol, name, model, width, length, drain, gate, source, bulk, note, bus=1, mult="1"):
         x, y = 400 * self.column, 200 * self.row
         self.row += 1
         if self.row == 8:
             self.row, self.column = 0, self.column + 1
         pmos = "pfet" in symbol
-        values = {"L": length, "W": width, "nf": "1", "mult": "1", "model": model, "spiceprefix": "X"}
+        values = {"L": length, "W": width, "nf": "1", "mult": mult, "model": model, "spiceprefix": "X"}
         values |= junction(width)
         values |= {"nrd": "0", "nrs": "0", "sa": "0", "sb": "0", "sd": "0"}
         instance = f"{name}[{bus - 1}:0]" if bus > 1 else name
@@ -93,33 +107,55 @@ class Sheet:
         self.lines.append(f"T {{{note}}} {x} {y} 0 0 0.3 0.3 {{}}")
 
 
-def half(width):
-    return "{" + width.strip("{}") + "/2}"
+def part(width, fraction):
+    """A fraction of a unit's width, on the layout grid."""
+    return f"{round(float(width) * fraction / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".")
 
 
-def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None):
-    """Ten NMOS units on one gate, switched in four groups.
+def scaled(width, scale):
+    return f"{{{width}*{scale}}}" if scale else width
 
-    The always-on unit is two halves, one of them off when wide is low; five
-    units follow range, four follow range and wide. Wide low leaves 0.5 of
-    a unit at 2 MHz and 5.5 at 20 MHz, so a fast corner trims to twice the
-    current for the same gm.
+
+def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None, scale=None, parts=None, steps=True):
+    """One NMOS device as switched unit groups on one gate.
+
+    width1 and width0 pick one of four widths for each setting: 0.4, 0.6,
+    1.0 or 1.4 units at 2 MHz, and 5.4, 7.6, 10 or 12.4 at 20 MHz. Without
+    steps the nine range units are always on at 20 MHz, which a splitter uses:
+    its width sets only its pole and noise, and fewer units keep its node small.
     """
     width, length, _ = unit
     full = range_width or width
     low = prefix.lower()
     switch, switch_length, _ = SWITCH_UNIT
-    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sa", "vss", note)
-    sheet.device(NMOS, f"M{prefix}H", "nfet_01v8_lvt", half(width), length, drain, gate, f"{low}_sh", "vss", "half unit, on with wide")
-    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", full, length, drain, gate, f"{low}_sb", "vss", "on with range", bus=5)
-    sheet.device(NMOS, f"M{prefix}W", "nfet_01v8_lvt", full, length, drain, gate, f"{low}_sw", "vss", "on with range and wide", bus=4)
-    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", half(switch), switch_length, f"{low}_sa", "vdd", "vss", "vss",
-                 "dummy switch, always on, matches the rest")
-    sheet.device(NMOS_SWITCH, f"S{prefix}H", "nfet_01v8", half(switch), switch_length, f"{low}_sh", "wide", "vss", "vss", "half switch")
+    (little, little_length), (big, big_length) = parts or ((part(width, 0.4), length), (part(width, 0.6), length))
+    sheet.device(NMOS, f"M{prefix}A", "nfet_01v8_lvt", scaled(little, scale), little_length, drain, gate, f"{low}_sa", "vss", note)
+    sheet.device(NMOS, f"M{prefix}P", "nfet_01v8_lvt", scaled(little, scale), little_length, drain, gate, f"{low}_sp", "vss",
+                 "0.4 unit, on at level 3 only")
+    sheet.device(NMOS, f"M{prefix}Q", "nfet_01v8_lvt", scaled(big, scale), big_length, drain, gate, f"{low}_sq", "vss",
+                 "0.6 unit, on at every level but 0")
+    sheet.device(NMOS, f"M{prefix}", "nfet_01v8_lvt", scaled(full, scale), length, drain, gate, f"{low}_sb", "vss",
+                 "on with range", bus=5 if steps else 9)
+    if steps:
+        sheet.device(NMOS, f"M{prefix}E", "nfet_01v8_lvt", scaled(full, scale), length, drain, gate, f"{low}_se", "vss",
+                     "on with range and width0", bus=2)
+        sheet.device(NMOS, f"M{prefix}W", "nfet_01v8_lvt", scaled(full, scale), length, drain, gate, f"{low}_sw", "vss",
+                     "on with range and width1, ten units at 20 MHz with width1 alone", bus=4)
+    small_switch, large_switch = part(switch, 0.4), part(switch, 0.6)
+    sheet.device(NMOS_SWITCH, f"S{prefix}A", "nfet_01v8", small_switch, switch_length, f"{low}_sa", "ena", "vss", "vss",
+                 "switch in proportion to its unit")
+    sheet.device(NMOS_SWITCH, f"S{prefix}P", "nfet_01v8", small_switch, switch_length, f"{low}_sp", "enp", "vss", "vss",
+                 "switch in proportion to its unit")
+    sheet.device(NMOS_SWITCH, f"S{prefix}Q", "nfet_01v8", large_switch, switch_length, f"{low}_sq", "enq", "vss", "vss",
+                 "switch in proportion to its unit")
     sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", switch, switch_length, f"{low}_sb", "range", "vss", "vss",
-                 SWITCH_UNIT[2], bus=5)
-    sheet.device(NMOS_SWITCH, f"S{prefix}W", "nfet_01v8", switch, switch_length, f"{low}_sw", "rw", "vss", "vss", "as the five", bus=4)
-    for group, control in (("H", "wideb"), ("", "rangeb"), ("W", "rwb")):
+                 SWITCH_UNIT[2], bus=5 if steps else 9)
+    holds = [("A", "enab"), ("P", "enpb"), ("Q", "enqb"), ("", "rangeb")]
+    if steps:
+        sheet.device(NMOS_SWITCH, f"S{prefix}E", "nfet_01v8", switch, switch_length, f"{low}_se", "rw0", "vss", "vss", "as the range units", bus=2)
+        sheet.device(NMOS_SWITCH, f"S{prefix}W", "nfet_01v8", switch, switch_length, f"{low}_sw", "rw1", "vss", "vss", "as the range units", bus=4)
+        holds += [("E", "rw0b"), ("W", "rw1b")]
+    for group, control in holds:
         sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, drain, control, f"{low}_s{(group or 'b').lower()}", "vss",
                      "off units' sources held at their own drain, so no unit conducts backwards")
 
@@ -137,6 +173,9 @@ def source_array(sheet):
                  "switched with its main by vbpcs", bus=9)
     sheet.device(PMOS_SWITCH, "TPC", "pfet_01v8", *HOLD_UNIT, "pm_b", "range", "vdd", "vdd",
                  "holds the off slices' middle at vdd, so no supply capacitance lands on x")
+    sheet.device(NMOS_SWITCH, "MCC", "nfet_01v8", CANCEL_W, CANCEL_L, "vss", "pm_b", "vss", "vss",
+                 "gate to ground on the slices' middle, which follows vdd: draws from x the supply current "
+                 "that the cascodes' drain junctions to the well put in")
 
 
 def inverter(sheet):
@@ -144,32 +183,88 @@ def inverter(sheet):
     sheet.device(NMOS_SWITCH, "MIN", "nfet_01v8", "0.5", "0.15", "rangeb", "range", "vss", "vss", "rangeb for the hold switches")
 
 
-def width_gate(sheet):
-    """rw = range and wide, with its complement, for the four wide units."""
-    sheet.device(PMOS_SWITCH, "MGPA", "pfet_01v8", "1", "0.15", "rwb", "range", "vdd", "vdd", "nand")
-    sheet.device(PMOS_SWITCH, "MGPB", "pfet_01v8", "1", "0.15", "rwb", "wide", "vdd", "vdd", "nand")
-    sheet.device(NMOS_SWITCH, "MGNA", "nfet_01v8", "1", "0.15", "rwb", "range", "gn", "vss", "nand")
-    sheet.device(NMOS_SWITCH, "MGNB", "nfet_01v8", "1", "0.15", "gn", "wide", "vss", "vss", "nand")
-    sheet.device(PMOS_SWITCH, "MWP", "pfet_01v8", "1", "0.15", "rw", "rwb", "vdd", "vdd", "rw for the wide units' switches")
-    sheet.device(NMOS_SWITCH, "MWN", "nfet_01v8", "0.5", "0.15", "rw", "rwb", "vss", "vss", "rw for the wide units' switches")
-    sheet.device(PMOS_SWITCH, "MVP", "pfet_01v8", "1", "0.15", "wideb", "wide", "vdd", "vdd", "wideb for the half unit's hold")
-    sheet.device(NMOS_SWITCH, "MVN", "nfet_01v8", "0.5", "0.15", "wideb", "wide", "vss", "vss", "wideb for the half unit's hold")
+def nand(sheet, name, output, first, second):
+    sheet.device(PMOS_SWITCH, f"M{name}PA", "pfet_01v8", "1", "0.15", output, first, "vdd", "vdd", "nand")
+    sheet.device(PMOS_SWITCH, f"M{name}PB", "pfet_01v8", "1", "0.15", output, second, "vdd", "vdd", "nand")
+    sheet.device(NMOS_SWITCH, f"M{name}NA", "nfet_01v8", "1", "0.15", output, first, f"{name.lower()}n", "vss", "nand")
+    sheet.device(NMOS_SWITCH, f"M{name}NB", "nfet_01v8", "1", "0.15", f"{name.lower()}n", second, "vss", "vss", "nand")
 
 
-def divider_fan(sheet, common, outputs, total, share=1):
-    """Common-gate fan that divides one copy: m units to each output, the rest to vdd.
+def not_gate(sheet, name, output, input, note):
+    sheet.device(PMOS_SWITCH, f"M{name}P", "pfet_01v8", "1", "0.15", output, input, "vdd", "vdd", note)
+    sheet.device(NMOS_SWITCH, f"M{name}N", "nfet_01v8", "0.5", "0.15", output, input, "vss", "vss", note)
 
-    share is the copy's current in units of a full copy; the fan narrows with
-    it, so every fan runs at one density and vbnc suits them all.
+
+def width_gate(sheet, steps=True):
+    """Controls of the width groups and their complements for the holds.
+
+    Level 0 (width1 width0 = 00) has the 0.4 unit A, level 1 the 0.6 unit Q
+    alone, level 2 both and level 3 all three.
     """
-    fan = DIVIDER_FAN_W * share
-    rest = total + "-" + "-".join(units for _, units in outputs)
+    not_gate(sheet, "V0", "width0b", "width0", "width0b")
+    not_gate(sheet, "V1", "width1b", "width1", "width1b")
+    nand(sheet, "GA", "ena", "width0", "width1b")
+    not_gate(sheet, "WA", "enab", "ena", "enab for the 0.4 unit's hold")
+    nand(sheet, "GQ", "enq", "width0b", "width1b")
+    not_gate(sheet, "WQ", "enqb", "enq", "enqb for the 0.6 unit's hold")
+    nand(sheet, "GP", "enpb", "width0", "width1")
+    not_gate(sheet, "WP", "enp", "enpb", "enp for the level 3 unit")
+    if steps:
+        nand(sheet, "G0", "rw0b", "range", "width0")
+        not_gate(sheet, "W0", "rw0", "rw0b", "rw0 for the two range and width0 units")
+        nand(sheet, "G1", "rw1b", "range", "width1")
+        not_gate(sheet, "W1", "rw1", "rw1b", "rw1 for the four range and width1 units")
+
+
+def divider_fan(sheet, common, outputs, total, rest, share=1):
+    """Common-gate fan that divides one copy: m units to each output, the rest to the rest node.
+
+    Every output is m equal fingers (m= on the kit's device, with mult for its
+    mismatch), so no two outputs differ in width and the narrow-width terms of
+    the model cancel as they do in the drawn fingers. share is the copy's
+    current in units of a full copy; the fan narrows with it, so every fan
+    runs at one density and vbnc suits them all.
+    """
+    finger = f"{{{DIVIDER_FAN_W * share:g}/{total}}}"
     for number, (output, units) in enumerate(outputs, 1):
-        width = f"{{{units}*{fan:g}/{total}}}"
-        sheet.device(NMOS, f"MF{number}", "nfet_01v8_lvt", width, DIVIDER_FAN_L, output, "vbnc", common, "vss",
-                     f"{units} of {total} fan units, {fan:g} um in all")
-    width = f"{{({rest})*{fan:g}/{total}}}"
-    sheet.device(NMOS, "MFR", "nfet_01v8_lvt", width, DIVIDER_FAN_L, "vdd", "vbnc", common, "vss", "rest of the copy, drawn from vdd")
+        sheet.device(NMOS, f"MF{number}", "nfet_01v8_lvt", finger, DIVIDER_FAN_L, output, "vbnc", common, "vss",
+                     f"{units} fingers of 1/{total} of {DIVIDER_FAN_W * share:g} um", mult=f"{{{units}}}")
+    sheet.device(NMOS, "MFR", "nfet_01v8_lvt", finger, DIVIDER_FAN_L, rest, "vbnc", common, "vss",
+                 "the other fingers, drained at the rest node", mult=f"{{{total}-{'-'.join(units for _, units in outputs)}}}")
+
+
+def rest_node(sheet, unit, rest, share, range_share):
+    """Rest node held at the node voltage by an NMOS follower from vdd.
+
+    A replica of half a node unit at half a unit's current sets the follower's
+    gate line rg one follower Vgs above the node voltage, so the rest fingers
+    drain at the voltage of the nodes that the divided fingers drain into, and
+    the replica is the only current added. share and range_share are the rest
+    current of the always-on and of each range unit of the copy, in unit
+    currents, and the follower units scale with them so that every follower
+    runs at the replica's density. The nine range followers take rg through a
+    pass device when range is high and sit at vss when it is low.
+    """
+    width, length, _ = unit
+    switch, switch_length, _ = SWITCH_UNIT
+    always = f"{{{FOLLOWER_W}*{share}}}"
+    each = f"{{{FOLLOWER_W}*{range_share}}}"
+    sheet.device(PMOS, "FRP", "pfet_01v8_lvt", "5", "2", "rg", "vbp", "vdd", "vdd",
+                 "half a source slice on vbp; no cascode, so rg may sit a Vgs above the nodes")
+    sheet.device(NMOS, "FRR", "nfet_01v8_lvt", f"{FOLLOWER_W / 2:g}", FOLLOWER_L, "rg", "rg", "rr", "vss",
+                 "follower replica at half a unit's current, the followers' density")
+    sheet.device(NMOS, "FRD", "nfet_01v8_lvt", part(width, 0.5), length, "rr", "rr", "rs", "vss",
+                 "half unit at half a unit's current: the node voltage")
+    sheet.device(NMOS_SWITCH, "FRS", "nfet_01v8", part(switch, 0.5), switch_length, "rs", "vdd", "vss", "vss",
+                 "dummy switch of the half unit, as on the node")
+    sheet.device(NMOS, "FRA", "nfet_01v8_lvt", always, FOLLOWER_L, "vdd", "rg", rest, "vss",
+                 "follower of the always-on units' rest current")
+    sheet.device(NMOS, "FR", "nfet_01v8_lvt", each, FOLLOWER_L, "vdd", "rgs", rest, "vss",
+                 "followers of the range units' rest current", bus=9)
+    sheet.device(PMOS_SWITCH, "FRG", "pfet_01v8", "0.42", "0.15", "rgs", "rangeb", "rg", "vdd",
+                 "passes rg to the range followers; gates only, so minimum size")
+    sheet.device(NMOS_SWITCH, "FRH", "nfet_01v8", "0.42", "0.15", "rgs", "rangeb", "vss", "vss",
+                 "holds the range followers off at vss")
 
 
 def symbol(name, ports, parameters):
@@ -201,7 +296,7 @@ def schematic(name, ports, sheet, note):
 # ------------------------------------------------------------------------------
 
 def lossy_int():
-    ports = ["x", "o1", "vbp", "vbps", "vbpc", "vbpcs", "range", "wide", "vdd", "vss"]
+    ports = ["x", "o1", "vbp", "vbps", "vbpc", "vbpcs", "range", "width1", "width0", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", INTEGRATOR_UNIT, "x", "x", "diode: the termination, gm of the state")
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
@@ -213,13 +308,15 @@ def lossy_int():
 
 
 def lossless_int():
-    ports = ["x", "o1", "o2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
     unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x",
-               range_width=LOSS_RANGE_W)
-    divider_fan(sheet, "ld", [("x", "1")], "nfan", share=0.4)
+               range_width=LOSS_RANGE_W, parts=LOSS_PARTS)
+    divider_fan(sheet, "ld", [("x", "1")], "nfan", "rest", share=0.4)
+    rest_node(sheet, INTEGRATOR_UNIT, "rest", f"{LOSS_UNIT[0]}/{INTEGRATOR_UNIT[0]}*(nfan-1)/nfan",
+              f"{LOSS_RANGE_W}/{INTEGRATOR_UNIT[0]}*(nfan-1)/nfan")
     source_array(sheet)
     inverter(sheet)
     width_gate(sheet)
@@ -228,17 +325,18 @@ def lossless_int():
 
 
 def splitter():
-    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "rest", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
     sheet = Sheet()
-    unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2])
-    unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out")
-    unit_array(sheet, "O2", (f"{{{SPLITTER_UNIT[0]}*w2}}",) + SPLITTER_UNIT[1:], "o2", "x", "plain copy out, w2 times wide")
-    unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs")
-    divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot")
+    unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2], steps=False)
+    unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out", steps=False)
+    unit_array(sheet, "O2", SPLITTER_UNIT, "o2", "x", "plain copy out, w2 times wide", scale="w2", steps=False)
+    unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs", steps=False)
+    divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot", "rest")
+    rest_node(sheet, SPLITTER_UNIT, "rest", "mrest/ntot", "mrest/ntot")
     source_array(sheet)
     inverter(sheet)
-    width_gate(sheet)
-    symbol("splitter", ports, {"nsrc": "2", "w2": "1", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10"})
+    width_gate(sheet, steps=False)
+    symbol("splitter", ports, {"nsrc": "2", "w2": "1", "m1": "1", "m2": "1", "m3": "1", "m4": "1", "ntot": "10", "mrest": "6"})
     schematic("splitter", ports, sheet, "Splitter: diode node with plain and divided k copies.")
 
 

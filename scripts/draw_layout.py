@@ -142,14 +142,17 @@ def flatten(cells, top="core"):
             device_parameters = {key.lower(): value for key, value in (word.split("=", 1) for word in element if "=" in word)}
             terminals = [word.lower() for word in element[1:] if "=" not in word]
             device_model = terminals.pop().replace("sky130_fd_pr__", "")
-            if int(round(evaluate(device_parameters.get("m", "1"), local))) != 1:
-                raise SystemExit(f"{name}.{element[0]}: m other than 1 is not drawn")
+            copies = evaluate(device_parameters.get("m", "1"), local)
+            fan = element[0].lower().startswith("xmf")
+            if copies != round(copies) or copies < 1 or (copies != 1 and not fan):
+                raise SystemExit(f"{name}.{element[0]}: m = {copies:g} is drawn only on a divider fan")
             nets_here = [mapping.get(net, f"{name}_{net}") for net in terminals]
             width, length = evaluate(device_parameters["w"], local), evaluate(device_parameters["l"], local)
             # a wide device is drawn as parallel fingers, so every diffusion stays near its
-            # tap; divider fans are split into their own unit fingers later
-            fan = element[0].lower().startswith("xmf")
-            fingers = 1 if fan else math.ceil(width / MAX_FINGER - 1e-9)
+            # tap; a divider fan is drawn as its m equal fingers
+            fingers = int(copies) if fan else math.ceil(width / MAX_FINGER - 1e-9)
+            if fan:
+                width *= fingers
             for finger in range(fingers):
                 suffix = f"_{finger}" if fingers > 1 else ""
                 devices.append(Device(name, element[0].lower() + suffix, device_model, nets_here, width / fingers, length))
@@ -362,7 +365,7 @@ DEVICE_GAP    = 0.5    # diffusion to diffusion in a row
 GROUP_GAP     = 1.2    # between devices of different threshold or well
 ROW_CLEARANCE = 0.6    # device to the first track of a channel
 
-BIAS_ORDER = ["range", "wide", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
+BIAS_ORDER = ["range", "width1", "width0", "vbnc", "vbpcs", "vbpc", "vbps", "vbp", "vdd"]
 TOP_NETS = set(BIAS_ORDER)
 
 
@@ -521,6 +524,7 @@ class Row:
         self.width = 0.0
         self.ref = 0.0
         self.x0 = 0.0
+        self.well_top = None   # a PMOS row's well reaches up to the top channel
 
     def add(self, cell, left, right, gate, pitch=None):
         """Places a device at a fixed pitch, or else at its own width from the last."""
@@ -602,14 +606,123 @@ class Row:
             boxes = [box for box, _ in self.tap_boxes()]
             low = min([self.origin(cell) + cell.well[1] for cell, *_ in self.items] + [box[1] for box in boxes])
             high = max([self.origin(cell) + cell.well[3] for cell, *_ in self.items] + [box[3] for box in boxes])
-            drawing.paint("nwell", self.x0 - 0.4, low - 0.4, self.x0 + self.width + 1.0, high + 0.4)
+            high = max(high + 0.4, self.well_top or high)
+            drawing.paint("nwell", self.x0 - 0.4, low - 0.4, self.x0 + self.width + 1.0, high)
 
 
 # ------------------------------------------------------------------------------
 # Blocks
 # ------------------------------------------------------------------------------
 
-UNIT = re.compile(r"^xm(\w+?)(a|h|w?\[\d+\])$")
+UNIT = re.compile(r"^xm(\w+?)(a|p|q|[ew]?\[\d+\])$")
+
+# unit switch gates by setting and width level
+CONDUCTS = {
+    "ena":   lambda fast, level: level != 1,
+    "enp":   lambda fast, level: level == 3,
+    "enq":   lambda fast, level: level != 0,
+    "range": lambda fast, level: fast,
+    "rw0":   lambda fast, level: fast and bool(level & 1),
+    "rw1":   lambda fast, level: fast and bool(level & 2),
+}
+STATES = [(fast, level) for fast in (False, True) for level in range(4)]
+
+
+def switch_group(block, gate):
+    name = gate[len(block) + 1:] if gate.startswith(block + "_") else gate
+    if name not in CONDUCTS:
+        raise SystemExit(f"{block}: unit switch on gate {gate}, which no state table covers")
+    return name
+
+
+def centroid_offsets(units, diode=None):
+    """Offsets in places of each copy's width-weighted centroid of conducting
+    units from the diode's, or from the mean of the copies' centroids in a
+    block with no diode. units holds (copy, group, width, place) tuples, and
+    the result maps (fast, level, copy) to the offset."""
+    copies = sorted({copy for copy, *_ in units}, key=str)
+    if not copies or (diode is not None and diode not in copies):
+        raise SystemExit("centroid: no units, or no units of the diode")
+    offsets = {}
+    for fast, level in STATES:
+        centres = {}
+        for copy in copies:
+            on = [(width, place) for owner, group, width, place in units
+                  if owner == copy and CONDUCTS[group](fast, level)]
+            if not on:
+                raise SystemExit(f"centroid: copy {copy} conducts nowhere at {fast, level}")
+            centres[copy] = sum(width * place for width, place in on) / sum(width for width, _ in on)
+        reference = centres[diode] if diode is not None else sum(centres.values()) / len(centres)
+        for copy in copies:
+            if copy != diode:
+                offsets[(fast, level, copy)] = centres[copy] - reference
+    return offsets
+
+
+def unit_places(units, switches, block, limit=6):
+    """Unit row places, {index: device}, and the row length. Every group of two
+    or more units is centred on the row by centroid_places. The single parts
+    cannot each sit on the centre, so they fill the middle of the row in the
+    order that brings each copy's switched subsets nearest its diode's."""
+    gates = {switch.drain: switch.gate for switch in switches}
+    groups = {}
+    for device in units:
+        if device.source not in gates:
+            raise SystemExit(f"{block}: unit {device.name} has no source switch")
+        groups.setdefault((device.drain, switch_group(block, gates[device.source])), []).append(device)
+    singles = [members[0] for members in groups.values() if len(members) == 1]
+    counts = {key: len(members) for key, members in groups.items() if len(members) > 1}
+    diode = next((device.drain for device in units if device.drain == device.gate), None)
+
+    def score(chosen):
+        rows = [(device.drain, switch_group(block, gates[device.source]), device.width, place / 2)
+                for place, device in chosen.items() if device is not None]
+        offsets = [abs(value) for value in centroid_offsets(rows, diode).values()]
+        return round(max(offsets), 9), round(sum(value * value for value in offsets), 9)
+
+    for spare in range(limit):
+        length = len(units) + spare
+        places = [2 * index - (length - 1) for index in range(length)]
+        for middle in range(len(singles), len(singles) + spare + 1):
+            if (length - middle) % 2:
+                continue
+            inner = sorted(places, key=lambda place: (abs(place), place))[:middle]
+            outer = [(place,) for place in places if place not in inner]
+            odd = sum(count % 2 for count in counts.values()) + (len(outer) - sum(counts.values())) % 2
+            if odd % 2 or len(outer) < sum(counts.values()):
+                continue
+            try:
+                shares = centroid_places(counts, outer) if outer else {}
+            except CentroidError:
+                continue
+            chosen = {}
+            for key, picked in shares.items():
+                for place, device in zip(sorted(picked), groups[key] if key is not None else [None] * len(picked)):
+                    chosen[place[0]] = device
+            best = None
+            # swaps from a few fixed starts, so the result is the same on every run
+            for start in range(3):
+                slots = singles[start:] + singles[:start] + [None] * (middle - len(singles))
+                trial = dict(chosen) | dict(zip(sorted(inner, key=lambda place: (abs(place), place)), slots))
+                current = score(trial)
+                improved = True
+                while improved:
+                    improved = False
+                    for first in range(len(inner)):
+                        for second in range(first + 1, len(inner)):
+                            a, b = inner[first], inner[second]
+                            if trial[a] is None and trial[b] is None:
+                                continue
+                            trial[a], trial[b] = trial[b], trial[a]
+                            value = score(trial)
+                            if value < current:
+                                current, improved = value, True
+                            else:
+                                trial[a], trial[b] = trial[b], trial[a]
+                if best is None or current < best[0]:
+                    best = (current, dict(trial))
+            return {(place + length - 1) // 2: device for place, device in best[1].items()}, length
+    raise SystemExit(f"{block}: no centred unit row")
 
 
 def row_places(counts, limit=6):
@@ -660,10 +773,13 @@ class Block:
         self.rows = []
         self.x0 = 0.0
         pmos = [device for device in devices if device.pmos]
+        # the pm_b capacitor sits in the row under the sources, its gate strap
+        # rising to the channel where pm_b has its track
+        cancel = [device for device in devices if device.name.startswith("xmcc")]
         fan = [device for device in devices if not device.pmos and device.name.startswith("xmf")]
-        units = [device for device in devices if not device.pmos and device not in fan and UNIT.match(device.name)
+        units = [device for device in devices if not device.pmos and device not in fan + cancel and UNIT.match(device.name)
                  and device.model.endswith("_lvt")]
-        others = [device for device in devices if not device.pmos and device not in fan and device not in units]
+        others = [device for device in devices if not device.pmos and device not in fan + units + cancel]
 
         switch_row = Row(f"{name}_switches", True, "vss")
         unit_row = Row(f"{name}_units", False, "vss")
@@ -677,6 +793,8 @@ class Block:
             self.rows.append(unit_row)
         if fan:
             self.rows.append(self.fan_row(fan))
+        for device in cancel:
+            self.rows[-1].add(self.cell(device), device.drain, device.source, device.gate)
         self.rows.append(self.pmos_row(pmos))
         self.width = max(row.width for row in self.rows) + 1.0
 
@@ -684,21 +802,8 @@ class Block:
         return self.cells[device_key(device)]
 
     def unit_rows(self, units, others, unit_row, switch_row):
-        copies = {}
-        for device in units:
-            copies.setdefault(UNIT.match(device.name).group(1), []).append(device)
-        shares, length = row_places({copy: len(members) for copy, members in copies.items()})
-        order = [None] * length
-        for number, (copy, indices) in enumerate(sorted(shares.items(), key=lambda item: str(item[0]))):
-            if copy is None:
-                for index in indices:
-                    order[index] = None
-                continue
-            members = sorted(copies[copy], key=lambda device: (not device.name.endswith("a"), device.name))
-            centre = (length - 1) / 2
-            inner = sorted(indices, key=lambda index: (abs(index - centre), (index < centre) == bool(number % 2)))
-            for index, device in zip(inner, members):
-                order[index] = device
+        places, length = unit_places(units, others, self.name)
+        order = [places.get(index) for index in range(length)]
 
         sample = self.cell(units[0])
         switch_cells = [self.cell(device) for device in others]
@@ -992,6 +1097,15 @@ def assemble(blocks, capacitors, cap_cell, ports):
         ceiling = max(ceiling, y)
     top.settle(ceiling)
 
+    # The gate straps of the PMOS sources climb from their row to the top
+    # channel, over 100 um in the shorter blocks, and the bias tracks run the
+    # core's width. Over the substrate their 1 pF to vss against the lines'
+    # decoupling to vdd put a share of the supply ripple on every source's
+    # gate (doc/failures/supply_rejection_width.rst); over the n-well, which
+    # is vdd, that capacitance tracks the supply instead.
+    for block in blocks:
+        block.rows[-1].well_top = top.top + 0.4
+
     # devices and straps
     for block in blocks:
         for index, row in enumerate(block.rows):
@@ -1040,6 +1154,8 @@ def assemble(blocks, capacitors, cap_cell, ports):
             if net in ("vss", "vdd"):
                 layout.reach(channel, net, y, right - 0.3)
     layout.finish_tracks()
+    sources = [block.rows[-1] for block in blocks]
+    drawing.paint("nwell", sources[0].x0 - 0.4, top.bottom, sources[-1].x0 + sources[-1].width + 1.0, top.top + 0.4)
     labelled = set()
     for channel in (top, bottom):
         for _, net, y in channel.tracks:

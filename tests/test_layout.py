@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import math
 import pathlib
 import subprocess
 
@@ -73,7 +74,7 @@ def test_core_is_read_from_its_netlists(tmp_path):
         subprocess.run([str(ROOT / "scripts/netlist_cell.sh"), leaf, str(tmp_path)], check=True, cwd=ROOT)
     paths = [tmp_path / f"{leaf}.spice" for leaf in draw_layout.LEAVES] + [ROOT / "spice/core.sp"]
     core, blocks, capacitors = draw_layout.flatten(draw_layout.read_subcircuits(paths))
-    assert core.ports == ["iin", "iout", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "wide", "vdd", "vss"]
+    assert core.ports == ["iin", "iout", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
     assert [name for name, *_ in blocks] == ["xint1", "xint2", "xint3", "xint4", "xint5", "xs1", "xs3", "xs5", "xout"]
     devices = {name: devices for name, _, devices in blocks}
     # a main source wider than a tap allows is drawn as parallel fingers
@@ -83,7 +84,7 @@ def test_core_is_read_from_its_netlists(tmp_path):
     assert all(device.width <= draw_layout.MAX_FINGER for device in main)
     assert (main[0].drain, main[0].gate, main[0].source) == ("xint1_pm_a", "vbp", "vdd")
     loss = next(device for device in devices["xint2"] if device.name == "xmf1")
-    assert (loss.drain, loss.width) == ("n2", pytest.approx(33.1 * 0.4 / 5))
+    assert (loss.drain, loss.width) == ("n2", pytest.approx(33.1 * 0.4 / 7))
     assert sum(count for _, _, count, *_ in capacitors) == 37 + 36 + 66 + 32 + 39
 
 
@@ -92,5 +93,130 @@ def test_a_multiplied_device_fails(tmp_path):
     leaf.write_text(".subckt lossy_int x o1 vss\nXM1 x x vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 m=2\n.ends\n")
     core = tmp_path / "core.sp"
     core.write_text(".subckt core a vss\nxint1 a a vss lossy_int\n.ends core\n")
-    with pytest.raises(SystemExit, match="m other than 1"):
+    with pytest.raises(SystemExit, match="only on a divider fan"):
         draw_layout.flatten(draw_layout.read_subcircuits([leaf, core]))
+
+
+def test_a_fan_group_is_drawn_as_its_fingers(tmp_path):
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt splitter x k1 vss m1=1\n"
+                    "XMF1 k1 x vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 mult={m1} m={m1}\n.ends\n")
+    core = tmp_path / "core.sp"
+    core.write_text(".subckt core a b vss\nxs3 a b vss splitter m1=3\n.ends core\n")
+    _, blocks, _ = draw_layout.flatten(draw_layout.read_subcircuits([leaf, core]))
+    fan = blocks[0][2]
+    assert [device.name for device in fan] == ["xmf1_0", "xmf1_1", "xmf1_2"]
+    assert all(device.width == pytest.approx(0.5) for device in fan)
+    core.write_text(".subckt core a b vss\nxs3 a b vss splitter m1=1.5\n.ends core\n")
+    with pytest.raises(SystemExit, match="m = 1.5"):
+        draw_layout.flatten(draw_layout.read_subcircuits([leaf, core]))
+
+
+# ------------------------------------------------------------------------------
+# Switched subsets of the unit rows
+# ------------------------------------------------------------------------------
+
+# At 2 MHz only the single parts conduct, and two of them sit at least one
+# place apart, so a diode with three copies in one row leaves one copy two
+# places off. At 20 MHz the centred range units dilute that residual.
+SLOW_TOLERANCE = 2.0    # places
+FAST_TOLERANCE = 0.25   # places
+
+
+class StubCell:
+    """A device's footprint without Magic: the row's pitch is set by half."""
+
+    def __init__(self, key):
+        self.key = key
+        self.half = key[1] / 2 + 0.3
+        self.lvt = "lvt" in key[0]
+
+
+class StubCells(dict):
+    def __missing__(self, key):
+        return StubCell(key)
+
+
+@pytest.fixture(scope="module")
+def core_blocks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    for leaf in draw_layout.LEAVES:
+        subprocess.run([str(ROOT / "scripts/netlist_cell.sh"), leaf, str(folder)], check=True, cwd=ROOT)
+    paths = [folder / f"{leaf}.spice" for leaf in draw_layout.LEAVES] + [ROOT / "spice/core.sp"]
+    _, blocks, _ = draw_layout.flatten(draw_layout.read_subcircuits(paths))
+    return blocks
+
+
+def drawn_offsets(name, devices):
+    """Each copy's width-weighted centroid of its conducting units against its
+    diode's, or against the copies' mean without a diode, in places, read from
+    the drawn unit row. Returns {(fast, level): {copy: offset}}."""
+    block = draw_layout.Block(name, devices, StubCells())
+    unit_row = next(row for row in block.rows if row.name.endswith("_units"))
+    gates = {device.drain: device.gate for device in devices if not device.model.endswith("_lvt")}
+    items = [(x, cell.key[1], drain, source, gate) for cell, x, drain, source, gate in unit_row.items if gate != "vss"]
+    assert len(items) == sum(1 for device in devices if device.model == "nfet_01v8_lvt" and draw_layout.UNIT.match(device.name))
+    pitch = unit_row.items[1][1] - unit_row.items[0][1]
+    middle = (unit_row.items[0][1] + unit_row.items[-1][1]) / 2
+    diode = next((drain for _, _, drain, _, gate in items if drain == gate), None)
+    result = {}
+    for fast, level in draw_layout.STATES:
+        centres = {}
+        for copy in sorted({drain for _, _, drain, _, _ in items}):
+            on = [(width, (x - middle) / pitch) for x, width, drain, source, _ in items
+                  if drain == copy and draw_layout.CONDUCTS[draw_layout.switch_group(name, gates[source])](fast, level)]
+            centres[copy] = sum(width * place for width, place in on) / sum(width for width, _ in on)
+        reference = centres[diode] if diode else sum(centres.values()) / len(centres)
+        result[(fast, level)] = {copy: centre - reference for copy, centre in centres.items()}
+    return result
+
+
+def test_every_switched_subset_shares_its_diode_centroid(core_blocks):
+    worst = {False: 0.0, True: 0.0}
+    for name, _, devices in core_blocks:
+        if not any(draw_layout.UNIT.match(device.name) and device.model == "nfet_01v8_lvt" for device in devices):
+            continue
+        for (fast, level), offsets in drawn_offsets(name, devices).items():
+            slow_limit = max(1, math.ceil((len(offsets) - 1) / 2))
+            for copy, offset in offsets.items():
+                assert abs(offset) <= (FAST_TOLERANCE if fast else min(slow_limit, SLOW_TOLERANCE)) + 1e-9, f"{name} {copy} at {'20' if fast else '2'} MHz, level {level}: {offset:+.2f} places"
+                worst[fast] = max(worst[fast], abs(offset))
+    print(f"worst offset: {worst[False]:.2f} places at 2 MHz, {worst[True]:.2f} at 20 MHz")
+
+
+def test_offsets_known_answer():
+    units = [("d", "ena", 0.4, -0.5), ("o", "ena", 0.4, 0.5), ("d", "enq", 0.6, 1.5), ("o", "enq", 0.6, 0.5),
+             ("d", "enp", 0.4, 3.0), ("o", "enp", 0.4, 3.0), ("d", "range", 1.0, -4.0), ("o", "range", 1.0, 4.0),
+             ("d", "rw0", 1.0, 0.0), ("o", "rw0", 1.0, 0.0), ("d", "rw1", 1.0, 0.0), ("o", "rw1", 1.0, 0.0)]
+    offsets = draw_layout.centroid_offsets(units, diode="d")
+    assert offsets[(False, 0, "o")] == pytest.approx(1.0)
+    assert offsets[(False, 1, "o")] == pytest.approx(-1.0)
+    assert offsets[(False, 2, "o")] == pytest.approx(0.4 - 0.6)
+    assert offsets[(True, 0, "o")] == pytest.approx((0.4 + 8.0) / 1.4)
+    assert ("d" not in {copy for *_, copy in offsets})
+    # without a diode, against the copies' mean, so the two copies sit opposite
+    mean = draw_layout.centroid_offsets(units)
+    assert mean[(False, 0, "o")] == pytest.approx(0.5) and mean[(False, 0, "d")] == pytest.approx(-0.5)
+
+
+def test_offsets_fail_on_a_missing_diode_or_gate():
+    units = [("d", "ena", 0.4, 0.0), ("o", "ena", 0.4, 1.0)]
+    with pytest.raises(SystemExit):
+        draw_layout.centroid_offsets(units, diode="x")
+    with pytest.raises(SystemExit):
+        draw_layout.centroid_offsets([("d", "range", 1.0, 0.0), ("o", "enq", 1.0, 0.0)], diode="d")
+    with pytest.raises(SystemExit):
+        draw_layout.switch_group("xint1", "xint1_enz")
+
+
+def test_a_unit_without_its_switch_fails():
+    units = [draw_layout.Device("xint1", f"xm{copy}{part}", "nfet_01v8_lvt", (drain, "x", f"{copy}_s{part}", "vss"), 1.0, 1.5)
+             for copy, drain in (("d", "x"), ("o1", "o1")) for part in "aq"]
+    switches = [draw_layout.Device("xint1", f"xs{copy}{part}", "nfet_01v8", (f"{copy}_s{part}", f"xint1_en{part}", "vss", "vss"), 1.0, 0.15)
+                for copy in ("d", "o1") for part in "aq"]
+    with pytest.raises(SystemExit, match="no source switch"):
+        draw_layout.unit_places(units, switches[1:], "xint1")
+    places, length = draw_layout.unit_places(units, switches, "xint1")
+    assert length == 4 and sorted(device.name for device in places.values()) == ["xmda", "xmdq", "xmo1a", "xmo1q"]
+    index = {device.name: place for place, device in places.items()}
+    assert abs(index["xmda"] - index["xmo1a"]) == 1 and abs(index["xmdq"] - index["xmo1q"]) == 1

@@ -325,8 +325,8 @@ def tuning_table(edges, fe=TUNING_FE):
     return {name: np.asarray(values) for name, values in tuning_columns(edges, fe)}
 
 
-def tuning_meta(code=27, wide=1, fe=TUNING_FE):
-    return {"fe_hz": fe, "code": code, "wide": wide}
+def tuning_meta(code=27, width=2, fe=TUNING_FE):
+    return {"fe_hz": fe, "code": code, "width": width}
 
 
 def expected_tuning(edges, code, fe=TUNING_FE):
@@ -345,7 +345,7 @@ def test_tuning_known_curve():
     figures = measure.tuning_bench(tuning_table(edges), tuning_meta())
 
     assert figures["trim_code"] == 27
-    assert figures["trim_wide"] == 1
+    assert figures["trim_width"] == 2
     assert figures["reach_low_pct"] == pytest.approx(50.0, abs=1e-9)
     assert figures["reach_high_pct"] == pytest.approx(50 * math.sqrt(75 / 12), abs=1e-9)
     assert figures["trim_edge_err_pct"] == pytest.approx(100 * (0.5 * math.sqrt(39 / 12) - 1), abs=1e-9)
@@ -356,11 +356,11 @@ def test_tuning_known_curve():
 
 def test_tuning_reads_codes_by_name(tmp_path):
     edges = tuning_edges()
-    folder = run_folder(tmp_path / "run", "tuning", tuning_columns(edges, order=-1), tuning_meta(code=5, wide=0))
+    folder = run_folder(tmp_path / "run", "tuning", tuning_columns(edges, order=-1), tuning_meta(code=5, width=0))
     figures = measure.measure("tuning", folder)
     assert figures["reach_low_pct"] == pytest.approx(50.0, abs=1e-6)
     assert figures["codes_not_rising"] == 0
-    assert figures["trim_wide"] == 0
+    assert figures["trim_width"] == 0
     for name, value in expected_tuning(edges, 5).items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
 
@@ -392,15 +392,16 @@ def test_tuning_names_a_code_with_no_edge():
         measure.tuning_bench(table, tuning_meta())
 
 
-@pytest.mark.parametrize("code, wide, message", [
+@pytest.mark.parametrize("code, width, message", [
     (64, 1, "trimmed code is 64, not a whole number from 0 to 63"),
     (27.5, 1, "trimmed code is 27.5"),
     (-1, 1, "trimmed code is -1"),
-    (27, 2, "trimmed width is 2, not a whole number from 0 to 1"),
+    (27, 4, "trimmed width is 4, not a whole number from 0 to 3"),
+    (27, 1.5, "trimmed width is 1.5"),
 ])
-def test_tuning_rejects_a_setting_out_of_range(code, wide, message):
+def test_tuning_rejects_a_setting_out_of_range(code, width, message):
     with pytest.raises(MeasureError, match=message):
-        measure.tuning_bench(tuning_table(tuning_edges()), tuning_meta(code, wide))
+        measure.tuning_bench(tuning_table(tuning_edges()), tuning_meta(code, width))
 
 
 def test_tuning_needs_every_code(tmp_path):
@@ -421,7 +422,7 @@ def test_command_prints_tuning_figures(tmp_path):
     result = run_command("tuning", "--dir", folder)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["trim_code", "trim_wide", "trim_edge_err_pct", "reach_low_pct", "reach_high_pct",
+    assert list(figures) == ["trim_code", "trim_width", "trim_edge_err_pct", "reach_low_pct", "reach_high_pct",
                              "step_min_pct", "step_max_pct", "codes_not_rising"]
     assert figures["trim_code"] == "27"
     assert float(figures["reach_high_pct"]) == pytest.approx(125.0, abs=1e-3)
@@ -1046,7 +1047,7 @@ CASE_ERRORS = {
     "powerup_no_ramp":   "meta.txt: missing t_ramp_s",
     "powerup_late_ramp": "t_ramp_s 6e-06 s is not between 0 and the end",
     "tuning_missing_code": "tuning.txt: missing h63",
-    "tuning_no_wide":    "meta.txt: missing wide",
+    "tuning_no_width":   "meta.txt: missing width",
     "dac_garbled":       "line 12 holds '4.1e-O6'",
     "dac_short":         "codes are not 0 to 63",
 }
@@ -1070,10 +1071,20 @@ def test_command_rejects_case(case):
 BLOCK_VECTORS = ("vin", "vn2", "vn3", "vn4", "vn5", "vs1", "vs3", "vs5", "vkd1", "vkd3", "vkd5")
 
 
+FAN_COUNTS = {"s1": (1, 1, 1, 1, 26), "s3": (3, 3, 8, 8, 31), "s5": (1, 1, 1, 1, 7),
+              "int2": (1, 4), "int3": (1, 4), "int4": (1, 4)}
+
+
 def blocks_meta(fe=FE):
-    meta = {"fe_hz": fe, "units": 10.0}
-    for key in measure.BLOCK_META[2:]:
-        meta[key] = {"gm": 7e-5, "gmb": 1.5e-5, "gsw": 4e-3, "cdg": -6e-15}[key.split("_")[0]]
+    """Plain sinks, and fans whose every finger carries 0.25 uA."""
+    meta = {"fe_hz": fe, "units": 10.0, "splitter_units": 10.0}
+    for key in measure.BLOCK_META[3:]:
+        kind, block, group = (key.split("_") + [""])[:3]
+        if kind in ("id", "m"):
+            count = FAN_COUNTS[block][measure.FAN_GROUPS[block].index(group)]
+            meta[key] = count * (0.25e-6 if kind == "id" else 1.0)
+            continue
+        meta[key] = {"gm": 7e-5, "gmb": 1.5e-5, "gsw": 4e-3, "cdg": -6e-15}[kind]
     return meta
 
 
@@ -1104,6 +1115,15 @@ def test_node_admittance_counts_the_range_units():
     meta["units"] = 1.0
     got = measure.node_admittance(table, meta, "s3")
     assert not np.allclose(got, wanted(2 * np.pi * table["frequency"]), rtol=0.1)
+
+
+def test_splitter_copies_count_the_splitter_units():
+    wanted = lambda omega: 7e-4 + 1j * omega * 3e-13
+    table, meta = node_case("n2", wanted)
+    meta["units"] = 1.0
+    assert np.allclose(measure.node_admittance(table, meta, "n2"), wanted(2 * np.pi * table["frequency"]), rtol=1e-9)
+    meta["splitter_units"] = 5.0
+    assert not np.allclose(measure.node_admittance(table, meta, "n2"), wanted(2 * np.pi * table["frequency"]), rtol=0.1)
 
 
 def fixed_admittances(monkeypatch, poles, quality, fe=FE):
@@ -1142,14 +1162,65 @@ def test_blocks_fails_on_a_sweep_past_the_edge(monkeypatch):
         measure.blocks_bench(table, meta)
 
 
-def test_blocks_fails_on_a_missing_key(tmp_path):
+def test_divided_ratios_are_zero_at_the_counts():
+    figures = measure.divided_ratios(blocks_meta())
+    assert len(figures) == len(measure.DIVIDED_OUTPUTS) + 1
+    assert all(value == pytest.approx(0, abs=1e-9) for value in figures.values())
+
+
+def test_divided_ratio_of_a_short_output():
+    # S3's k3 group carries half its share: 4 of 8 fingers' worth of 53
+    meta = blocks_meta()
+    meta["id_s3_mf3"] = 4 * 0.25e-6
+    figures = measure.divided_ratios(meta)
+    total = (53 - 4) * 0.25e-6
+    assert figures["ratio_err_s3_k3_pct"] == pytest.approx((4 * 0.25e-6 / total / (8 / 53) - 1) * 100, rel=1e-9)
+    assert figures["ratio_err_s3_k3_pct"] == pytest.approx(-45.9, abs=0.1)
+    assert figures["ratio_err_s3_k1_pct"] > 0
+
+
+def test_divided_ratio_counts_the_rest_fingers():
+    # a rest group of twice the current halves every divided share of the loss fan
+    meta = blocks_meta()
+    meta["id_int4_mfr"] = 8 * 0.25e-6
+    figures = measure.divided_ratios(meta)
+    assert figures["ratio_err_int4_loss_pct"] == pytest.approx((5 / 9 - 1) * 100, rel=1e-9)
+    assert figures["ratio_err_int2_loss_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("s1", "s5"), ("s5", "s1")])
+def test_divided_ratio_worst_is_the_largest_magnitude(order):
+    meta = blocks_meta()
+    first, second = order
+    meta[f"id_{first}_mf1"] = 1.01 * 0.25e-6
+    meta[f"id_{second}_mf1"] = 0.97 * 0.25e-6
+    figures = measure.divided_ratios(meta)
+    assert figures["ratio_err_max_pct"] == pytest.approx(abs(figures[f"ratio_err_{second}_k1_pct"]), rel=1e-12)
+    assert figures["ratio_err_max_pct"] > 2.5
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("id_s5_mfr", 0.0, "carries"),
+    ("id_s1_mf1", -1e-7, "carries"),
+    ("m_s3_mf2", 2.5, "fingers"),
+    ("m_int3_mfr", 0.0, "fingers"),
+])
+def test_divided_ratio_fails_on_a_bad_fan(key, value, message):
+    meta = blocks_meta()
+    meta[key] = value
+    with pytest.raises(MeasureError, match=message):
+        measure.divided_ratios(meta)
+
+
+@pytest.mark.parametrize("key", ["id_s3_mf4", "gm_int1_o1"])
+def test_blocks_fails_on_a_missing_key(tmp_path, key):
     table, meta = node_case("s1", lambda omega: 7e-4 + 1j * omega * 3e-13)
-    del meta["gm_int1_o1"]
+    del meta[key]
     folder = run_folder(tmp_path / "run", "blocks", [(name, table[name]) for name in ("frequency",) + BLOCK_VECTORS],
                         meta)
     result = run_command("blocks", "--dir", folder)
     assert result.returncode != 0
-    assert "gm_int1_o1" in result.stderr
+    assert key in result.stderr
     assert result.stdout == ""
 
 

@@ -46,9 +46,15 @@ against the lines' capacitance to ground near the edge. It is not yet fixed.
 Result
 ------
 
-With fast high every line settles within 1% in 1.55 us or less at every
+With fast high every line settled within 1% in 1.55 us or less at every
 corner and both settings, the worst being vbnc at ss_hot, 2 MHz. The output
-bias settles in 0.42 to 0.85 us at 20 MHz, and in 2.35 to 4.07 us at 2 MHz,
+bias settled in 0.42 to 0.85 us at 20 MHz, and in 2.35 to 4.07 us at 2 MHz,
 where the filter's own response to the step at its 2 MHz edge sets the
-time and the lines have long settled. With fast low the code step at tt,
-20 MHz takes 11.4 us as before, but supply rejection at 20 MHz is short.
+time. Supply rejection at 20 MHz with fast low fell below its 34 dB limit,
+so the switched decoupling was not taken into the filter, which keeps its
+fixed decoupling and settles in about 13 us. The next attempt keeps every
+decap on its line and raises the master's gm while fast is high (a scaled
+second output of the DAC into more master slices), or refers the switches'
+gates to vdd so that they can be made wide enough to leave supply
+rejection as it was. The code-step bench (``make code-step``) prints the
+settling time at each run.
