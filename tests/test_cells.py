@@ -44,3 +44,30 @@ def test_netlisting_a_missing_cell_fails(tmp_path):
     assert result.returncode != 0
     assert not (tmp_path / "nocell.spice").exists()
     assert "nocell" in result.stderr
+
+
+def duplicate_instances(text):
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or not lines[0].lower().startswith(".subckt") or lines[-1].lower() != ".ends":
+        raise ValueError("not one subcircuit")
+    names = [line.split()[0].lower() for line in lines[1:-1] if line[0].isalpha()]
+    if not names:
+        raise ValueError("a subcircuit without instances")
+    return sorted({name for name in names if names.count(name) > 1})
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_instance_names_are_unique(tmp_path, cell):
+    subprocess.run([str(ROOT / "scripts/netlist_cell.sh"), cell, str(tmp_path)], check=True, cwd=ROOT)
+    assert duplicate_instances((tmp_path / f"{cell}.spice").read_text()) == []
+
+
+def test_duplicate_instance_is_found():
+    text = (ROOT / "tests/cases/netlist_duplicate_name.spice").read_text()
+    assert duplicate_instances(text) == ["xmrn"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt bias a b\n.ends\n", "XMRN a b c d nfet\n"])
+def test_duplicate_check_refuses_a_garbled_netlist(text):
+    with pytest.raises(ValueError):
+        duplicate_instances(text)
