@@ -440,6 +440,10 @@ T {fast: while high, every decap is parted from its line, which then settles on 
 T {gates and the master's gm alone after a code step. When fast falls the decaps rejoin} -60 1080 0 0 0.2 0.2 {}
 T {and the lines settle once more, as at power-up. CNC stays, because without it the} -60 1100 0 0 0.2 0.2 {}
 T {core's own transient at 2 MHz, coupled through the fans, held vbnc out for 2.2 us.} -60 1120 0 0 0.2 0.2 {}
+T {While fast is low, fastd is held at vss only by the weak sink MGS, so the PMOS switches'} -60 1140 0 0 0.2 0.2 {}
+T {gates follow their channels and vdd above a few hundred kHz. Their gate capacitance then} -60 1160 0 0 0.2 0.2 {}
+T {adds no capacitance to vss on the lines, which lets them be wide. MGS takes about 1.5 us} -60 1180 0 0 0.2 0.2 {}
+T {to close the switches after fast falls.} -60 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1180 0 0 {name=MFP
 L=0.15
 W=2
@@ -455,7 +459,7 @@ C {devices/lab_pin.sym} 20 1210 0 1 {name=l101 sig_type=std_logic lab=fastb}
 C {devices/lab_pin.sym} -20 1180 0 0 {name=l102 sig_type=std_logic lab=fast}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1180 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {inverter, drives the NMOS switches} -60 1225 0 0 0.2 0.2 {}
+T {inverter, holds the NMOS switches' gates at vdd} -60 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1180 0 0 {name=MFN
 L=0.15
 W=1
@@ -474,12 +478,12 @@ C {devices/lab_pin.sym} 320 1180 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {inverter, as MFP} 240 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1180 0 0 {name=MGP
 L=0.15
-W=4
+W=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=2.32 as=2.32
+pd=16.58 ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -487,40 +491,56 @@ C {devices/lab_pin.sym} 620 1210 0 1 {name=l109 sig_type=std_logic lab=fastd}
 C {devices/lab_pin.sym} 580 1180 0 0 {name=l110 sig_type=std_logic lab=fastb}
 C {devices/lab_pin.sym} 620 1150 0 1 {name=l111 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 1180 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {inverter, 0.4 pF of PMOS switch gates} 540 1225 0 0 0.2 0.2 {}
+T {opens the PMOS switches, 4 pF of gates in a few ns} 540 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1180 0 0 {name=MGN
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1150 0 1 {name=l113 sig_type=std_logic lab=fastd}
 C {devices/lab_pin.sym} 880 1180 0 0 {name=l114 sig_type=std_logic lab=fastb}
-C {devices/lab_pin.sym} 920 1210 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1210 0 1 {name=l115 sig_type=std_logic lab=fastn}
 C {devices/lab_pin.sym} 920 1180 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {inverter, as MGP} 840 1225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1420 0 0 {name=MDP
-L=0.15
-W=100
-nf=20
+T {parts MGS from fastd while fast is high} 840 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1180 0 0 {name=MGS
+L=2.2
+W=0.42
+nf=1
 mult=1
-ad=29 as=29
-pd=200.58 ps=200.58
-nrd=0.0029 nrs=0.0029
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1450 0 1 {name=l117 sig_type=std_logic lab=vbpd}
-C {devices/lab_pin.sym} -20 1420 0 0 {name=l118 sig_type=std_logic lab=fastd}
-C {devices/lab_pin.sym} 20 1390 0 1 {name=l119 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 20 1420 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {joins CP, some 30 ohm with MDN at tt, so CP holds past the edge} -60 1465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1420 0 0 {name=MDN
+C {devices/lab_pin.sym} 1220 1150 0 1 {name=l117 sig_type=std_logic lab=fastn}
+C {devices/lab_pin.sym} 1180 1180 0 0 {name=l118 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1220 1210 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1180 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {weak sink, some 80 kOhm at fastd = 0 at tt} 1140 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1420 0 0 {name=MDP
+L=0.35
+W=600
+nf=60
+mult=1
+ad=174 as=174
+pd=1200.58 ps=1200.58
+nrd=0.0005 nrs=0.0005
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 1450 0 1 {name=l121 sig_type=std_logic lab=vbpd}
+C {devices/lab_pin.sym} -20 1420 0 0 {name=l122 sig_type=std_logic lab=fastd}
+C {devices/lab_pin.sym} 20 1390 0 1 {name=l123 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 1420 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {joins CP, lvt for the body effect at ss_hot, wide because its gate follows vdd} -60 1465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1420 0 0 {name=MDN
 L=0.15
 W=50
 nf=10
@@ -529,30 +549,30 @@ ad=14.5 as=14.5
 pd=100.58 ps=100.58
 nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1390 0 1 {name=l121 sig_type=std_logic lab=vbpd}
-C {devices/lab_pin.sym} 280 1420 0 0 {name=l122 sig_type=std_logic lab=fastb}
-C {devices/lab_pin.sym} 320 1450 0 1 {name=l123 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 320 1420 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {carries the switch where vbp sits low at ss_cold} 240 1465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1420 0 0 {name=MDPS
-L=0.15
-W=100
-nf=20
+C {devices/lab_pin.sym} 320 1390 0 1 {name=l125 sig_type=std_logic lab=vbpd}
+C {devices/lab_pin.sym} 280 1420 0 0 {name=l126 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 320 1450 0 1 {name=l127 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 1420 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {carries the switch where vbp sits low at ss_cold, no wider for its junctions to vss} 240 1465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1420 0 0 {name=MDPS
+L=0.35
+W=600
+nf=60
 mult=1
-ad=29 as=29
-pd=200.58 ps=200.58
-nrd=0.0029 nrs=0.0029
+ad=174 as=174
+pd=1200.58 ps=1200.58
+nrd=0.0005 nrs=0.0005
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1450 0 1 {name=l125 sig_type=std_logic lab=vbpsd}
-C {devices/lab_pin.sym} 580 1420 0 0 {name=l126 sig_type=std_logic lab=fastd}
-C {devices/lab_pin.sym} 620 1390 0 1 {name=l127 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 620 1420 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1450 0 1 {name=l129 sig_type=std_logic lab=vbpsd}
+C {devices/lab_pin.sym} 580 1420 0 0 {name=l130 sig_type=std_logic lab=fastd}
+C {devices/lab_pin.sym} 620 1390 0 1 {name=l131 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 620 1420 0 1 {name=l132 sig_type=std_logic lab=vdd}
 T {joins CPS, as MDP} 540 1465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1420 0 0 {name=MDNS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1420 0 0 {name=MDNS
 L=0.15
 W=50
 nf=10
@@ -561,12 +581,12 @@ ad=14.5 as=14.5
 pd=100.58 ps=100.58
 nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1390 0 1 {name=l129 sig_type=std_logic lab=vbpsd}
-C {devices/lab_pin.sym} 880 1420 0 0 {name=l130 sig_type=std_logic lab=fastb}
-C {devices/lab_pin.sym} 920 1450 0 1 {name=l131 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 920 1420 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1390 0 1 {name=l133 sig_type=std_logic lab=vbpsd}
+C {devices/lab_pin.sym} 880 1420 0 0 {name=l134 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 920 1450 0 1 {name=l135 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 920 1420 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {as MDN} 840 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1660 0 0 {name=MDPC
 L=0.15
@@ -579,10 +599,10 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1690 0 1 {name=l133 sig_type=std_logic lab=vbpcd}
-C {devices/lab_pin.sym} -20 1660 0 0 {name=l134 sig_type=std_logic lab=fastd}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l135 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 20 1660 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1690 0 1 {name=l137 sig_type=std_logic lab=vbpcd}
+C {devices/lab_pin.sym} -20 1660 0 0 {name=l138 sig_type=std_logic lab=fastd}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l139 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 20 1660 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {joins CPC, a fifth of MDP for a fifth of the decap} -60 1705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1660 0 0 {name=MDNC
 L=0.15
@@ -595,10 +615,10 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1630 0 1 {name=l137 sig_type=std_logic lab=vbpcd}
-C {devices/lab_pin.sym} 280 1660 0 0 {name=l138 sig_type=std_logic lab=fastb}
-C {devices/lab_pin.sym} 320 1690 0 1 {name=l139 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 320 1660 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l141 sig_type=std_logic lab=vbpcd}
+C {devices/lab_pin.sym} 280 1660 0 0 {name=l142 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 320 1690 0 1 {name=l143 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 320 1660 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {full width, vbpc sits lowest of the lines} 240 1705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1660 0 0 {name=MDPCS
 L=0.15
@@ -611,10 +631,10 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1690 0 1 {name=l141 sig_type=std_logic lab=vbpcsd}
-C {devices/lab_pin.sym} 580 1660 0 0 {name=l142 sig_type=std_logic lab=fastd}
-C {devices/lab_pin.sym} 620 1630 0 1 {name=l143 sig_type=std_logic lab=vbpcs}
-C {devices/lab_pin.sym} 620 1660 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1690 0 1 {name=l145 sig_type=std_logic lab=vbpcsd}
+C {devices/lab_pin.sym} 580 1660 0 0 {name=l146 sig_type=std_logic lab=fastd}
+C {devices/lab_pin.sym} 620 1630 0 1 {name=l147 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} 620 1660 0 1 {name=l148 sig_type=std_logic lab=vdd}
 T {joins CPCS, as MDPC} 540 1705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1660 0 0 {name=MDNCS
 L=0.15
@@ -627,10 +647,10 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1630 0 1 {name=l145 sig_type=std_logic lab=vbpcsd}
-C {devices/lab_pin.sym} 880 1660 0 0 {name=l146 sig_type=std_logic lab=fastb}
-C {devices/lab_pin.sym} 920 1690 0 1 {name=l147 sig_type=std_logic lab=vbpcs}
-C {devices/lab_pin.sym} 920 1660 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 1630 0 1 {name=l149 sig_type=std_logic lab=vbpcsd}
+C {devices/lab_pin.sym} 880 1660 0 0 {name=l150 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 920 1690 0 1 {name=l151 sig_type=std_logic lab=vbpcs}
+C {devices/lab_pin.sym} 920 1660 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {as MDNC} 840 1705 0 0 0.2 0.2 {}
 T {While fast is high the pass gates are bypassed too, because at ss_cold their} -60 1900 0 0 0.2 0.2 {}
 T {resistance is comparable to the master's 1/gm. vbps is bypassed only at range high.} -60 1920 0 0 0.2 0.2 {}
@@ -645,10 +665,10 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l149 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} -20 2140 0 0 {name=l150 sig_type=std_logic lab=fastb}
-C {devices/lab_pin.sym} 20 2110 0 1 {name=l151 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 20 2140 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l153 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -20 2140 0 0 {name=l154 sig_type=std_logic lab=fastb}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l155 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} 20 2140 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {bypasses MJP and MJN, a fifth of their resistance} -60 2185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2140 0 0 {name=MBN
 L=0.15
@@ -661,10 +681,10 @@ nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2110 0 1 {name=l153 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 280 2140 0 0 {name=l154 sig_type=std_logic lab=fastd}
-C {devices/lab_pin.sym} 320 2170 0 1 {name=l155 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 320 2140 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 2110 0 1 {name=l157 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 280 2140 0 0 {name=l158 sig_type=std_logic lab=fastd}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l159 sig_type=std_logic lab=itune}
+C {devices/lab_pin.sym} 320 2140 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {as MBP, small for little itune capacitance to vss} 240 2185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2140 0 0 {name=MAP
 L=0.15
@@ -677,10 +697,10 @@ nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2170 0 1 {name=l157 sig_type=std_logic lab=fastrb}
-C {devices/lab_pin.sym} 580 2140 0 0 {name=l158 sig_type=std_logic lab=fastd}
-C {devices/lab_pin.sym} 620 2110 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 2140 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l161 sig_type=std_logic lab=fastrb}
+C {devices/lab_pin.sym} 580 2140 0 0 {name=l162 sig_type=std_logic lab=fastd}
+C {devices/lab_pin.sym} 620 2110 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 2140 0 1 {name=l164 sig_type=std_logic lab=vdd}
 T {NAND of fast and range, minimum} 540 2185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2140 0 0 {name=MAQ
 L=0.15
@@ -693,10 +713,10 @@ nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2170 0 1 {name=l161 sig_type=std_logic lab=fastrb}
-C {devices/lab_pin.sym} 880 2140 0 0 {name=l162 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 920 2110 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 2140 0 1 {name=l164 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 2170 0 1 {name=l165 sig_type=std_logic lab=fastrb}
+C {devices/lab_pin.sym} 880 2140 0 0 {name=l166 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 920 2110 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 2140 0 1 {name=l168 sig_type=std_logic lab=vdd}
 T {NAND, minimum} 840 2185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2140 0 0 {name=MAN
 L=0.15
@@ -709,10 +729,10 @@ nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2110 0 1 {name=l165 sig_type=std_logic lab=fastrb}
-C {devices/lab_pin.sym} 1180 2140 0 0 {name=l166 sig_type=std_logic lab=fastd}
-C {devices/lab_pin.sym} 1220 2170 0 1 {name=l167 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1220 2140 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 2110 0 1 {name=l169 sig_type=std_logic lab=fastrb}
+C {devices/lab_pin.sym} 1180 2140 0 0 {name=l170 sig_type=std_logic lab=fastd}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=l171 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 1220 2140 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {NAND, twice minimum for the stack} 1140 2185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2140 0 0 {name=MAM
 L=0.15
@@ -725,10 +745,10 @@ nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 2110 0 1 {name=l169 sig_type=std_logic lab=an}
-C {devices/lab_pin.sym} 1480 2140 0 0 {name=l170 sig_type=std_logic lab=range}
-C {devices/lab_pin.sym} 1520 2170 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1520 2140 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 2110 0 1 {name=l173 sig_type=std_logic lab=an}
+C {devices/lab_pin.sym} 1480 2140 0 0 {name=l174 sig_type=std_logic lab=range}
+C {devices/lab_pin.sym} 1520 2170 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 2140 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {NAND, as MAN} 1440 2185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2380 0 0 {name=MEP
 L=0.15
@@ -741,10 +761,10 @@ nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2410 0 1 {name=l173 sig_type=std_logic lab=fastr}
-C {devices/lab_pin.sym} -20 2380 0 0 {name=l174 sig_type=std_logic lab=fastrb}
-C {devices/lab_pin.sym} 20 2350 0 1 {name=l175 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 2380 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2410 0 1 {name=l177 sig_type=std_logic lab=fastr}
+C {devices/lab_pin.sym} -20 2380 0 0 {name=l178 sig_type=std_logic lab=fastrb}
+C {devices/lab_pin.sym} 20 2350 0 1 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2380 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {minimum inverter} -60 2425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2380 0 0 {name=MEN
 L=0.15
@@ -757,10 +777,10 @@ nrd=0.58 nrs=0.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 2350 0 1 {name=l177 sig_type=std_logic lab=fastr}
-C {devices/lab_pin.sym} 280 2380 0 0 {name=l178 sig_type=std_logic lab=fastrb}
-C {devices/lab_pin.sym} 320 2410 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 2380 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 2350 0 1 {name=l181 sig_type=std_logic lab=fastr}
+C {devices/lab_pin.sym} 280 2380 0 0 {name=l182 sig_type=std_logic lab=fastrb}
+C {devices/lab_pin.sym} 320 2410 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 2380 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {minimum inverter} 240 2425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2380 0 0 {name=MSP
 L=0.15
@@ -773,10 +793,10 @@ nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2410 0 1 {name=l181 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 580 2380 0 0 {name=l182 sig_type=std_logic lab=fastrb}
-C {devices/lab_pin.sym} 620 2350 0 1 {name=l183 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 620 2380 0 1 {name=l184 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 2410 0 1 {name=l185 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 580 2380 0 0 {name=l186 sig_type=std_logic lab=fastrb}
+C {devices/lab_pin.sym} 620 2350 0 1 {name=l187 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 2380 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {bypasses MTP and MTN, a fifth of their resistance} 540 2425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2380 0 0 {name=MSN
 L=0.15
@@ -789,13 +809,13 @@ nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 920 2350 0 1 {name=l185 sig_type=std_logic lab=vbps}
-C {devices/lab_pin.sym} 880 2380 0 0 {name=l186 sig_type=std_logic lab=fastr}
-C {devices/lab_pin.sym} 920 2410 0 1 {name=l187 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 920 2380 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 2350 0 1 {name=l189 sig_type=std_logic lab=vbps}
+C {devices/lab_pin.sym} 880 2380 0 0 {name=l190 sig_type=std_logic lab=fastr}
+C {devices/lab_pin.sym} 920 2410 0 1 {name=l191 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 920 2380 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {as MSP} 840 2425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 150 0 0 {name=CNC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1650 120 0 1 {name=l189 sig_type=std_logic lab=vbnc}
-C {devices/lab_pin.sym} 1650 180 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1650 120 0 1 {name=l193 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 1650 180 0 1 {name=l194 sig_type=std_logic lab=vss}
 T {3.2 pF, vbnc kept quiet against vss, also while fast is high} 1590 195 0 0 0.2 0.2 {}
 T {Generated by scripts/draw_bias_dac.py.} -700 -1040 0 0 0.3 0.3 {}

@@ -151,7 +151,8 @@ def tune_dac(path):
 # Slices of the master at itune. I_B per itune is the core's slices for I_B over
 # these, so two slices give I_B = 0.625 itune at 2 MHz and 6.25 itune at 20 MHz.
 MASTER_SLICES    = 2
-DECAP_SWITCH_W   = 100    # um of PMOS between each 200 pF decap and its line
+DECAP_PMOS_W     = 600    # um of lvt PMOS between each 200 pF decap and its line
+DECAP_NMOS_W     = 50     # um of lvt NMOS beside it
 CASCODE_SWITCH_W = 20     # um of each switch between a 45 pF decap and its line
 
 
@@ -200,17 +201,22 @@ def bias(path):
     s.notes(-60, 1060, ['fast: while high, every decap is parted from its line, which then settles on the core\'s',
                         'gates and the master\'s gm alone after a code step. When fast falls the decaps rejoin',
                         'and the lines settle once more, as at power-up. CNC stays, because without it the',
-                        'core\'s own transient at 2 MHz, coupled through the fans, held vbnc out for 2.2 us.'])
-    s.fet(0, 1180, 'pfet_01v8', 'MFP', 2, 0.15, 'fastb', 'fast', 'vdd', 'vdd', 'inverter, drives the NMOS switches')
+                        'core\'s own transient at 2 MHz, coupled through the fans, held vbnc out for 2.2 us.',
+                        'While fast is low, fastd is held at vss only by the weak sink MGS, so the PMOS switches\'',
+                        'gates follow their channels and vdd above a few hundred kHz. Their gate capacitance then',
+                        'adds no capacitance to vss on the lines, which lets them be wide. MGS takes about 1.5 us',
+                        'to close the switches after fast falls.'])
+    s.fet(0, 1180, 'pfet_01v8', 'MFP', 2, 0.15, 'fastb', 'fast', 'vdd', 'vdd', 'inverter, holds the NMOS switches\' gates at vdd')
     s.fet(300, 1180, 'nfet_01v8', 'MFN', 1, 0.15, 'fastb', 'fast', 'vss', 'vss', 'inverter, as MFP')
-    s.fet(600, 1180, 'pfet_01v8', 'MGP', 4, 0.15, 'fastd', 'fastb', 'vdd', 'vdd', 'inverter, 0.4 pF of PMOS switch gates')
-    s.fet(900, 1180, 'nfet_01v8', 'MGN', 2, 0.15, 'fastd', 'fastb', 'vss', 'vss', 'inverter, as MGP')
-    s.fet(0, 1420, 'pfet_01v8', 'MDP', DECAP_SWITCH_W, 0.15, 'vbpd', 'fastd', 'vbp', 'vdd',
-          'joins CP, some 30 ohm with MDN at tt, so CP holds past the edge', nf=20)
-    s.fet(300, 1420, 'nfet_01v8', 'MDN', DECAP_SWITCH_W / 2, 0.15, 'vbpd', 'fastb', 'vbp', 'vss',
-          'carries the switch where vbp sits low at ss_cold', nf=10)
-    s.fet(600, 1420, 'pfet_01v8', 'MDPS', DECAP_SWITCH_W, 0.15, 'vbpsd', 'fastd', 'vbps', 'vdd', 'joins CPS, as MDP', nf=20)
-    s.fet(900, 1420, 'nfet_01v8', 'MDNS', DECAP_SWITCH_W / 2, 0.15, 'vbpsd', 'fastb', 'vbps', 'vss', 'as MDN', nf=10)
+    s.fet(600, 1180, 'pfet_01v8', 'MGP', 8, 0.15, 'fastd', 'fastb', 'vdd', 'vdd', 'opens the PMOS switches, 4 pF of gates in a few ns')
+    s.fet(900, 1180, 'nfet_01v8', 'MGN', 1, 0.15, 'fastd', 'fastb', 'fastn', 'vss', 'parts MGS from fastd while fast is high')
+    s.fet(1200, 1180, 'nfet_01v8_lvt', 'MGS', 0.42, 2.2, 'fastn', 'vn', 'vss', 'vss', 'weak sink, some 80 kOhm at fastd = 0 at tt')
+    s.fet(0, 1420, 'pfet_01v8_lvt', 'MDP', DECAP_PMOS_W, 0.35, 'vbpd', 'fastd', 'vbp', 'vdd',
+          'joins CP, lvt for the body effect at ss_hot, wide because its gate follows vdd', nf=60)
+    s.fet(300, 1420, 'nfet_01v8_lvt', 'MDN', DECAP_NMOS_W, 0.15, 'vbpd', 'fastb', 'vbp', 'vss',
+          'carries the switch where vbp sits low at ss_cold, no wider for its junctions to vss', nf=10)
+    s.fet(600, 1420, 'pfet_01v8_lvt', 'MDPS', DECAP_PMOS_W, 0.35, 'vbpsd', 'fastd', 'vbps', 'vdd', 'joins CPS, as MDP', nf=60)
+    s.fet(900, 1420, 'nfet_01v8_lvt', 'MDNS', DECAP_NMOS_W, 0.15, 'vbpsd', 'fastb', 'vbps', 'vss', 'as MDN', nf=10)
     s.fet(0, 1660, 'pfet_01v8', 'MDPC', CASCODE_SWITCH_W, 0.15, 'vbpcd', 'fastd', 'vbpc', 'vdd',
           'joins CPC, a fifth of MDP for a fifth of the decap', nf=4)
     s.fet(300, 1660, 'nfet_01v8', 'MDNC', CASCODE_SWITCH_W, 0.15, 'vbpcd', 'fastb', 'vbpc', 'vss',
