@@ -41,20 +41,106 @@ With fast low the switches' resistance sits in series with every decap.
 34.4 dB at 2 MHz and 28.8 dB at 20 MHz, and ss_cold gave 35.2 dB and
 26.1 dB. The same tt, 20 MHz deck with each
 decap switch shorted gave 36.5 dB, so the loss is the switches' resistance
-against the lines' capacitance to ground near the edge. It is not yet fixed.
+against the lines' capacitance to ground near the edge.
+
+Supply rejection after the source wells
+---------------------------------------
+
+With the source wells under the gate straps, vbps has about 10 fF of
+wiring to vss, yet the switched decoupling still cost 6.3 dB at tt, 20 MHz
+(37.5 dB against 43.8 dB with the decaps wired to their lines) and 6.5 dB
+at ss_cold (35.7 dB). Runs of the psr bench at tt, 20 MHz on copies of the
+bias netlist split the loss.
+
+============================================  ========
+Bias netlist                                  psr, dB
+============================================  ========
+switches as drawn                             37.5
+vbp and vbps switches shorted, left in place  41.8
+vbp and vbps switches removed                 44.1
+============================================  ========
+
+The cascode lines' switches made no difference. About half of the loss was
+the switches' own capacitance to vss on the lines, mostly the PMOS gates
+held at vss, and half their resistance in series with each decap, which
+the current into the line from the pass gate and the core works against.
+
+Attempt 3: switches on the vdd side
+-----------------------------------
+
+Each decap's channel was tied to vdd through a PMOS switch whose source
+sits at vdd, with the decap's gate on its line. Supply rejection at tt,
+20 MHz was 44.1 dB, as with no switches. With fast high the lines settled
+in 4.5 us at ss_cold, 20 MHz, because a floating channel keeps about a
+third of the oxide capacitance to its well through the depletion layer,
+so the line still saw some 50 pF per decap. The attempt was dropped.
+
+Attempt 4: switch gates that follow vdd
+---------------------------------------
+
+The switches stay between line and decap, and three changes remove their
+cost.
+
+- fastd, the PMOS switches' gate line, is pulled to vss while fast is low
+  only by a weak sink from vn, some 80 kOhm at tt. Above a few hundred kHz
+  it follows the switches' channels and with them vdd, so the PMOS gates
+  add no capacitance to vss on the lines. A 1 MOhm resistor in that place
+  raised tt, 20 MHz from 37.5 to 39.5 dB.
+- The PMOS switches are then free to be wide. They are lvt, 600 um at
+  0.35 um, because at ss_hot vbp sits at 0.81 V and the body effect lifts a
+  standard PMOS's threshold to 0.88 V. 600 um gave 46.2 dB at ss_hot,
+  20 MHz against 41.7 dB for 300 um of standard PMOS, and 1200 um 46.5 dB.
+- The NMOS switches are lvt and 50 um. They carry the switch at ss_cold,
+  20 MHz, where vbp sits at 0.64 V. Beside 300 um of standard PMOS, 25, 50
+  and 75 um gave 39.8, 41.5 and 41.4 dB at ss_cold, and 50 and 100 um gave
+  43.8 and 43.3 dB at tt, because their junctions load the lines to vss.
+
+When fast falls, the sink pulls fastd below 0.1 V in 1.5 us (tt), and the
+lines then settle on their decaps as at power-up. With fastd held hard at
+vss instead, tt gave 35.3 dB at 2 MHz and 32.0 dB at 20 MHz, so the gain at
+2 MHz in the table below also comes with the following gate line. Its path
+was not traced.
 
 Result
 ------
 
-With fast high every line settled within 1% in 1.55 us or less at every
-corner and both settings, the worst being vbnc at ss_hot, 2 MHz. The output
-bias settled in 0.42 to 0.85 us at 20 MHz, and in 2.35 to 4.07 us at 2 MHz,
-where the filter's own response to the step at its 2 MHz edge sets the
-time. Supply rejection at 20 MHz with fast low fell below its 34 dB limit,
-so the switched decoupling was not taken into the filter, which keeps its
-fixed decoupling and settles in about 13 us. The next attempt keeps every
-decap on its line and raises the master's gm while fast is high (a scaled
-second output of the DAC into more master slices), or refers the switches'
-gates to vdd so that they can be made wide enough to leave supply
-rejection as it was. The code-step bench (``make code-step``) prints the
-settling time at each run.
+The runs below were made on the extracted core with the bias as a
+schematic, at every corner and both settings.
+
+Supply rejection with fast low, ``signoff sim signoff/hagladder.toml psr
+--corner C --samples 0``, against the filter with its decaps wired to the
+lines:
+
+=========  ================  ================  =================  =================
+Corner     2 MHz, dB         2 MHz, before     20 MHz, dB         20 MHz, before
+=========  ================  ================  =================  =================
+tt         43.3              38.8              43.5               43.8
+ss_cold    39.2              38.8              41.5               42.1
+ff_cold    39.9              36.2              41.7               42.2
+ss_hot     37.4              35.7              46.4               48.1
+=========  ================  ================  =================  =================
+
+Settling with fast high, ``signoff sim signoff/hagladder.toml code_step
+--corner C --samples 0 --at fe_mhz=2,20``, the slowest line within 1% of
+its step and the output bias within 1% of its value:
+
+=========  =============  ==============  ==============  ===============
+Corner     lines, 2 MHz   lines, 20 MHz   output, 2 MHz   output, 20 MHz
+=========  =============  ==============  ==============  ===============
+tt         0.88 us        1.17 us         2.33 us         0.82 us
+ss_cold    0.60 us        1.01 us         1.98 us         0.70 us
+ff_cold    0.65 us        0.97 us         1.70 us         0.68 us
+ss_hot     1.15 us        1.52 us         3.02 us         1.08 us
+=========  =============  ==============  ==============  ===============
+
+Every line settles within 1% in 2 us, the slowest being vbnc at ss_hot,
+20 MHz. At 2 MHz the output bias takes up to 3.02 us, because the filter's
+own response to the step at its 2 MHz edge sets that time after the lines
+have settled.
+
+The worst supply rejection at 20 MHz is 0.6 dB below the filter with fixed
+decoupling (41.5 dB against 42.1 dB, ss_cold), and ss_hot loses 1.7 dB of
+its margin. At 2 MHz every corner gains. Dynamic range at tt and ss_hot and
+ripple and rejection at tt and ss_cold are unchanged to within 0.05 dB.
+The code-step bench (``make code-step``) prints the settling times at each
+run.

@@ -43,12 +43,14 @@ source of 3 I_B, from which S5's double copy sinks through a common-gate
 device, so the load takes I_B plus the signal at a passband gain of about
 one. vbp and vbps carry 200 pF each, and vbpc and vbpcs 45 pF each, of MOS
 capacitance to vdd, so that supply ripple moves every source's gate with
-its source. Each of these capacitors, and vbnc's 3.2 pF, joins its line
-through a transmission gate that the input fast opens. While fast is high
-the pass gates from the master to vbp and vbps are bypassed as well, so the
-lines settle after a code step on the core's gates and the master's gm
-alone. When fast falls the capacitors rejoin and the lines settle once
-more, as at power-up.
+its source. Each of these capacitors joins its line through a transmission
+gate that the input fast opens, while vbnc keeps its 3.2 pF. The PMOS
+switches' gates are held at vss only by a weak sink, so they follow vdd at
+the supply's ripple and add no capacitance to ground on the lines. While
+fast is high the pass gates from the master to vbp and vbps are bypassed
+as well, so the lines settle after a code step on the core's gates and the
+master's gm alone. When fast falls the capacitors rejoin and the lines
+settle once more, as at power-up.
 
 The tuning DAC sinks (24 + code) x iref / 20 from the bias master, whose
 two slices give I_B = 0.625 itune at 2 MHz, so I_B goes as 24 + code and no
