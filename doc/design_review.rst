@@ -375,11 +375,13 @@ again for F5.
      - After a code step the bias lines settle with a time constant of
        3.2 us and need 13.1 us to reach 1%.
      - blocking
-     - Open. A switched decoupling settled in 1.55 us but cost supply
-       rejection at 20 MHz, so it was not taken in
-       (doc/failures/bias_settling.rst).
-     - code_step bench (printed, not judged): 11.3 us for the output and
-       13.4 us for vbp at tt, 20 MHz. Listed in signoff/pending.
+     - An input fast parts the lines' decoupling through wide switches
+       whose gates follow vdd while fast is low, and bypasses the pass
+       gates (doc/failures/bias_settling.rst).
+     - code_step bench with fast high (printed, not judged), every corner
+       and both settings: every line within 1% in 1.52 us at most (vbnc,
+       ss_hot, 20 MHz). psr rows with fast low: 43.0 dB worst at 2 MHz and
+       43.2 dB worst at 20 MHz (ss_cold).
    * - E6
      - With an offset of 12 the step from code 8 to 9 was 2.5 to 2.9% of
        the edge, and ss_hot, 2 MHz had 3.3% of reach left.

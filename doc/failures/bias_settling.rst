@@ -144,3 +144,8 @@ its margin. At 2 MHz every corner gains. Dynamic range at tt and ss_hot and
 ripple and rejection at tt and ss_cold are unchanged to within 0.05 dB.
 The code-step bench (``make code-step``) prints the settling times at each
 run.
+
+With the supply-ripple capacitor on pm_a and the wider loss range units of
+the core, ``signoff sim signoff/hagladder.toml psr --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`` with fast low gave 48.0, 50.3,
+43.0 and 43.5 dB at 2 MHz and 44.5, 47.4, 43.2 and 43.3 dB at 20 MHz.
