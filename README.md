@@ -300,9 +300,7 @@ mismatch sweep (202 runs on 3 cores) 42 minutes.
 ## 6. Known misses
 
 signoff/pending lists every open item. None of the locked corners misses a
-row of the specification. The bias lines still need about 13 us to settle
-after a code step, against 2 us for an on-chip search
-(doc/failures/bias_settling.rst). The extracted core's divided ratios at
+row of the specification. The extracted core's divided ratios at
 2 MHz are 4 to 5% below their finger counts, so the model takes the
 measured ratios. Dynamic range at ss_hot, 2 MHz is 40.9 dB against the
 41 dB budget of the width trim, set by the sources' headroom at 1.62 V and
