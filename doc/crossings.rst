@@ -51,6 +51,101 @@ with a non-zero status. The shortest bench of each block was run at each crossin
 (extracted) with the bias and DAC that trim it, bias_dac for the bias and
 tuning DAC (schematics), and function for the whole filter from power-up.
 
+This design
+===========
+
+The design with the supply-ripple capacitor on pm_a, the loss copy's
+2.05 um range units and the bias lines' fast switches ran at the crossings
+on 2026-12-24 between 03:38 and 04:33 UTC, each bench through ``signoff sim
+crossings/hagladder_crossings.toml BENCH --corner ff_hot_low,ff_passives_high,ss_passives_low,ss_cold_high
+--samples 0``, on the extracted core and DAC. function ran first, partly
+before the bias's fast switches were merged. The ac, noise and psr runs
+were made beside a whole CI run, which ran out of memory, and the kernel
+ended some of them: ac at ff_hot_low, 20 MHz, ss_passives_low, 2 MHz and
+ff_passives_high, 2 MHz, and psr at 2 MHz at ff_hot_low, ss_passives_low
+and ss_cold_high gave no figure, and thd was not run on this design. Those
+figures come from the first ``make crossings`` run below, on this core
+before the pm_a capacitor and the loss copy's wider range units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 10 10 12 12 12
+
+   * - Corner
+     - Setting
+     - Level, code
+     - Ripple
+     - Dynamic range
+     - Supply rejection
+     - Selectivity
+   * - ff_hot_low
+     - 2 MHz
+     - 2, 11
+     - 0.90 dB
+     - 39.60 dB
+     - (34.5 dB)
+     - 62.7 dB
+   * - ff_hot_low
+     - 20 MHz
+     - 2, 12
+     - (1.02 dB)
+     - 40.62 dB
+     - 46.9 dB
+     - 59.0 dB
+   * - ff_passives_high
+     - 2 MHz
+     - 1, 27
+     - (0.51 dB)
+     - 41.91 dB
+     - 42.0 dB
+     - 61.9 dB
+   * - ff_passives_high
+     - 20 MHz
+     - 1, 16
+     - 0.54 dB
+     - 42.30 dB
+     - 43.2 dB
+     - 61.6 dB
+   * - ss_passives_low
+     - 2 MHz
+     - 2, 16
+     - (1.27 dB)
+     - 40.38 dB
+     - (34.3 dB)
+     - 65.6 dB
+   * - ss_passives_low
+     - 20 MHz
+     - 2, 15
+     - 0.71 dB
+     - 41.18 dB
+     - 48.0 dB
+     - 58.1 dB
+   * - ss_cold_high
+     - 2 MHz
+     - 1, 33
+     - 0.72 dB
+     - 42.23 dB
+     - (37.9 dB)
+     - 62.5 dB
+   * - ss_cold_high
+     - 20 MHz
+     - 2, 9
+     - 0.43 dB
+     - 41.18 dB
+     - 41.7 dB
+     - 60.8 dB
+
+Figures in brackets come from the first run. Rejection was 53.1 to 54.5 dB
+wherever ac ran, and THD in the first run 0.51 to 0.65%. Two rows miss:
+dynamic range at ff_hot_low, 2 MHz (39.60 dB), where the search leaves the
+narrow levels for headroom as at ss_hot, and ripple at ss_passives_low,
+2 MHz (1.27 dB in the first run, a setting that the later changes leave as
+it was). Both stand in signoff/pending. The 20 MHz ripple at the same two
+crossings was 1.02 and 1.03 dB in the first run, and the loss copy's wider
+range units mend it (doc/failures/crossing_ripple.rst): 0.71 dB at
+ss_passives_low in the table, and 0.72 dB at ff_hot_low in a run of the
+same core before the bias switches.
+
 Width trim
 ==========
 
