@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {cascode, 0.18 V overdrive, as in a slice} -60 45 0 0 0.2 0.2 {}
 T {No DC current flows from itune to vbp. Supply ripple reaches the sources through} -60 120 0 0 0.2 0.2 {}
 T {whatever part of vbp does not follow vdd, so vbp and vbps carry 200 pF each to vdd} -60 140 0 0 0.2 0.2 {}
-T {against about 0.5 pF of wire to ground, and the pass gate puts a corner near 300 kHz} -60 160 0 0 0.2 0.2 {}
+T {against some 0.1 pF of wire to ground, and the pass gate puts a corner near 300 kHz} -60 160 0 0 0.2 0.2 {}
 T {between them and the DAC, whose capacitance to ground holds itune back from vdd.} -60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MJN
 L=0.15

@@ -166,7 +166,7 @@ def bias(path):
     s.fet(0, 0, 'pfet_01v8_lvt', 'MC[%d:0]' % last, 4, 0.5, 'itune', 'vbpc', 'mb[%d:0]' % last, 'vdd', 'cascode, 0.18 V overdrive, as in a slice')
     s.notes(-60, 120, ['No DC current flows from itune to vbp. Supply ripple reaches the sources through',
                        'whatever part of vbp does not follow vdd, so vbp and vbps carry 200 pF each to vdd',
-                       'against about 0.5 pF of wire to ground, and the pass gate puts a corner near 300 kHz',
+                       'against some 0.1 pF of wire to ground, and the pass gate puts a corner near 300 kHz',
                        'between them and the DAC, whose capacitance to ground holds itune back from vdd.'])
     s.fet(0, 240, 'nfet_01v8', 'MJN', 2, 0.15, 'vbp', 'vdd', 'itune', 'vss', 'conducts at low vbp')
     s.fet(300, 240, 'pfet_01v8', 'MJP', 4, 0.15, 'vbp', 'vss', 'itune', 'vdd', 'conducts at high vbp')
