@@ -183,7 +183,9 @@ tt --samples 0 --at fe_mhz=2,20` on 2026-12-23 at 23:21 UTC, extracted core
 and DAC, width trim) the peak was 1.15 times the settled bias at the 2 MHz
 setting and 1.00 times at 20 MHz, and the output settled 1.80 us and
 11.1 us after the ramp. The 20 MHz figure follows the bias lines' slow
-settling (section 7). No other corner was run on this design.
+settling, which the fast input now shortens when it is high. No other
+corner was run, and the run predates the supply-ripple capacitor, the
+wider loss range units and the bias's fast switches.
 
 ### 4.5 Tuning
 
@@ -310,11 +312,16 @@ specification.
 
 | Item | State |
 |---|---|
-| Bias settling after a code step | about 13 us to 1% at tt, 20 MHz, against 2 us for an on-chip search (doc/failures/bias_settling.rst) |
 | Divided ratios, extracted core | 4 to 5% below the finger counts at 2 MHz in small signal, within 1.4% on the schematic core |
-| Dynamic range budget, 2 MHz | 40.9 dB at ss_hot against the 41 dB budget of the width trim |
-| Power budget, tt, 20 MHz | 5.31 mW against the 5.3 mW budget of the width trim |
+| Dynamic range budget, 2 MHz | 40.9 dB at ss_hot against the 41 dB budget of the width trim, set by the sources' headroom |
+| Crossing ff_hot_low | dynamic range 39.6 dB at 2 MHz against 40 dB (doc/crossings.rst) |
+| Crossing ss_passives_low | ripple 1.27 dB at 2 MHz against 1 dB (doc/failures/crossing_ripple.rst) |
+| Crossing runs | some ac and psr runs at the crossings gave no figure on this design, and thd was not run on it |
+| Blocks bench | stops at ss_cold; no row uses it |
+| Bias wiring and junctions | estimated, the bias is not drawn |
 
 The tuning curves of section 4.5 and the model's THD of section 4.6 come
 from sweeps of the design before the width trim and the fans' rest nodes
-(doc/sweeps/, commit 3effe8f), and were not run again.
+(doc/sweeps/, commit 3effe8f), and were not run again. The power-up curve of
+section 4.4 comes from the design before the supply-ripple capacitor, the
+wider loss range units and the bias's fast switches, and was not run again.
