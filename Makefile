@@ -131,7 +131,8 @@ sweep-thd: netlists layout core-netlist $(PYTHON)
 # a bench's corners run one after another, because they share its run folder, and
 # benches may run side by side with make -j. A missed row ends signoff sim with a
 # non-zero status, so each run's status is logged and the corners go on.
-CROSSINGS := ff_hot_low ff_passives_high ss_passives_low ss_cold_high
+CROSSINGS := ff_hot_low ff_passives_high ss_passives_low ss_cold_high ff_cold_low tt_cold_low \
+             tt_hot_low tt_cold_high tt_hot_high ss_hot_high ff_hot_high
 CROSSING_BENCHES := ac noise psr thd function bias_dac
 CROSSINGS_LOG := build/crossings
 

@@ -10,7 +10,7 @@
 .param rng={fe_mhz > 10 ? 1 : 0} width=2
 .param w1={floor(width/2)}
 .param w0={width-2*floor(width/2)}
-.param fst=0
+.param fst=0 rshunt=1meg
 .param b5={floor(code/32)}
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)}
@@ -43,9 +43,9 @@ rcode1  c1_s  code1 1k
 rcode0  c0_s  code0 1k
 rfast   fst_s fast  1k
 
-* reference current, 10 uA with a 1 MOhm shunt
+* reference current, 10 uA with a shunt to vss, 1 MOhm unless a corner sets rshunt
 iref  0 iref dc 10u pwl(0 {10u*vstart/vdd} {tramp} 10u)
-rref  iref 0 1meg
+rref  iref 0 {rshunt}
 
 * edge target in MHz, read back by the trim search
 vfe   fe_ref 0 dc {fe_mhz}

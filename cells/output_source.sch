@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=pm_b}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {holds the off slices' middle at vdd, so no supply capacitance lands on x} 60 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MCC L=2.5 W=\{2.5*nsrc\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{2.5*nsrc*0.29\} as=\{2.5*nsrc*0.29\} pd=\{2*(2.5*nsrc+0.29)\} ps=\{2*(2.5*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MCC L=2.5 W=\{2.1*nsrc\} nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=\{2.1*nsrc*0.29\} as=\{2.1*nsrc*0.29\} pd=\{2*(2.1*nsrc+0.29)\} ps=\{2*(2.1*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 sig_type=std_logic lab=pm_a}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l23 sig_type=std_logic lab=vss}

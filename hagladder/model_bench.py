@@ -24,14 +24,14 @@ from hagladder import measure, model, synth
 NODES = {block: node.split(".")[-1] for block, (_, node) in model.BLOCKS.items()}
 
 # MIM units on each integrator node, and the loss fan of each lossless one
-MIM_UNITS = {"INT1": 37, "INT2": 36, "INT3": 66, "INT4": 32, "INT5": 39}
+MIM_UNITS = {"INT1": 38, "INT2": 37, "INT3": 67, "INT4": 32, "INT5": 39}
 FAN_PARAMETERS = {"INT2": "n2fan", "INT3": "n3fan", "INT4": "n4fan"}
 
 # Share of a full copy that the loss copy carries at each setting. Its parts
 # of 0.5 and 0.7 um against the integrator's 1.12 and 1.68 um and its range
-# units of 2.05 um against 2.8 um give 0.417 to 0.446 of a copy at 2 MHz and
-# 0.698 to 0.711 at 20 MHz over the width levels, by width.
-LOSS_SHARE = {2: 0.43, 20: 0.70}
+# units of 1.75 um against 2.8 um give 0.417 to 0.446 of a copy at 2 MHz and
+# 0.603 to 0.612 at 20 MHz over the width levels, by width.
+LOSS_SHARE = {2: 0.43, 20: 0.605}
 
 MIDDLE_SHARE = 1e-4         # least change over the band that a middle node explains
 FIT_LOW    = 0.1           # fit band of the node admittances, share of fe

@@ -28,7 +28,7 @@ PMOS_SWITCH = "sky130_fd_pr/pfet_01v8.sym"
 INTEGRATOR_UNIT = ("2.8", "1.5", "0.2 V overdrive at 10 uA; long for flicker, 22 fF a unit on C")
 SPLITTER_UNIT = ("1.41", "0.75", "0.2 V overdrive at 10 uA; short for a node pole at 25x the edge, long enough for flicker")
 LOSS_UNIT = ("1.12", "1.5", "0.4 of a unit, so the divided loss wastes little current")
-LOSS_RANGE_W = "2.05"   # range units of the loss copy, 1.83 times wider: the 20 MHz setting lags more
+LOSS_RANGE_W = "1.75"   # range units of the loss copy, 1.56 times wider: the 20 MHz setting lags more
 # The 0.4 and 0.6 parts of the loss copy are sized by simulation, not by width.
 # At 0.42 um the narrow-width effect makes a plain fraction draw 0.47 to 0.54
 # of its integrator part at ff_cold, so the small part is 0.5 um and carries a
@@ -42,11 +42,11 @@ DIVIDER_FAN_L = "1"
 FOLLOWER_W = 16        # rest follower width a unit of current, weak inversion for a low gate line
 FOLLOWER_L = "0.5"
 # Supply-ripple cancellation on the always-on slice's middle node pm_a, which
-# follows vdd through its cascode at both settings: about 110 fF at nsrc = 2
-# balances the ten cascodes' drain junctions to the well and x's wiring to vdd
-# in the extracted core (doc/failures/supply_rejection_width.rst), at
-# 8.4 fF/um2 of gate oxide.
-CANCEL_W = "{2.5*nsrc}"
+# follows vdd through its cascode at both settings: about 90 fF at nsrc = 2
+# balances the ten cascodes' drain junctions to the well, x's wiring to vdd
+# and the off units' gate overlap to their sources at vdd in the extracted
+# core (doc/failures/supply_rejection_width.rst), at 8.4 fF/um2 of gate oxide.
+CANCEL_W = "{2.1*nsrc}"
 CANCEL_L = "2.5"
 
 
@@ -117,13 +117,18 @@ def scaled(width, scale):
     return f"{{{width}*{scale}}}" if scale else width
 
 
-def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None, scale=None, parts=None, steps=True):
+def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None, scale=None, parts=None, steps=True,
+               hold="vdd"):
     """One NMOS device as switched unit groups on one gate.
 
     width1 and width0 pick one of four widths for each setting: 0.4, 0.6,
     1.0 or 1.4 units at 2 MHz, and 5.4, 7.6, 10 or 12.4 at 20 MHz. Without
     steps the nine range units are always on at 20 MHz, which a splitter uses:
     its width sets only its pole and noise, and fewer units keep its node small.
+
+    hold is where an off group's source goes: "vdd" through a PMOS that its
+    switch's own gate drives, "drain" through an NMOS to the group's drain,
+    or a net that takes both devices.
     """
     width, length, _ = unit
     full = range_width or width
@@ -151,14 +156,25 @@ def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None, scale=N
                  "switch in proportion to its unit")
     sheet.device(NMOS_SWITCH, f"S{prefix}", "nfet_01v8", switch, switch_length, f"{low}_sb", "range", "vss", "vss",
                  SWITCH_UNIT[2], bus=5 if steps else 9)
-    holds = [("A", "enab"), ("P", "enpb"), ("Q", "enqb"), ("", "rangeb")]
+    holds = [("A", "ena"), ("P", "enp"), ("Q", "enq"), ("", "range")]
     if steps:
         sheet.device(NMOS_SWITCH, f"S{prefix}E", "nfet_01v8", switch, switch_length, f"{low}_se", "rw0", "vss", "vss", "as the range units", bus=2)
         sheet.device(NMOS_SWITCH, f"S{prefix}W", "nfet_01v8", switch, switch_length, f"{low}_sw", "rw1", "vss", "vss", "as the range units", bus=4)
-        holds += [("E", "rw0b"), ("W", "rw1b")]
+        holds += [("E", "rw0"), ("W", "rw1")]
     for group, control in holds:
-        sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, drain, control, f"{low}_s{(group or 'b').lower()}", "vss",
-                     "off units' sources held at their own drain, so no unit conducts backwards")
+        source = f"{low}_s{(group or 'b').lower()}"
+        if hold == "vdd":
+            sheet.device(PMOS_SWITCH, f"H{prefix}{group}", "pfet_01v8", *HOLD_UNIT, source, control, "vdd", "vdd",
+                         "off units' sources at vdd, driven with the switch as an inverter; a hold to a node "
+                         "near mid-supply is a resistance that leaves the sources' capacitance lossy on the node")
+        elif hold == "drain":
+            sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, drain, control + "b", source, "vss",
+                         "off units' sources held at their own low drain, so no unit conducts backwards")
+        else:
+            sheet.device(PMOS_SWITCH, f"H{prefix}{group}", "pfet_01v8", *HOLD_UNIT, source, control, hold, "vdd",
+                         f"off units' sources to {hold}: strong where {hold} is vdd")
+            sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, hold, control + "b", source, "vss",
+                         f"off units' sources to {hold}: strong where {hold} is a low drain")
 
 
 def source_array(sheet):
@@ -196,7 +212,7 @@ def not_gate(sheet, name, output, input, note):
     sheet.device(NMOS_SWITCH, f"M{name}N", "nfet_01v8", "0.5", "0.15", output, input, "vss", "vss", note)
 
 
-def width_gate(sheet, steps=True):
+def width_gate(sheet, steps=True, complements=True):
     """Controls of the width groups and their complements for the holds.
 
     Level 0 (width1 width0 = 00) has the 0.4 unit A, level 1 the 0.6 unit Q
@@ -205,9 +221,11 @@ def width_gate(sheet, steps=True):
     not_gate(sheet, "V0", "width0b", "width0", "width0b")
     not_gate(sheet, "V1", "width1b", "width1", "width1b")
     nand(sheet, "GA", "ena", "width0", "width1b")
-    not_gate(sheet, "WA", "enab", "ena", "enab for the 0.4 unit's hold")
+    if complements:
+        not_gate(sheet, "WA", "enab", "ena", "enab for the 0.4 unit's hold")
     nand(sheet, "GQ", "enq", "width0b", "width1b")
-    not_gate(sheet, "WQ", "enqb", "enq", "enqb for the 0.6 unit's hold")
+    if complements:
+        not_gate(sheet, "WQ", "enqb", "enq", "enqb for the 0.6 unit's hold")
     nand(sheet, "GP", "enpb", "width0", "width1")
     not_gate(sheet, "WP", "enp", "enpb", "enp for the level 3 unit")
     if steps:
@@ -302,8 +320,7 @@ def lossy_int():
     unit_array(sheet, "D", INTEGRATOR_UNIT, "x", "x", "diode: the termination, gm of the state")
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     source_array(sheet)
-    inverter(sheet)
-    width_gate(sheet)
+    width_gate(sheet, complements=False)
     symbol("lossy_int", ports, {"nsrc": "2"})
     schematic("lossy_int", ports, sheet, "Lossy integrator: diode and copy on the capacitor node x.")
 
@@ -314,7 +331,7 @@ def lossless_int():
     unit_array(sheet, "O1", INTEGRATOR_UNIT, "o1", "x", "state copy out, " + INTEGRATOR_UNIT[2])
     unit_array(sheet, "O2", INTEGRATOR_UNIT, "o2", "x", "state copy out")
     unit_array(sheet, "L", LOSS_UNIT, "ld", "x", "loss copy, 0.4 of the state, 1 of nfan back into x",
-               range_width=LOSS_RANGE_W, parts=LOSS_PARTS)
+               range_width=LOSS_RANGE_W, parts=LOSS_PARTS, hold="drain")
     divider_fan(sheet, "ld", [("x", "1")], "nfan", "rest", share=0.4)
     rest_node(sheet, INTEGRATOR_UNIT, "rest", f"{LOSS_UNIT[0]}/{INTEGRATOR_UNIT[0]}*(nfan-1)/nfan",
               f"{LOSS_RANGE_W}/{INTEGRATOR_UNIT[0]}*(nfan-1)/nfan")
@@ -326,12 +343,13 @@ def lossless_int():
 
 
 def splitter():
-    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "rest", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
+    ports = ["x", "o1", "o2", "k1", "k2", "k3", "k4", "rest", "h2", "vbp", "vbps", "vbpc", "vbpcs", "vbnc", "range", "width1", "width0", "vdd", "vss"]
     sheet = Sheet()
     unit_array(sheet, "D", SPLITTER_UNIT, "x", "x", "diode: sums the inputs, " + SPLITTER_UNIT[2], steps=False)
     unit_array(sheet, "O1", SPLITTER_UNIT, "o1", "x", "plain copy out", steps=False)
-    unit_array(sheet, "O2", SPLITTER_UNIT, "o2", "x", "plain copy out, w2 times wide", scale="w2", steps=False)
-    unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs", steps=False)
+    unit_array(sheet, "O2", SPLITTER_UNIT, "o2", "x", "plain copy out, w2 times wide", scale="w2", steps=False,
+               hold="h2")
+    unit_array(sheet, "K", SPLITTER_UNIT, "kd", "x", "copy shared by the k outputs", steps=False, hold="drain")
     divider_fan(sheet, "kd", [("k1", "m1"), ("k2", "m2"), ("k3", "m3"), ("k4", "m4")], "ntot", "rest")
     rest_node(sheet, SPLITTER_UNIT, "rest", "mrest/ntot", "mrest/ntot")
     source_array(sheet)

@@ -448,9 +448,11 @@ class Channel:
         """Places the tracks upwards from bottom; returns the channel's top."""
         self.bottom = bottom
         y = bottom + ROW_CLEARANCE + self.pitch / 2
-        # shared nets take the tracks nearest their row, so their straps stay short
-        lower = sorted(self.from_below, key=lambda net: (not global_net(net), net))
-        upper = sorted(self.from_above, key=lambda net: (global_net(net), net))
+        # shared nets take the tracks nearest their row, so their straps stay short,
+        # and signal nodes follow the ladder, so the input and the last nodes never
+        # run side by side: 3 fF from iin to n5 costs about 1 dB of rejection
+        lower = sorted(self.from_below, key=lambda net: (not global_net(net), chain_rank(net), net))
+        upper = sorted(self.from_above, key=lambda net: (global_net(net), chain_rank(net), net))
         for side, nets in (("below", lower), ("fixed", self.fixed), ("above", upper)):
             for net in nets:
                 self.tracks.append((side, net, snap(y)))
@@ -1025,6 +1027,11 @@ SIGNAL_ORDER = ["iin", "s1", "n2", "n3", "s3", "n4", "n5", "s5", "iout"]
 
 def global_net(net):
     return not re.match(r"^x\w+?_", net)
+
+
+def chain_rank(net):
+    """Place of a node along the ladder; other nets sit in the middle."""
+    return SIGNAL_ORDER.index(net) if net in SIGNAL_ORDER else len(SIGNAL_ORDER) / 2
 
 
 def trunk_order(block, top, bottom):

@@ -24,12 +24,15 @@ xint5 n5 s5        vbp vbps vbpc vbpcs      range width1 width0 vdd vss lossy_in
 * ------------------------------------------------------------------------------
 * Splitters
 * ------------------------------------------------------------------------------
-*         x  o1 o2   k1 k2  k3  k4  rest
-xs1       s1 n2 vdd  s3 r1  r1  r1  r1   vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
+* h2 takes the off units' sources of o2: vdd where o2 drains into a node or
+* vdd, and S5's output node outc, which sits low enough that a source at vdd
+* would conduct backwards into it.
+*         x  o1 o2   k1 k2  k3  k4  rest h2
+xs1       s1 n2 vdd  s3 r1  r1  r1  r1   vdd  vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
 + nsrc={2+3/53}      m1=1 m2=1 m3=1 m4=1 ntot=30 mrest=29
-xs3       s3 n2 n4   s1 iin s5  n5  r3   vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
+xs3       s3 n2 n4   s1 iin s5  n5  r3   vdd  vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
 + nsrc={2+1/30+1/11} m1=3 m2=3 m3=8 m4=8 ntot=53 mrest=31
-xs5       s5 n4 outc s3 r5  r5  r5  r5   vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
+xs5       s5 n4 outc s3 r5  r5  r5  r5   outc vbp vbps vbpc vbpcs vbnc range width1 width0 vdd vss splitter
 + nsrc={2+8/53} w2=2 m1=1 m2=1 m3=1 m4=1 ntot=11 mrest=10
 
 * ------------------------------------------------------------------------------
@@ -47,10 +50,10 @@ xout  iout outc vbp vbps vbpc vbpcs vbnc range vdd vss output_source nsrc=3
 * Capacitor array
 * ------------------------------------------------------------------------------
 * 206 fF units of 10 x 10 um; C = g gm / (2 pi fe) less the node's parasitics,
-* which the extracted core puts at 1.4 to 2.0 pF (wiring and the units' own fringe)
-xc1 iin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=37
-xc2 n2  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=36
-xc3 n3  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=66
+* which the extracted core puts at 1.1 to 2.2 pF (wiring and the units' own fringe)
+xc1 iin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=38
+xc2 n2  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=37
+xc3 n3  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=67
 xc4 n4  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=32
 xc5 n5  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=39
 

@@ -85,7 +85,7 @@ def test_core_is_read_from_its_netlists(tmp_path):
     assert (main[0].drain, main[0].gate, main[0].source) == ("xint1_pm_a", "vbp", "vdd")
     loss = next(device for device in devices["xint2"] if device.name == "xmf1")
     assert (loss.drain, loss.width) == ("n2", pytest.approx(33.1 * 0.4 / 7))
-    assert sum(count for _, _, count, *_ in capacitors) == 37 + 36 + 66 + 32 + 39
+    assert sum(count for _, _, count, *_ in capacitors) == 38 + 37 + 67 + 32 + 39
 
 
 def test_a_multiplied_device_fails(tmp_path):
@@ -222,3 +222,62 @@ def test_a_unit_without_its_switch_fails():
     assert length == 4 and sorted(device.name for device in places.values()) == ["xmda", "xmdq", "xmo1a", "xmo1q"]
     index = {device.name: place for place, device in places.items()}
     assert abs(index["xmda"] - index["xmo1a"]) == 1 and abs(index["xmdq"] - index["xmo1q"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Off units' sources
+# ------------------------------------------------------------------------------
+
+CORE_NODES = {"iin", "n2", "n3", "n4", "n5", "s1", "s3", "s5"}
+
+
+def held_on_nodes(devices):
+    """Unit source nets that a hold device ties to a core node. Such a hold sits
+    near mid-supply, so it is a resistance that leaves the net's capacitance
+    lossy on the node."""
+    units = [device for device in devices if device.model == "nfet_01v8_lvt" and draw_layout.UNIT.match(device.name)]
+    sources = {device.source for device in units}
+    found = []
+    for device in devices:
+        if device.model.endswith("_lvt") or device.name.startswith("xmf"):
+            continue
+        for near, far in ((device.drain, device.source), (device.source, device.drain)):
+            if near in sources and far in CORE_NODES:
+                found.append((device.name, near, far))
+    return found
+
+
+def test_no_off_source_is_held_on_a_core_node(core_blocks):
+    held = {name: held_on_nodes(devices) for name, _, devices in core_blocks}
+    assert all(not found for found in held.values()), held
+
+    # a node-draining group is pulled up to vdd by a PMOS on its switch's gate
+    devices = {name: devices for name, _, devices in core_blocks}
+    hold = next(device for device in devices["xint2"] if device.name == "xho1a")
+    assert (hold.model, hold.drain, hold.gate, hold.source) == ("pfet_01v8", "xint2_o1_sa", "xint2_ena", "vdd")
+    # S5's output copy drains into outc, low enough that a source at vdd would conduct backwards
+    hold = next(device for device in devices["xs5"] if device.name == "xto2")
+    assert (hold.drain, hold.gate, hold.source) == ("outc", "xs5_rangeb", "xs5_o2_sb")
+
+
+def test_a_hold_on_a_node_is_found():
+    unit = draw_layout.Device("xint2", "xmo2p", "nfet_01v8_lvt", ("n3", "n2", "xint2_o2_sp", "vss"), 1.12, 1.5)
+    switch = draw_layout.Device("xint2", "xso2p", "nfet_01v8", ("xint2_o2_sp", "xint2_enp", "vss", "vss"), 1.0, 0.15)
+    hold = draw_layout.Device("xint2", "xto2p", "nfet_01v8", ("n3", "xint2_enpb", "xint2_o2_sp", "vss"), 0.42, 0.15)
+    assert held_on_nodes([unit, switch, hold]) == [("xto2p", "xint2_o2_sp", "n3")]
+    assert held_on_nodes([unit, switch]) == []
+
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+def test_channel_tracks_follow_the_ladder():
+    channel = draw_layout.Channel("xs3_2")
+    for net in ("s5", "iin", "xs3_kd", "n5", "r3", "s1"):
+        channel.attach(draw_layout.Terminal(net, 0.0, 0.0, upward=False))
+    channel.settle(0.0)
+    order = [net for _, net, _ in channel.tracks]
+    assert order == ["xs3_kd", "iin", "s1", "r3", "n5", "s5"]
+    # the input and the last integrator's node are never neighbours
+    assert abs(order.index("iin") - order.index("n5")) > 1
