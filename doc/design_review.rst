@@ -220,8 +220,9 @@ fix taken and the run that covers it, are in the table below.
      - The noise bench at ff_cold, 2 MHz reached its operating point only
        by ngspice's transient fallback, and off units' sources floated.
      - major
-     - Every off NMOS unit's source is held at its own drain by a hold
-       switch, the off PMOS slices' middles at vdd. The node shunt is gone.
+     - Every off NMOS unit's source is held, at vdd where the group drains
+       into a node and at its own low drain otherwise, the off PMOS slices'
+       middles at vdd. The node shunt is gone.
      - noise bench at every corner and both settings, with no fallback
        note in its logs.
    * - D5
@@ -402,3 +403,9 @@ again for F5.
        counted the fixture's headroom slices, 0.34 mW
        (doc/failures/power_headroom_replicas.rst); without them the power
        row gives 4.97 mW at tt, 20 MHz (power bench at tt).
+   * - X1
+     - At 1.62 V, -40 C the off units' holds barely conducted, loading the
+       nodes lossily: ripple 1.13 dB (ff, 2 MHz) and 1.15 dB (tt, 20 MHz).
+     - major
+     - Off sources pulled to vdd by a PMOS (doc/failures/off_unit_holds.rst).
+     - ac at every crossing (doc/crossings.rst); tests/test_layout.py.

@@ -68,3 +68,8 @@ The second attempt is taken in, so the 20 MHz misses are mended. The
 2 MHz ripple at ss_passives_low stays at 1.271 dB and is listed in
 signoff/pending. Closing it needs a loss that follows temperature and the
 MIM corner, or less fixed parasitic capacitance on the integrator nodes.
+
+The off units' sources were the fixed capacitance: pulled to vdd instead of
+held on the nodes, they leave ss_passives_low with 0.45 dB at 2 MHz, and the
+loss copy's range units went back to 1.75 um
+(doc/failures/off_unit_holds.rst).

@@ -36,7 +36,11 @@ nodes. Parts of 0.4 and 0.6 of a unit, decoded from width1 and width0, give
 0.4, 0.6, 1.0 or 1.4 units at 2 MHz. Five range units, two more on with
 range and width0 and four on with range and width1 give 5.4, 7.6, 10 or
 12.4 units at 20 MHz in the integrators. The splitters keep nine range
-units at every level, because their width sets only their pole and noise. An off unit's source is held at its own drain. The PMOS sources
+units at every level, because their width sets only their pole and noise.
+An off group's source is pulled to vdd by a PMOS on its own switch's gate
+where the group drains into a node, so no hold near mid-supply leaves the
+group's source capacitance on the node. The loss and k copies drain near
+0.5 V and hold their off sources at their own drain. The PMOS sources
 are switched at their gates from the switched lines vbps and vbpcs, with no
 switch in any source. The output node is built like a core node: a cascoded
 source of 3 I_B, from which S5's double copy sinks through a common-gate
@@ -68,7 +72,7 @@ The core is drawn by scripts/draw_layout.py, which reads every size, count
 and net from spice/core.sp and the leaf netlists and draws the devices with
 the kit's generators in Magic. The nine blocks stand side by side, with the
 three splitters in the middle so that their nodes stay short, over a
-common-centroid array of the 210 MIM units inside a ring of dummies. In each
+common-centroid array of the 213 MIM units inside a ring of dummies. In each
 block the units of a node's diode and copies share one row with a dummy at
 each end. Every switched group of two or more units is centred on the row,
 and the single parts fill its middle, so the centroid of each copy's

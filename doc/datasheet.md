@@ -42,7 +42,9 @@ poles.
 The range bit scales every integrator and splitter current and device width
 by ten. Each NMOS device is a set of unit groups on one gate, and the
 groups are switched in series with their sources, so that every gate stays
-on its node. Small parts of 0.4 and 0.6 of a unit set the 2 MHz width, and
+on its node. An off group's source is pulled to vdd by a PMOS on its own
+switch's gate where the group drains into a node, and held at its own drain
+in the loss and k copies, which drain near 0.5 V. Small parts of 0.4 and 0.6 of a unit set the 2 MHz width, and
 range units add the 20 MHz width. The divided fans' rest fingers drain at a
 rest node in each block, held at the nodes' voltage by an NMOS follower, so
 every divided ratio follows its finger count. The PMOS source units are
@@ -185,7 +187,7 @@ setting and 1.00 times at 20 MHz, and the output settled 1.80 us and
 11.1 us after the ramp. The 20 MHz figure follows the bias lines' slow
 settling, which the fast input now shortens when it is high. No other
 corner was run, and the run predates the supply-ripple capacitor, the
-wider loss range units and the bias's fast switches.
+bias's fast switches and the off units' pull-ups.
 
 ### 4.5 Tuning
 
@@ -324,4 +326,4 @@ The tuning curves of section 4.5 and the model's THD of section 4.6 come
 from sweeps of the design before the width trim and the fans' rest nodes
 (doc/sweeps/, commit 3effe8f), and were not run again. The power-up curve of
 section 4.4 comes from the design before the supply-ripple capacitor, the
-wider loss range units and the bias's fast switches, and was not run again.
+bias's fast switches and the off units' pull-ups, and was not run again.
