@@ -347,10 +347,10 @@ again for F5.
        capacitor from each source array's always-on middle node pm_a to
        ground draws from x the current that the cascodes' junctions put in
        (doc/failures/supply_rejection_width.rst).
-     - psr rows at every corner on the extracted core: 42.8 dB worst at
-       20 MHz (ss_cold), against 31.4 dB before the fix, and 42.0 dB worst
+     - psr rows at every corner on the extracted core: 43.9 dB worst at
+       20 MHz (ss_cold), against 31.4 dB before the fix, and 41.2 dB worst
        at 2 MHz (ss_cold), against 35.6 dB. The 45 dB stretch rows are
-       printed and missed at ss_cold and ff_cold.
+       printed and missed at ss_cold and ss_hot.
    * - F4
      - Dynamic range at tt, 2 MHz was 39.85 dB, because tt stayed on the
        full width.
@@ -358,8 +358,8 @@ again for F5.
      - The search starts at 2 MHz from the narrowest level and widens only
        for the code window or headroom. The DAC gives I_B in proportion to
        24 + code (doc/failures/dynamic_range.rst, attempt 5).
-     - noise rows at every corner: 40.9 dB worst at 2 MHz (ss_hot, level
-       3), 42.3 dB at tt, 2 MHz, and 41.1 dB worst at 20 MHz.
+     - noise rows at every corner: 40.96 dB worst at 2 MHz (ss_hot, level
+       3), 42.4 dB at tt, 2 MHz, and 41.3 dB worst at 20 MHz.
    * - F5
      - The units that conduct at 2 MHz sat 7 to 14 places from their
        diode's centroid, because each row was centred over all its units.
@@ -381,8 +381,8 @@ again for F5.
        gates (doc/failures/bias_settling.rst).
      - code_step bench with fast high (printed, not judged), every corner
        and both settings: every line within 1% in 1.52 us at most (vbnc,
-       ss_hot, 20 MHz). psr rows with fast low: 43.0 dB worst at 2 MHz and
-       43.2 dB worst at 20 MHz (ss_cold).
+       ss_hot, 20 MHz). psr rows with fast low: 41.2 dB worst at 2 MHz and
+       43.9 dB worst at 20 MHz (ss_cold).
    * - E6
      - With an offset of 12 the step from code 8 to 9 was 2.5 to 2.9% of
        the edge, and ss_hot, 2 MHz had 3.3% of reach left.
@@ -390,7 +390,7 @@ again for F5.
      - The DAC gives I_B in proportion to 24 + code, so a step is at most
        0.58/32, 1.8% of the edge, at the lowest landing code, and the
        width levels cover the corners' spread.
-     - landing_code row: codes 9 (ss_cold, 20 MHz) to 41 (tt, 2 MHz). dac bench in
+     - landing_code row: codes 10 (ss_cold, 20 MHz) to 43 (tt, 2 MHz). dac bench in
        signoff/hagladder_dac.toml, dnl_lsb within 0.12 LSB over 20
        mismatch samples at every corner. The tuning sweep was not rerun.
    * - E7
@@ -399,10 +399,10 @@ again for F5.
      - major
      - The 20 MHz search keeps tt on level 2, and the budgets are 40.5 dB
        and 5.3 mW.
-     - noise and power rows: 41.1 dB at tt, 20 MHz. The power bench had
+     - noise and power rows: 41.3 dB at tt, 20 MHz. The power bench had
        counted the fixture's headroom slices, 0.34 mW
        (doc/failures/power_headroom_replicas.rst); without them the power
-       row gives 4.97 mW at tt, 20 MHz (power bench at tt).
+       row gives 5.11 mW at tt, 20 MHz.
    * - X1
      - At 1.62 V, -40 C the off units' holds barely conducted, loading the
        nodes lossily: ripple 1.13 dB (ff, 2 MHz) and 1.15 dB (tt, 20 MHz).
