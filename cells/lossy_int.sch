@@ -81,37 +81,37 @@ C {devices/lab_pin.sym} 420 770 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l50 sig_type=std_logic lab=ena}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l51 sig_type=std_logic lab=d_sa}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 790 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=HDP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l54 sig_type=std_logic lab=enp}
 C {devices/lab_pin.sym} 420 1030 0 1 {name=l55 sig_type=std_logic lab=d_sp}
 C {devices/lab_pin.sym} 420 1000 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 990 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=HDQ L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l58 sig_type=std_logic lab=enq}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l59 sig_type=std_logic lab=d_sq}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 1190 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=HD L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 1370 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l62 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 420 1430 0 1 {name=l63 sig_type=std_logic lab=d_sb}
 C {devices/lab_pin.sym} 420 1400 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 1390 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 460 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=HDE L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l66 sig_type=std_logic lab=rw0}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l67 sig_type=std_logic lab=d_se}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 860 -10 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 860 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=HDW L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l70 sig_type=std_logic lab=rw1}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l71 sig_type=std_logic lab=d_sw}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 860 190 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 860 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MO1A L=1.5 W=1.12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=\{1.12*0.29\} as=\{1.12*0.29\} pd=\{2*(1.12+0.29)\} ps=\{2*(1.12+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l73 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l74 sig_type=std_logic lab=x}
@@ -189,37 +189,37 @@ C {devices/lab_pin.sym} 1220 1170 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l122 sig_type=std_logic lab=ena}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l123 sig_type=std_logic lab=o1_sa}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1260 1190 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=HO1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l126 sig_type=std_logic lab=enp}
 C {devices/lab_pin.sym} 1220 1430 0 1 {name=l127 sig_type=std_logic lab=o1_sp}
 C {devices/lab_pin.sym} 1220 1400 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1260 1390 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1260 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=HO1Q L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l130 sig_type=std_logic lab=enq}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l131 sig_type=std_logic lab=o1_sq}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 -10 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=HO1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l134 sig_type=std_logic lab=range}
 C {devices/lab_pin.sym} 1620 230 0 1 {name=l135 sig_type=std_logic lab=o1_sb}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 190 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=HO1E L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l138 sig_type=std_logic lab=rw0}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l139 sig_type=std_logic lab=o1_se}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 390 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=HO1W L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=\{0.42*0.29\} as=\{0.42*0.29\} pd=\{2*(0.42+0.29)\} ps=\{2*(0.42+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l142 sig_type=std_logic lab=rw1}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l143 sig_type=std_logic lab=o1_sw}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {off units' sources at vdd, driven with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 590 0 0 0.2 0.2 {}
+T {off units' sources pulled up with the switch as an inverter; a hold to a node near mid-supply is a resistance that leaves the sources' capacitance lossy on the node} 1660 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=MPMA L=2 W=\{10*nsrc\} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=\{10*nsrc*0.29\} as=\{10*nsrc*0.29\} pd=\{2*(10*nsrc+0.29)\} ps=\{2*(10*nsrc+0.29)\} nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l146 sig_type=std_logic lab=vbp}

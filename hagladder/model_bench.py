@@ -23,9 +23,9 @@ from hagladder import measure, model, synth
 # order of the admittance matrix
 NODES = {block: node.split(".")[-1] for block, (_, node) in model.BLOCKS.items()}
 
-# MIM units on each integrator node, and the loss fan of each lossless one
-MIM_UNITS = {"INT1": 38, "INT2": 37, "INT3": 67, "INT4": 32, "INT5": 39}
+# loss fan parameter of each lossless integrator on the .subckt core line
 FAN_PARAMETERS = {"INT2": "n2fan", "INT3": "n3fan", "INT4": "n4fan"}
+MIM_BLOCKS = ("INT1", "INT2", "INT3", "INT4", "INT5")
 
 # Share of a full copy that the loss copy carries at each setting. Its parts
 # of 0.5 and 0.7 um against the integrator's 1.12 and 1.68 um and its range
@@ -93,6 +93,27 @@ def read_fans(core_path):
     return fans
 
 
+def read_capacitors(core_path):
+    """MIM units on each integrator's node, from the capacitor lines of spice/core.sp."""
+    try:
+        text = Path(core_path).read_text()
+    except OSError as error:
+        raise BenchError(f"{core_path}: cannot be read ({error.strerror})") from None
+
+    units = {}
+    for node, count in re.findall(r"^x\w+\s+(\w+)\s+vss\s+sky130_fd_pr__cap_mim_m3_1\b.*?\bm=(\S+)",
+                                  text, re.MULTILINE):
+        if not count.isdigit() or int(count) < 1:
+            raise BenchError(f"{core_path}: capacitor on {node} has m = {count}")
+        units[node] = units.get(node, 0) + int(count)
+    result = {}
+    for block in MIM_BLOCKS:
+        if NODES[block] not in units:
+            raise BenchError(f"{core_path}: no capacitor on {NODES[block]}, the node of {block}")
+        result[block] = units[NODES[block]]
+    return result
+
+
 def self_share(block, fe_mhz, fans):
     """Share of a block's own state that returns to its node."""
     if block in fans:
@@ -126,7 +147,7 @@ def admittance(frequency, responses):
         raise BenchError("the node impedance matrix is singular") from None
 
 
-def block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit):
+def block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit, mim_units):
     """gm, capacitances, conductances and divided ratios of each block.
 
     gm comes from the block's plain copies, Y[destination, source] = gm, and
@@ -219,8 +240,8 @@ def block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit):
             "share":   share,
             "divided": divided,
         }
-        if name in MIM_UNITS:
-            entry["cpar"] = capacitance - MIM_UNITS[name] * c_unit
+        if name in mim_units:
+            entry["cpar"] = capacitance - mim_units[name] * c_unit
         else:
             entry["cpar"] = capacitance
             entry["pole"] = gm / (2 * math.pi * capacitance * fe_hz)
@@ -411,9 +432,10 @@ def figures(root, folder, header, netlist, fe_mhz, run_model):
 
     op, response, frequency, responses, c_unit = read_transistors(folder)
     fe_hz = op["fe_hz"]
-    fans = read_fans(Path(root) / "spice" / "core.sp")
+    core = Path(root) / "spice" / "core.sp"
     y = admittance(frequency, responses)
-    blocks, couplings = block_parameters(frequency, y, fe_hz, fe_mhz, fans, c_unit)
+    blocks, couplings = block_parameters(frequency, y, fe_hz, fe_mhz, read_fans(core), c_unit,
+                                         read_capacitors(core))
     voltages = {name: op[f"v_{node}"] for name, node in NODES.items()}
     parameters = model_parameters(square_law(blocks, voltages, op["ib_a"]), blocks, couplings)
 

@@ -163,18 +163,14 @@ def unit_array(sheet, prefix, unit, drain, gate, note, range_width=None, scale=N
         holds += [("E", "rw0"), ("W", "rw1")]
     for group, control in holds:
         source = f"{low}_s{(group or 'b').lower()}"
-        if hold == "vdd":
-            sheet.device(PMOS_SWITCH, f"H{prefix}{group}", "pfet_01v8", *HOLD_UNIT, source, control, "vdd", "vdd",
-                         "off units' sources at vdd, driven with the switch as an inverter; a hold to a node "
-                         "near mid-supply is a resistance that leaves the sources' capacitance lossy on the node")
-        elif hold == "drain":
-            sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, drain, control + "b", source, "vss",
-                         "off units' sources held at their own low drain, so no unit conducts backwards")
-        else:
-            sheet.device(PMOS_SWITCH, f"H{prefix}{group}", "pfet_01v8", *HOLD_UNIT, source, control, hold, "vdd",
-                         f"off units' sources to {hold}: strong where {hold} is vdd")
-            sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, hold, control + "b", source, "vss",
-                         f"off units' sources to {hold}: strong where {hold} is a low drain")
+        if hold != "drain":
+            sheet.device(PMOS_SWITCH, f"H{prefix}{group}", "pfet_01v8", *HOLD_UNIT, source, control,
+                         "vdd" if hold == "vdd" else hold, "vdd",
+                         "off units' sources pulled up with the switch as an inverter; a hold to a node near "
+                         "mid-supply is a resistance that leaves the sources' capacitance lossy on the node")
+        if hold != "vdd":
+            sheet.device(NMOS_SWITCH, f"T{prefix}{group}", "nfet_01v8", *HOLD_UNIT, drain if hold == "drain" else hold,
+                         control + "b", source, "vss", "off units' sources held at a low drain, so no unit conducts backwards")
 
 
 def source_array(sheet):

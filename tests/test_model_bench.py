@@ -12,6 +12,7 @@ from hagladder.model_bench import BenchError
 
 FE_HZ = 2e6
 FANS = {"INT2": 5, "INT3": 5, "INT4": 5}
+MIM = {"INT1": 37, "INT2": 36, "INT3": 66, "INT4": 32, "INT5": 39}
 
 
 def network(gm, c, g, frequency, flip=None, couplings=None, lags=None):
@@ -64,23 +65,23 @@ def test_parameters_of_a_known_network():
     lags = {"INT2": (85e-12, 0.0), "S1": (20e-12, 250e-12), "S3": (21e-12, 150e-12),
             "S5": (15e-12, 220e-12)}
     y = model_bench.admittance(FREQUENCY, network(gm, c, g, FREQUENCY, couplings=couplings, lags=lags))
-    blocks, found = model_bench.block_parameters(FREQUENCY, y, FE_HZ, 2, FANS, 206e-15)
+    blocks, found = model_bench.block_parameters(FREQUENCY, y, FE_HZ, 2, FANS, 206e-15, MIM)
 
     for pair, value in couplings.items():
-        assert found[pair] == pytest.approx(value, rel=1e-3), pair
+        assert found[pair] == pytest.approx(value, rel=1e-3, abs=0), pair
     assert found["INT2", "INT4"] == pytest.approx(0, abs=1e-20)
     for name, (plain, divided) in lags.items():
         assert blocks[name]["tau"] == pytest.approx(plain, rel=1e-3, abs=1e-16), name
         if name.startswith("S"):
-            assert blocks[name]["tauk"] == pytest.approx(divided, rel=1e-3), name
+            assert blocks[name]["tauk"] == pytest.approx(divided, rel=1e-3, abs=0), name
     assert blocks["INT1"]["tauk"] is None
 
     assert blocks["INT3"]["gm"] == pytest.approx(172e-6, rel=1e-6)
     assert blocks["INT2"]["gm"] == pytest.approx(86e-6, rel=1e-6)
     for name in model_bench.NODES:
-        assert blocks[name]["c"] == pytest.approx(c[name], rel=1e-6)
+        assert blocks[name]["c"] == pytest.approx(c[name], rel=1e-6, abs=0)
         assert blocks[name]["gout"] == pytest.approx(2e-6, rel=1e-4)
-    assert blocks["INT3"]["cpar"] == pytest.approx(15.3e-12 + 26e-15 - 66 * 206e-15, rel=1e-6)
+    assert blocks["INT3"]["cpar"] == pytest.approx(15.3e-12 + 26e-15 - 66 * 206e-15, rel=1e-6, abs=0)
     assert blocks["S3"]["pole"] == pytest.approx(86e-6 / (2 * math.pi * 0.632e-12 * FE_HZ), rel=1e-6)
 
 
@@ -88,7 +89,7 @@ def test_unequal_gm_in_both_orders():
     for first, second in (("INT2", "INT4"), ("INT4", "INT2")):
         gm, c, g = typical(scale=(first, 1.5))
         y = model_bench.admittance(FREQUENCY, network(gm, c, g, FREQUENCY))
-        blocks, _ = model_bench.block_parameters(FREQUENCY, y, FE_HZ, 2, FANS, 206e-15)
+        blocks, _ = model_bench.block_parameters(FREQUENCY, y, FE_HZ, 2, FANS, 206e-15, MIM)
         assert blocks[first]["gm"] == pytest.approx(1.5 * blocks[second]["gm"], rel=1e-6)
 
 
@@ -96,7 +97,7 @@ def test_flipped_link_fails():
     gm, c, g = typical()
     y = model_bench.admittance(FREQUENCY, network(gm, c, g, FREQUENCY, flip=("INT1", "S1")))
     with pytest.raises(BenchError, match="INT1: gm|INT1.*not positive"):
-        model_bench.block_parameters(FREQUENCY, y, FE_HZ, 2, FANS, 206e-15)
+        model_bench.block_parameters(FREQUENCY, y, FE_HZ, 2, FANS, 206e-15, MIM)
 
 
 def test_missing_injection_fails():
@@ -165,6 +166,41 @@ def test_garbled_core_fails(tmp_path, text):
 def test_missing_core_fails(tmp_path):
     with pytest.raises(BenchError, match="cannot be read"):
         model_bench.read_fans(tmp_path / "core.sp")
+    with pytest.raises(BenchError, match="cannot be read"):
+        model_bench.read_capacitors(tmp_path / "core.sp")
+
+
+CAPACITORS = """.subckt core iin iout vdd vss
+xc1 iin vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=38
+xc2 n2  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=37
+xc3 n3  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=60
+xc3b n3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=7
+xc4 n4  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=32
+xc5 n5  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=39
+.ends core
+"""
+
+
+def test_capacitors_from_the_core(tmp_path):
+    core = tmp_path / "core.sp"
+    core.write_text(CAPACITORS)
+    assert model_bench.read_capacitors(core) == {"INT1": 38, "INT2": 37, "INT3": 67, "INT4": 32, "INT5": 39}
+
+
+def test_capacitors_of_the_product():
+    units = model_bench.read_capacitors(model_bench.Path(__file__).resolve().parents[1] / "spice" / "core.sp")
+    assert set(units) == set(model_bench.MIM_BLOCKS) and all(count > 10 for count in units.values())
+
+
+@pytest.mark.parametrize("text, message", [
+    (CAPACITORS.replace("xc5 n5", "* xc5 n5"), "no capacitor on n5"),
+    (CAPACITORS.replace("m=32", "m=3.5"), "m = 3.5"),
+])
+def test_garbled_capacitors_fail(tmp_path, text, message):
+    core = tmp_path / "core.sp"
+    core.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        model_bench.read_capacitors(core)
 
 
 # ------------------------------------------------------------------------------
