@@ -191,7 +191,7 @@ fix taken and the run that covers it, are in the table below.
        units in the bench fixture, and the output is built like a core
        node (D7).
      - every bench prints ib_ua and out_ratio, the output bias over I_B:
-       0.93 (ss_cold, 20 MHz) to 1.13 (ff_cold, 2 MHz). thd, noise and psr
+       0.955 (ss_cold, 20 MHz) to 1.234 (ff_cold, 2 MHz). thd, noise and psr
        rows at every corner take full scale from ib_ua.
    * - D2
      - Supply rejection of 26.2 dB at ss_cold, 2 MHz, through the PMOS
@@ -251,8 +251,8 @@ fix taken and the run that covers it, are in the table below.
      - The output is built like a core node: a cascoded source of 3 I_B,
        from which S5's double copy sinks through a common-gate device on
        vbnc.
-     - psr and noise rows at ss_hot and ss_cold, all met; out_ratio 0.93 to
-       1.13 and headroom_v positive at every corner.
+     - psr and noise rows at ss_hot and ss_cold, all met; out_ratio 0.955
+       to 1.234 and headroom_v positive at every corner.
    * - D8
      - ss_hot binds the stack, with 9 mV of headroom in the first cut.
      - blocking

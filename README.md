@@ -25,34 +25,38 @@ feed-forward ratios, made by current division from one shared copy.
 ```
 
 Every node is an NMOS gate with its capacitor, fed by cascoded PMOS sources,
-and every link inside the core is a plain NMOS copy that sinks its state from
-the next node. S1, INT3, INT4 and S5 hold their states inverted, so that
-every link of the graph is such a sink and the second harmonics of
+and every link inside the core is a plain NMOS copy that sinks its state
+from the next node. S1, INT3, INT4 and S5 hold their states inverted, so
+that every link of the graph is such a sink and the second harmonics of
 neighbouring nodes alternate in sign. The lossy integrators terminate the
-ladder with their diodes. A lossless integrator has no diode, and its loss is
-its own loss copy divided by its fan. Every NMOS device is a set of unit
+ladder with their diodes. A lossless integrator has no diode, and its loss
+is its own loss copy divided by its fan. Every NMOS device is a set of unit
 groups on one gate, each switched at its sources, so gates stay on their
 nodes. Parts of 0.4 and 0.6 of a unit, decoded from width1 and width0, give
 0.4, 0.6, 1.0 or 1.4 units at 2 MHz. Five range units, two more on with
-range and width0 and four on with range and width1 give 5.4, 7.6, 10 or
-12.4 units at 20 MHz in the integrators. The splitters keep nine range
-units at every level, because their width sets only their pole and noise.
-An off group's source is pulled to vdd by a PMOS on its own switch's gate
-where the group drains into a node, so no hold near mid-supply leaves the
-group's source capacitance on the node. The loss and k copies drain near
-0.5 V and hold their off sources at their own drain. The PMOS sources
-are switched at their gates from the switched lines vbps and vbpcs, with no
-switch in any source. The output node is built like a core node: a cascoded
-source of 3 I_B, from which S5's double copy sinks through a common-gate
-device, so the load takes I_B plus the signal at a passband gain of about
-one. vbp and vbps carry 200 pF each, and vbpc and vbpcs 45 pF each, of MOS
-capacitance to vdd, so that supply ripple moves every source's gate with
+range and width0 and four on with range and width1 give 5.4, 7.6, 10 or 12.4
+units at 20 MHz in the integrators. The splitters keep nine range units at
+every level, because their width sets only their pole and noise. An off
+group's source is pulled to vdd by a PMOS on its own switch's gate where the
+group drains into a node, so no hold near mid-supply leaves the group's
+source capacitance on the node. The loss and k copies drain near 0.5 V and
+hold their off sources at their own drain. The PMOS sources are switched at
+their gates from the switched lines vbps and vbpcs, with no switch in any
+source. The output node is built like a core node: a cascoded source of 3
+I_B, from which S5's double copy sinks through a common-gate device. The
+load takes I_B times out_ratio, the output bias over I_B that every bench
+prints (its range is in the pin table of section 3), plus the filtered
+signal, which rises with the current driven into iin. In the sign-off run of
+2026-12-24 at 21:10 UTC the ac bench's gain at a thousandth of the edge was
+0.69 (ff_cold, 2 MHz) to 0.80 (ss_cold, 20 MHz), with the fixture's source
+and load. vbp and vbps carry 200 pF each, and vbpc and vbpcs 45 pF each, of
+MOS capacitance to vdd, so that supply ripple moves every source's gate with
 its source. Each of these capacitors joins its line through a transmission
 gate that the input fast opens, while vbnc keeps its 3.2 pF. The PMOS
 switches' gates are held at vss only by a weak sink, so they follow vdd at
 the supply's ripple and add no capacitance to ground on the lines. While
-fast is high the pass gates from the master to vbp and vbps are bypassed
-as well, so the lines settle after a code step on the core's gates and the
+fast is high the pass gates from the master to vbp and vbps are bypassed as
+well, so the lines settle after a code step on the core's gates and the
 master's gm alone. When fast falls the capacitors rejoin and the lines
 settle once more, as at power-up.
 
@@ -66,7 +70,8 @@ bracket the target and the landed code leaves 0.1 V of source headroom. At
 2 MHz the search starts at the narrowest level and widens, because dynamic
 range rises with current at a fixed edge. At 20 MHz it starts at level 2
 (ten units), which holds power at tt, and moves only where that level
-fails.
+fails. A code holds the edge only at the temperature and supply at which it
+was found, so the search is run again whenever either has moved.
 
 The core is drawn by scripts/draw_layout.py, which reads every size, count
 and net from spice/core.sp and the leaf netlists and draws the devices with
@@ -226,7 +231,7 @@ The top level `hagladder` (spice/hagladder.sp) has these pins.
 | Pin | Direction | Function |
 |---|---|---|
 | iin | in | signal current, full scale a peak of I_B / 4 |
-| iout | out | I_B plus the inverted, filtered signal, into a diode load |
+| iout | out | I_B times out_ratio plus the filtered signal, into a diode load; out_ratio is 0.955 (ss_cold, 20 MHz) to 1.234 (ff_cold, 2 MHz) over the four corners of the sign-off run of 2026-12-24 at 21:10 UTC, and 0.917 to 1.420 over that run's 60 mismatch samples at tt |
 | iref | in | 10 uA reference current |
 | code5..code0 | in | fine edge trim, I_B proportional to 24 + code |
 | range | in | high for the 20 MHz edge, low for 2 MHz |

@@ -55,8 +55,13 @@ unit counts for each setting as a coarse trim, so that every corner lands
 inside codes 8 to 48 with 0.1 V of source headroom, at the most current
 that the edge allows at 2 MHz. The output node is built like a core node, with a
 cascoded PMOS source from which a double copy of S5's state sinks through a
-common-gate device, so that no uncascoded drain sees vdd and the load takes
-I_B plus the filtered signal.
+common-gate device, so that no uncascoded drain sees vdd. The load takes the
+output's quiescent current, I_B times the ratio out_ratio that every bench
+prints (its range is in the pin table of section 2), plus the filtered
+signal, which rises with the current driven into iin. In the sign-off run
+of section 3 the ac bench's gain at a thousandth of the edge was 0.69
+(ff_cold, 2 MHz) to 0.80 (ss_cold, 20 MHz), with the source and load of
+section 6.
 
 ## 2. Pins
 
@@ -66,16 +71,18 @@ pins.
 | Pin | Direction | Function |
 |---|---|---|
 | iin | input | signal current, full scale a peak of I_B / 4 |
-| iout | output | I_B plus the filtered signal, into a diode-connected NMOS load |
+| iout | output | I_B times out_ratio plus the filtered signal, into a diode-connected NMOS load; out_ratio is 0.955 (ss_cold, 20 MHz) to 1.234 (ff_cold, 2 MHz) over the four corners of the sign-off run of 2026-12-24 at 21:10 UTC (section 3), and 0.917 to 1.420 over that run's 60 mismatch samples at tt |
 | iref | input | 10 uA reference current for the tuning DAC |
 | code5..code0 | input | fine edge trim, I_B in proportion to 24 + code |
 | range | input | high for the 20 MHz edge, low for 2 MHz |
 | width1, width0 | input | coarse trim, width level 0 to 3: 0.4, 0.6, 1.0 or 1.4 units at 2 MHz, 5.4, 7.6, 10 or 12.4 at 20 MHz |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
+| fast | input | high while the code steps in a calibration, for bias lines that settle in 2 us, low in use |
 
 The width level and the code are set by a trim search at each corner
-(section 6).
+(section 6). A code holds the edge only at the temperature and supply at
+which it was found, so the search is run again whenever either has moved.
 
 ## 3. Specification
 
@@ -258,9 +265,13 @@ these conditions to every bench.
 |---|---|
 | Source | signal current into iin, with 200 kOhm and 0.1 pF to the input's quiescent voltage |
 | Load | diode-connected nfet_01v8, W = 28 um, L = 1.5 um, sensed by a 0 V source |
-| Reference | 10 uA into iref, with a 1 MOhm shunt |
+| Reference | 10 uA into iref, with a 1 MOhm shunt to vss |
 | Controls | code5..code0, range, width1 and width0 from the supply level through 1 kOhm each |
 | Full scale | a peak of I_B / 4, with I_B read from replicas of INT1's diode at the trimmed code |
+
+The 20 MHz power figure is at width level 2. A reference above 10 uA can
+move the trim to level 1 at tt, and power then exceeds the specification's
+5.5 mW.
 
 The corners of the table are these, with the kit's resistor and capacitor
 corners high at the slow corners and low at the fast one.
