@@ -72,12 +72,18 @@ def links():
     return result
 
 
-def read_fans(core_path):
-    """Loss fan counts from the .subckt line of spice/core.sp."""
+def read_core(core_path):
+    """Text of spice/core.sp."""
     try:
         text = Path(core_path).read_text()
     except OSError as error:
         raise BenchError(f"{core_path}: cannot be read ({error.strerror})") from None
+    return text
+
+
+def read_fans(core_path):
+    """Loss fan counts from the .subckt line of spice/core.sp."""
+    text = read_core(core_path)
 
     header = re.search(r"^\.subckt\s+core\b(.*?)\n(?!\+)", text, re.MULTILINE | re.DOTALL)
     if not header:
@@ -95,10 +101,7 @@ def read_fans(core_path):
 
 def read_capacitors(core_path):
     """MIM units on each integrator's node, from the capacitor lines of spice/core.sp."""
-    try:
-        text = Path(core_path).read_text()
-    except OSError as error:
-        raise BenchError(f"{core_path}: cannot be read ({error.strerror})") from None
+    text = read_core(core_path)
 
     units = {}
     for node, count in re.findall(r"^x\w+\s+(\w+)\s+vss\s+sky130_fd_pr__cap_mim_m3_1\b.*?\bm=(\S+)",
