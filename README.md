@@ -256,11 +256,12 @@ make test   # pytest, then signoff run on signoff/hagladder_core.toml, hagladder
 ```
 
 `.ci/run` installs what it uses and calls `make test`. On a clean clone
-with an empty HOME and nothing else running, on 8 cores, the last two
+with an empty HOME and nothing else running, on 8 cores, the last three
 runs of the same netlists took 35 minutes 6 seconds with 215 CPU-minutes of
-user time (2026-12-24, 21:10 UTC) and 40 minutes 39 seconds with 248
-CPU-minutes (22:07 UTC; specification rows 1710 s, planted faults 330 s),
-against the 30 minutes and 200 CPU-minutes that CI aims at. Runs beside CI can exhaust the
+user time (2026-12-24, 21:10 UTC), 40 minutes 39 seconds with 248
+CPU-minutes (22:07 UTC) and 37 minutes 0 seconds with 224 CPU-minutes
+(22:50 UTC; specification rows 1556 s, planted faults 322 s), against the 30
+minutes and 200 CPU-minutes that CI aims at. Runs beside CI can exhaust the
 machine's memory: each transient of the extracted filter holds up to 2 GB. While working,
 `make sim BENCH=thd CORNER=ss_hot` runs one bench at one corner,
 `make blocks` prints each splitter node's pole and each lossless
